@@ -1,0 +1,30 @@
+# wrasse build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+
+.PHONY: all layouts netlists cells signoff clean
+
+all: layouts netlists
+
+# Layouts of every primitive
+layouts:
+	klayout -zz -r layout/primitives.py -rd out=build/gds
+
+# Schematics, written to build/ and compared with the committed ones
+netlists:
+	$(PYTHON) -m wrasse.netlist build/netlist
+	diff -r -q build/netlist cells
+
+# Rewrite the committed schematics
+cells:
+	$(PYTHON) -m wrasse.netlist cells
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build
