@@ -4,11 +4,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PYTHON ?= python3
+PYTHON ?= .venv/bin/python
 
-.PHONY: all layouts netlists cells signoff clean
+.PHONY: all setup layouts netlists cells test signoff clean
 
-all: layouts netlists
+all: setup layouts netlists
+
+# Debian and PyPI packages
+setup:
+	bash .ci/setup
 
 # Layouts of every primitive
 layouts:
@@ -22,6 +26,10 @@ netlists:
 # Rewrite the committed schematics
 cells:
 	$(PYTHON) -m wrasse.netlist cells
+
+# Tests; pytest's exit 5 (nothing collected) fails too
+test: setup
+	$(PYTHON) -m pytest -v -s
 
 signoff: all
 	signoff run signoff/primitives.toml

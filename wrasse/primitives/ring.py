@@ -69,6 +69,8 @@ def draw_ring(canvas, inner, kind, strip, net):
 
 def ring_cell(layout, kit, name, kind, size):
     """A standalone ring cell with its pin."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind '{kind}': use one of {', '.join(KINDS)}")
     width, height, strip = (um_to_nm(kit, value, label)
                             for value, label in ((size.width, "ring width"),
                                                  (size.height, "ring height"),

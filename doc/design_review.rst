@@ -1,0 +1,124 @@
+Design review
+=============
+
+This table carries every finding against the plan, with the case that fails, its fix and the test or run that covers it. A finding whose covering test belongs to a part that is not built yet says so.
+
+First review
+------------
+
+The eleven findings of the review of the architecture, made before any design work. Findings 1 to 6 were shown then with ngspice runs on single kit devices and short loop models. None has been run again in this project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 7 30 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The shift resistors put a pole inside the loop.
+     - serious
+     - A 500 kOhm rppd bar into 60 fF has its -3 dB point at 1.65 MHz. With the pair's gate on that node the phase margin falls to 10 to 20 deg.
+     - R is sized from the pole, at 4 times the highest UGB or more (about 50 to 60 kOhm). The shift current grows to about 15 uA a side, so the output stage is class AB.
+     - Not built yet. The sizing test of the pole rule against an ``.ac`` run comes with the sizing (issue 5), and the ``openloop`` and ``loop`` benches with the buffer.
+   * - 2
+     - The offset budget dropped a factor of sqrt(2).
+     - serious
+     - The offset at 1.0 V is 0.65 V times the difference of two independent I x R products. At 0.1% for the resistor and 0.2% for the sink the adapter alone reaches 6.2 mV at 3 sigma.
+     - The budget is set on the difference, 0.17% for each product at most and 0.13% as the target.
+     - Not built yet. The sizing test against a 30-sample Monte Carlo run comes with the sizing (issue 5), and the ``offset`` row with the buffer.
+   * - 3
+     - The input current is large at the ends of the common-mode range.
+     - serious
+     - At 1.15 V the input node's PMOS source has 50 mV across it and loses 20 to 80% of its current, which flows out of the input.
+     - Replica-servoed input-node devices where headroom allows, an ``inbias`` bench and a stretch row.
+     - Not built yet. The ``inbias`` and ``frontend`` benches come with the buffer and the front end.
+   * - 4
+     - The class-A rising slew had about 1% of margin.
+     - serious
+     - The output source charges 5.9 pF at ss with a current that falls at Vsd = 0.3 V, and 48 uA gives 8.0 to 8.1 V/us.
+     - A class-AB output stage, and a budget rule on I(Vsd = 0.3 V) / (CL + Cc + C_par).
+     - Not built yet. The ``slew`` bench at the ss corners comes with the buffer.
+   * - 5
+     - The adapter cannot follow a step across Vref.
+     - serious
+     - A full-scale step needs the sink gates to move at about 1.5 V/us, which a 2 uA error-amplifier output cannot do. The rising slew stalls at about 2 V/us at ss_cold.
+     - A class-AB or follower output on the error amplifier, 10 uA peak or more.
+     - Not built yet. The ``slew`` and ``settle`` benches at ss_cold come with the buffer.
+   * - 6
+     - The shift sinks leave saturation at 125 C.
+     - serious
+     - A 250 um2 sink at 1.6 uA and Vds = 0.35 V has a vdsat of 0.36 to 0.37 V at ss_hot and ff_hot, and the adapter passes only 0.71 of the signal.
+     - Sinks sized for a vdsat of 0.25 V or less at 125 C, or degenerated with rppd, and Vref as high as the pair allows.
+     - Not built yet. The sink-saturation rule comes with the sizing (issue 5), and ``openloop`` at the hot corners with the buffer.
+   * - 7
+     - No PMOS mirror primitive.
+     - minor
+     - The tail, the cascode load, the output source and the adapter's sources are PMOS mirrors, and only NMOS mirrors were planned.
+     - NMOS and PMOS mirror arrays at three sizes.
+     - Not built yet. ``mirror_p_s``, ``mirror_p_m`` and ``mirror_p_l`` come with the mirror arrays (issue 3).
+   * - 8
+     - The front-end chain was reversed.
+     - minor
+     - The 5 pF load is the hold capacitor after the buffer, not before it.
+     - The chain is mux, buffer, switch and 5 pF hold capacitor.
+     - Not built yet. The ``frontend`` bench comes with the front end.
+   * - 9
+     - The noise row cannot close with large shift resistors.
+     - minor
+     - kT/C on each shifted node gives about 200 uV at the output, over the 155 uV stretch row.
+     - A noise line in the sizing budget. The stretch row is measured and, if unmet, recorded with this analysis.
+     - Not built yet. The ``noise`` bench comes with the buffer. See also case 2 of the second review.
+   * - 10
+     - Two planted faults could not fail as written.
+     - minor
+     - A fault entry names one row, not "rise or fall", and the router spacing cut had no routed cell in any signed-off configuration.
+     - The tail fault names ``slew_fall``, and the routed test cell ``route_demo`` joins the primitives.
+     - Not built yet. The ``faults`` check runs them when the router (issue 4) and the buffer are built. No ``[[fault]]`` is listed yet.
+   * - 11
+     - The CI budget had no reserve.
+     - minor
+     - The stage budgets added up to exactly 60 minutes.
+     - The stages add up to 45 minutes, with 15 minutes of reserve.
+     - Partly. ``.ci/run`` prints its run time. It has run on an 8-core machine only, not on 2 cores.
+
+Second review
+-------------
+
+Two cases found by reading the plan and the specification, without simulation. Neither part that they concern is built, so no simulation could show them yet. The rule of each is written into the part's description below, and the case stands in ``signoff/pending`` as a ``miss:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 7 30 24 18
+
+   * - #
+     - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The front end is never tested switching channels, and the address timing is undefined.
+     - serious
+     - Channel 0 at 0.1 V and channel 1 at 1.1 V, the address alternating every 1 us. The buffer's input steps by 1 V and its adapter changes mode each time. A 700 ns settling holds a wrong sample in a 500 ns track phase. A 1 Vpp sine near 0.5 MHz never steps the input, so the SNDR bench passes anyway.
+     - The address changes just after hold begins. The ``frontend`` bench alternates the two channels every sample in both directions and judges the held error against a limit that is locked with the front end's limits.
+     - Not built yet. Row ``miss:frontend_channel_alternation`` in ``signoff/pending``.
+   * - S2
+     - The noise budget omits the shift sinks, and the bench avoids their worst point.
+     - serious
+     - At 1.15 V a sink carries 14.5 uA with a vdsat of 0.25 V, so gm is 116 uS. Two sinks through 55 kOhm give 2 x 4kT x 2/3 x gm x R^2 = 7.8e-15 V^2/Hz, about 275 uV over 9.7 MHz, against 133 uV from the resistors. The total of about 305 uV is twice the 155 uV row. The ``noise`` bench runs only at 0.6 V, where the shift current is 4.5 uA.
+     - The sizing noise rule counts the sinks' noise. The ``noise`` bench prints ``out_rms_uv`` at 0.05, 0.6 and 1.15 V, each judged against the row, and the front end's SNDR budget takes the worst of the three.
+     - Not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules extend the plan for the parts that are not built. Each part takes its rule when it is built.
+
+- ``mux4`` and ``frontend``: the address changes just after the hold phase begins, never during tracking. The decode and the sample-and-hold use this one timing.
+- ``frontend``: a case alternates channel 0 at 0.1 V and channel 1 at 1.1 V every sample, in both directions, and the held error of each sample is judged.
+- Sizing, noise rule: the input-referred noise adds 2 x 4kT x (2/3) x gm x R^2 for the two shift sinks, with gm of one sink at the top of the common-mode range.
+- ``noise`` bench: ``out_rms_uv`` is printed at input common modes of 0.05, 0.6 and 1.15 V, and the front end's SNDR budget takes the worst.

@@ -1,0 +1,102 @@
+"""Guard-ring connectivity check"""
+
+from pathlib import Path
+
+# Ring layers by kind: the tap's diffusion and its first metal
+LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0)}
+LABELS = [(8, 25), (8, 2), (63, 0)]
+
+
+class RingError(RuntimeError):
+    """The ring could not be read or is not one closed, connected net."""
+
+
+def read(path):
+    """Read a GDS and return its layout and single top cell."""
+    import klayout.db as db
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"cannot read {path}: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RingError(f"{path} has {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def region(layout, cell, name):
+    import klayout.db as db
+    layer, datatype = LAYERS[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def check(path, label):
+    """Confirm that the outermost tap ring is closed, connected and labelled.
+
+    The ring is the diffusion polygon with a hole whose outline encloses every
+    other diffusion. Its Metal1 must be one closed polygon over it, joined by
+    contacts, and carry a text of the label. Return a dict of findings.
+    """
+    import klayout.db as db
+    layout, cell = read(path)
+    active = region(layout, cell, "Activ")
+    if active.is_empty():
+        raise RingError(f"{path} has no diffusion")
+    rings = [polygon for polygon in active.each() if polygon.holes() > 0]
+    if not rings:
+        raise RingError(f"{path}: no closed diffusion ring (every diffusion shape is open)")
+    ring = max(rings, key=lambda polygon: polygon.bbox().area())
+    if ring.bbox() != active.bbox():
+        raise RingError(f"{path}: the closed diffusion ring does not enclose every diffusion")
+    ring_region = db.Region(ring)
+
+    # Metal1: one closed polygon over the diffusion ring
+    metal = region(layout, cell, "Metal1")
+    over = [polygon for polygon in metal.each()
+            if not (db.Region(polygon) & ring_region).is_empty()]
+    if len(over) != 1:
+        raise RingError(f"{path}: the ring's Metal1 is in {len(over)} pieces")
+    metal_ring = over[0]
+    if metal_ring.holes() < 1:
+        raise RingError(f"{path}: the ring's Metal1 is not closed")
+    if not (ring_region - db.Region(metal_ring)).is_empty():
+        raise RingError(f"{path}: part of the diffusion ring has no Metal1 over it")
+
+    # Contacts join metal and diffusion on every side
+    contacts = region(layout, cell, "Cont") & ring_region
+    box = ring.bbox()
+    sides = {
+        "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + 1000),
+        "top": db.Box(box.left, box.top - 1000, box.right, box.top),
+        "left": db.Box(box.left, box.bottom, box.left + 1000, box.top),
+        "right": db.Box(box.right - 1000, box.bottom, box.right, box.top),
+    }
+    for side, area in sides.items():
+        if (contacts & db.Region(area)).is_empty():
+            raise RingError(f"{path}: no contact on the ring's {side} side")
+
+    # Label on the ring's metal
+    texts = []
+    for layer, datatype in LABELS:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                point = iterator.trans() * shape.text.trans.disp.to_p()
+                texts.append((shape.text.string, point))
+            iterator.next()
+    placed = [text for text, point in texts if text == label and
+              metal_ring.inside(point)]
+    if not placed:
+        raise RingError(f"{path}: no label '{label}' on the ring's Metal1")
+    return {"ring": box, "contacts": contacts.count(), "label": label}

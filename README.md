@@ -1,0 +1,49 @@
+# wrasse
+
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings and the PMOS differential pairs.
+
+## Set-up
+
+On a fresh machine, from the repository's root, you need two commands.
+
+| Job | Command |
+|---|---|
+| Build every layout and netlist and sign off the primitives | `make signoff` |
+| Run the tests | `make test` |
+
+Both install what they use first (`.ci/setup`): the Debian packages `make`, `patch` and `python3-venv`, and the PyPI packages numpy, scipy, sympy, spicelib, pytest and klayout in `.venv`. Every package that the project names is served by its registry, so none is replaced.
+
+The machine must also give you these tools, which no registry serves.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| KLayout (`klayout`) | draws the layouts with the kit's SG13_dev PCells |
+| ngspice | the tests' own simulations |
+| Magic and Netgen | used by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | the only process kit used |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `ring_sub_s`, `ring_sub_m`, `ring_sub_l` | closed ptap ring around a 10 x 5, 30 x 15 or 60 x 30 um opening | `sub` |
+| `ring_nwell_s`, `ring_nwell_m`, `ring_nwell_l` | closed ntap ring in n-well, same openings | `w` |
+| `pair_id_s`, `pair_id_m`, `pair_id_l` | interdigitated PMOS pair in one row | `d1 d2 g1 g2 s w` |
+| `pair_cc_s`, `pair_cc_m`, `pair_cc_l` | common-centroid PMOS pair over two rows | `d1 d2 g1 g2 s w` |
+
+The pairs are described in `doc/primitives.md`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `wrasse/` | the package: `pdk.py`, `primitives/`, `netlist/`, `check/`, `spice.py` |
+| `layout/primitives.py` | draws every primitive, run as `klayout -zz -r layout/primitives.py` |
+| `cells/` | generated schematics (`make cells` rewrites them) |
+| `benches/primitives/` | ngspice benches that `signoff` runs on the extracted cells |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `doc/` | the primitives' description and the design-review table |
