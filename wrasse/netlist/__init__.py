@@ -23,4 +23,7 @@ def schematic(name):
                          f"w={device.width:g}u l={device.length:g}u ng={device.fingers}")
         lines.append(f".ends {name}")
         return "\n".join(lines) + "\n"
+    module = catalog.family(name)
+    if module is not None:
+        return header(name) + "\n".join(module.subckt(name, module.CELLS[name])) + "\n"
     raise KeyError(f"no primitive cell named '{name}'")

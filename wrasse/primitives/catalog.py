@@ -6,7 +6,17 @@ RINGS = {f"ring_{kind}_{size}": (kind, ring.SIZES[size])
          for kind in ring.KINDS for size in ("s", "m", "l")}
 PAIRS = {f"pair_{style}_{size}": (style, pair.SIZES[style][size])
          for style in pair.STYLES for size in ("s", "m", "l")}
-CELLS = list(RINGS) + list(PAIRS)
+# Families drawn by a module with CELLS, cell() and subckt()
+MODULES = []
+CELLS = list(RINGS) + list(PAIRS) + [name for module in MODULES for name in module.CELLS]
+
+
+def family(name):
+    """The module that draws a cell of MODULES, or None."""
+    for module in MODULES:
+        if name in module.CELLS:
+            return module
+    return None
 
 
 def draw(layout, kit, name):
@@ -17,4 +27,7 @@ def draw(layout, kit, name):
     if name in PAIRS:
         style, size = PAIRS[name]
         return pair.pair_cell(layout, kit, name, style, size)
+    module = family(name)
+    if module is not None:
+        return module.cell(layout, kit, name, module.CELLS[name])
     raise KeyError(f"no primitive cell named '{name}'")
