@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from wrasse import netlist
-from wrasse.primitives import catalog, pair
+from wrasse.primitives import catalog, mirror, pair
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIR_PINS = {"d1", "d2", "g1", "g2", "s", "w"}
@@ -76,3 +76,13 @@ def test_pair_schematic(name):
 def test_unknown_cell_fails():
     with pytest.raises(KeyError, match="no primitive cell"):
         netlist.schematic("pair_xx_s")
+
+
+@pytest.mark.parametrize("name", list(mirror.CELLS))
+def test_mirror_cell(built, name):
+    layout, top = read(built, name)
+    kind, size = mirror.CELLS[name]
+    assert set(mirror.ports(kind)) <= labels(layout, top)
+    # Every unit's two fingers plus one dummy at each end of every row
+    fingers = sum(2 * number * size.rows for number in size.units)
+    assert gates(layout, top) == fingers + 2 * size.rows

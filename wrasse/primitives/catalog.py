@@ -1,13 +1,17 @@
 """Signed-off primitive cells"""
 
-from . import pair, ring
+from . import capacitor, mirror, pair, resistor, ring
 
 RINGS = {f"ring_{kind}_{size}": (kind, ring.SIZES[size])
          for kind in ring.KINDS for size in ("s", "m", "l")}
 PAIRS = {f"pair_{style}_{size}": (style, pair.SIZES[style][size])
          for style in pair.STYLES for size in ("s", "m", "l")}
 # Families drawn by a module with CELLS, cell() and subckt()
-MODULES = []
+MODULES = [
+    mirror,
+    resistor,
+    capacitor,
+]
 CELLS = list(RINGS) + list(PAIRS) + [name for module in MODULES for name in module.CELLS]
 
 

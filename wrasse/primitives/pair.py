@@ -2,21 +2,12 @@
 
 from dataclasses import dataclass
 
-from .draw import Box, Canvas
-from .ring import draw_ring
-from .sizes import count, pcell_string, um_to_nm
+from . import rows as rows_module
+from .draw import Canvas
+from .sizes import count, um_to_nm
 
 STYLES = ("id", "cc")
 PORTS = ("d1", "d2", "g1", "g2", "s", "w")
-
-# Bus and wire sizes in nm
-BUS = 500
-BUS_GAP = 300
-STUB = 260
-STRAP = 300
-STRAP_PITCH = 700
-RING_MARGIN = 600
-RING_STRIP = 600
 
 
 @dataclass(frozen=True)
@@ -100,87 +91,6 @@ def check_size(kit, size):
     return finger, length
 
 
-def place_row(layout, canvas, kit, pattern, finger, length, y, bus_names):
-    """Place one PCell row with its gate stubs, dummies and buses; return the buses."""
-    import klayout.db as db
-    fingers = 2 * len(pattern) + 2
-    params = {
-        "w": pcell_string(f"{fingers * finger / 1000:g}u", "w"),
-        "l": pcell_string(f"{length / 1000:g}u", "l"),
-        "ng": pcell_string(str(fingers), "ng"),
-    }
-    device = layout.create_cell("pmos", "SG13_dev", params)
-    if device is None:
-        raise RuntimeError("the kit's SG13_dev library is not loaded "
-                           "(run under klayout with KLAYOUT_PATH set to the kit)")
-    canvas.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(0, y)))
-
-    # Read columns and gates from the PCell
-    metal = sorted({(s.box.left, s.box.right) for s in device.shapes(canvas.index("Metal1")).each()})
-    poly = sorted({(s.box.left, s.box.right) for s in device.shapes(canvas.index("GatPoly")).each()})
-    if len(metal) != fingers + 1 or len(poly) != fingers:
-        raise RuntimeError(f"pmos PCell drew {len(metal)} columns and {len(poly)} gates, "
-                           f"expected {fingers + 1} and {fingers}")
-
-    # Assign every gate and column to a net
-    gates = ["dummy"]
-    for unit in pattern:
-        gates += [unit, unit]
-    gates.append("dummy")
-    columns = ["S"]
-    for unit in pattern:
-        columns += ["S", "D" + unit]
-    columns += ["S", "S"]
-
-    near, far = bus_names
-    top = y + finger
-    bottom = y
-    # Bus heights: gates above the row, drains and source below
-    levels = {
-        "G" + near: top + 700,
-        "G" + far: top + 700 + BUS + BUS_GAP,
-        "D" + near: bottom - 700 - BUS,
-        "D" + far: bottom - 700 - 2 * BUS - BUS_GAP,
-        "S": bottom - 700 - 3 * BUS - 2 * BUS_GAP,
-    }
-    left = metal[0][0] - 300
-    right = metal[-1][1] + 300
-
-    # Gate contacts and stubs
-    enclosure = canvas.rule("Cnt_d")
-    cut = canvas.rule("Cnt_a")
-    contact_bottom = top + 250
-    for index, net in enumerate(gates):
-        gate_left, gate_right = poly[index]
-        middle = (gate_left + gate_right) // 2
-        middle -= middle % canvas.grid
-        canvas.box("GatPoly", Box(gate_left, top, gate_right, contact_bottom + cut + enclosure))
-        canvas.box("Cont", Box(middle - cut // 2, contact_bottom, middle + cut // 2, contact_bottom + cut))
-        stub_bottom = contact_bottom - 50
-        if net == "dummy":
-            # Tie the dummy gate to its outer source column
-            column = metal[0] if index == 0 else metal[-1]
-            canvas.box("Metal1", Box(column[0], top - 10, column[1], stub_bottom + 260))
-            canvas.box("Metal1", Box(min(column[0], middle - STUB // 2), stub_bottom,
-                                     max(column[1], middle + STUB // 2), stub_bottom + 260))
-            continue
-        level = levels["G" + net]
-        canvas.box("Metal1", Box(middle - STUB // 2, stub_bottom, middle + STUB // 2, level + BUS))
-        canvas.via1(middle, level + BUS // 2)
-
-    # Source and drain columns down to their buses
-    for (column_left, column_right), net in zip(metal, columns):
-        middle = (column_left + column_right) // 2
-        middle -= middle % canvas.grid
-        level = levels[net]
-        canvas.box("Metal1", Box(column_left, level, column_right, bottom + 10))
-        canvas.via1(middle, level + BUS // 2)
-
-    bounds = device.bbox()
-    buses = {name: Box(left, level, right, level + BUS) for name, level in levels.items()}
-    return buses, Box(bounds.left, bounds.bottom + y, bounds.right, bounds.top + y)
-
-
 def pair_cell(layout, kit, name, style, size):
     """A pair cell inside its n-well ring, with pins d1 d2 g1 g2 s w."""
     finger, length = check_size(kit, size)
@@ -189,45 +99,20 @@ def pair_cell(layout, kit, name, style, size):
     canvas = Canvas(layout, cell, kit)
 
     # Rows, each with its own buses; the upper row of cc swaps near and far
-    row_pitch = finger + 2 * 700 + 5 * BUS + 3 * BUS_GAP + BUS_GAP
     all_buses = []
     extent = None
+    y = 0
     for number, pattern in enumerate(patterns):
-        bus_names = ("A", "B") if number % 2 == 0 else ("B", "A")
-        buses, bounds = place_row(layout, canvas, kit, pattern, finger, length,
-                                  number * row_pitch, bus_names)
+        near, far = ("A", "B") if number % 2 == 0 else ("B", "A")
+        plan = rows_module.Plan(gate_of={"A": "GA", "B": "GB"}, drain_of={"A": "DA", "B": "DB"},
+                                above=("G" + near, "G" + far), below=("D" + near, "D" + far))
+        buses, bounds = rows_module.place_row(layout, canvas, "pmos", pattern, finger, length, y, plan)
+        y += rows_module.height(plan, finger)
         all_buses.append(buses)
         extent = bounds if extent is None else extent.union(bounds)
 
-    # Join the rows' buses by Metal1 straps on the left
-    nets = ["GA", "GB", "DA", "DB", "S"]
-    if len(patterns) > 1:
-        for order, net in enumerate(nets):
-            x = extent.left - 600 - order * STRAP_PITCH - STRAP // 2
-            x -= x % canvas.grid
-            pieces = [buses[net] for buses in all_buses]
-            bottom = min(piece.bottom for piece in pieces)
-            top = max(piece.top for piece in pieces)
-            canvas.box("Metal1", Box(x - STRAP // 2, bottom, x + STRAP // 2, top))
-            for piece in pieces:
-                canvas.box("Metal2", Box(x - 250, piece.bottom, piece.right, piece.top))
-                canvas.via1(x, (piece.bottom + piece.top) // 2)
-
-    # Draw the buses and label the bottom row's
-    for buses in all_buses:
-        for box in buses.values():
-            canvas.box("Metal2", box)
-    labels = {"GA": "g1", "GB": "g2", "DA": "d1", "DB": "d2", "S": "s"}
-    for net, label in labels.items():
-        box = all_buses[0][net]
-        x = (box.left + box.right) // 2
-        x -= x % canvas.grid
-        canvas.pin("Metal2", Box(x - 500, box.bottom, x + 500, box.top), label)
-
-    # N-well ring around everything
-    bounds = cell.bbox()
-    inner = Box(bounds.left, bounds.bottom, bounds.right, bounds.top).grow(RING_MARGIN)
-    inner = Box(*(value - value % canvas.grid for value in
-                  (inner.left, inner.bottom, inner.right, inner.top)))
-    draw_ring(canvas, inner, "nwell", RING_STRIP, "w")
+    # Straps, buses, pins and the n-well ring
+    rows_module.join_rows(canvas, all_buses, ["GA", "GB", "DA", "DB", "S"], extent)
+    rows_module.draw_buses(canvas, all_buses, {"GA": "g1", "GB": "g2", "DA": "d1", "DB": "d2", "S": "s"})
+    rows_module.surround(canvas, "nwell", "w")
     return cell

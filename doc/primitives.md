@@ -38,6 +38,30 @@ The units of a row alternate A and B and are mirrored about the row's centre, so
 | `s` | common source |
 | `w` | n-well ring and bulk |
 
+### Mirror arrays
+
+A mirror array holds a reference R and two outputs O1 and O2 on one gate and one source, in rows built like the pairs' rows, with one gate bus above each row and a drain bus for each member below. A one-row array mirrors its units about the row's centre. A two-row array repeats the row reversed above it, so every member's centroid lies at the middle. The NMOS arrays sit in a substrate ring and the PMOS arrays in an n-well ring.
+
+| Cell | Units R, O1, O2 per row | Rows | Finger W x L (um) | Ratios O1 and O2 | Reference in the bench |
+|---|---|---|---|---|---|
+| `mirror_n_s`, `mirror_p_s` | 2, 2, 4 | 1 | 1.0 x 2.0 | 1 and 2 | 1 uA |
+| `mirror_n_m`, `mirror_p_m` | 1, 2, 4 | 2 | 2.0 x 2.0 | 2 and 4 | 2 uA |
+| `mirror_n_l`, `mirror_p_l` | 1, 4, 4 | 2 | 4.0 x 4.0 | 4 and 4 | 4 uA |
+
+The large size gives each output 256 um2 of gate, the size class of the adapter's shift sinks.
+
+| Port | Description |
+|---|---|
+| `dr` | reference drain |
+| `d1`, `d2` | output drains |
+| `g` | common gate |
+| `s` | common source |
+| `sub` or `w` | the ring, bulk of the NMOS or PMOS devices |
+
+## Mirror bench
+
+`benches/primitives/mirrors.sp` diode-connects each reference and feeds it the current in the table above. A follower source holds both outputs at the reference's drain voltage. The bench prints `ratio_err_pct`, the output current over the nominal ratio times the reference current, less one, in percent, once for each output. `tests/test_mirrors.py` draws O2 of `mirror_n_s` and `mirror_p_s` 1% wide in a schematic case and expects the figure to move by about +1%. It moves by +1.04% for NMOS and +0.89% for PMOS at tt.
+
 ## Offset bench
 
 `benches/primitives/pairs.sp` feeds each extracted pair with 6 uA of tail, holds both drains at 0.2 V and `g1` at 0.3 V, and sweeps `g2` over 20 mV each side in 20 uV steps. It prints `vos_sys_uv`, which is v(g1) - v(g2) where the drain currents are equal, once for each pair, and `vos_mc_mv` for `pair_cc_m`. A positive offset means that device A needs a higher gate voltage than B for equal current.
@@ -52,5 +76,6 @@ The run `signoff run signoff/primitives.toml` of this release gave these figures
 |---|---|---|
 | `pair_offset` (binding) | -200 to 200 uV | -0.8 to 8.6 uV over all seven corners |
 | `pair_mismatch` (stretch) | 3 sigma within 3 mV | 2.08 mV from 30 samples at tt |
+| `mirror_ratio` (binding) | -0.5 to 0.5 % | -0.067 to 0.007 % over all seven corners |
 
 The largest offset, 8.6 uV on `pair_id_s`, was not traced to its cause. The rings pass drc and pex. signoff's lvs refuses a cell with no device, so the rings' lvs items are pending with a `tool:` reason, and `tests/test_ring.py` checks instead that each ring is one closed, connected and labelled net.
