@@ -59,7 +59,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - minor
      - The tail, the cascode load, the output source and the adapter's sources are PMOS mirrors, and only NMOS mirrors were planned.
      - NMOS and PMOS mirror arrays at three sizes.
-     - Not built yet. ``mirror_p_s``, ``mirror_p_m`` and ``mirror_p_l`` come with the mirror arrays (issue 3).
+     - ``mirror_p_s``, ``mirror_p_m`` and ``mirror_p_l`` pass drc, lvs and pex and the ``mirror_ratio`` row at all seven corners in ``signoff run signoff/primitives.toml``.
    * - 8
      - The front-end chain was reversed.
      - minor

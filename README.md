@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings and the PMOS differential pairs.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs and the mirror arrays.
 
 ## Set-up
 
@@ -33,8 +33,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `ring_nwell_s`, `ring_nwell_m`, `ring_nwell_l` | closed ntap ring in n-well, same openings | `w` |
 | `pair_id_s`, `pair_id_m`, `pair_id_l` | interdigitated PMOS pair in one row | `d1 d2 g1 g2 s w` |
 | `pair_cc_s`, `pair_cc_m`, `pair_cc_l` | common-centroid PMOS pair over two rows | `d1 d2 g1 g2 s w` |
+| `mirror_n_s`, `mirror_n_m`, `mirror_n_l` | NMOS mirror array, reference and two outputs | `dr d1 d2 g s sub` |
+| `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | PMOS mirror array, reference and two outputs | `dr d1 d2 g s w` |
 
-The pairs are described in `doc/primitives.md`.
+The primitives and their benches are described in `doc/primitives.md`.
 
 ## Layout
 
