@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
 
-.PHONY: all setup layouts netlists cells test signoff clean
+.PHONY: all setup layouts netlists cells check-layout test signoff clean
 
 all: setup layouts netlists
 
@@ -22,6 +22,10 @@ layouts:
 netlists:
 	$(PYTHON) -m wrasse.netlist build/netlist
 	diff -r -q build/netlist cells
+
+# Rings, end dummies and centroids of every primitive
+check-layout:
+	$(PYTHON) -m wrasse.check.layout --primitives build/gds
 
 # Rewrite the committed schematics
 cells:

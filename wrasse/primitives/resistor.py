@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from ..pdk import Kit
 from .draw import Box, Canvas
 from .ring import draw_ring
 from .sizes import count, pcell_string, um_to_nm
@@ -16,9 +17,6 @@ TRACK_GAP = 400
 HEAD_GAP = 400
 RING_MARGIN = 1000
 RING_STRIP = 600
-VIA_SIZE = 190
-VIA_SPACE = 220
-VIA_ENCLOSURE = 50
 
 
 @dataclass(frozen=True)
@@ -71,8 +69,10 @@ def check_size(kit, size):
     if length < minimum_length:
         raise ValueError(f"bar length of {size.length} um is below the kit's "
                          f"{minimum_length / 1000:g} um (Rppd.e)")
-    if not isinstance(size.resistors, tuple) or len(size.resistors) < 2:
-        raise ValueError(f"an array needs at least two resistors, not {size.resistors!r}")
+    if not isinstance(size.resistors, tuple):
+        raise ValueError(f"resistors must be a tuple of Resistor, not {size.resistors!r}")
+    if len(size.resistors) < 2:
+        raise ValueError(f"an array needs at least two resistors, not {len(size.resistors)}")
     if len(size.resistors) > len(NAMES):
         raise ValueError(f"an array holds at most {len(NAMES)} resistors, "
                          f"not {len(size.resistors)}")
@@ -169,6 +169,11 @@ def levels(nets_on_side):
     return assigned
 
 
+def um_string(nm):
+    """A size in nm as the PCells and SPICE read it, '26.25u'."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+
+
 def bar_cell(layout, params):
     """The kit's rppd PCell with the given string parameters."""
     for key, value in params.items():
@@ -194,8 +199,7 @@ def cell(layout, kit, name, size):
     canvas = Canvas(layout, cell, kit)
 
     # Unit bar from the kit's PCell, read its contact heads
-    bar = bar_cell(layout, {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u",
-                            "b": "0", "ps": "0.18u"})
+    bar = bar_cell(layout, {"w": um_string(width), "l": um_string(length), "b": "0"})
     heads = sorted((shape.box for shape in bar.shapes(canvas.index("Metal1")).each()),
                    key=lambda box: box.bottom)
     if len(heads) != 2:
@@ -207,10 +211,9 @@ def cell(layout, kit, name, size):
 
     # Fill the gaps between bars, which are narrower than pSD.b and EXTB.b
     for layer in ("pSD", "EXTBlock"):
-        shapes = bar.shapes(canvas.index(layer))
-        if shapes.is_empty():
+        bounds = bar.bbox_per_layer(canvas.index(layer))
+        if bounds.empty():
             raise RuntimeError(f"rppd PCell drew no {layer}")
-        bounds = shapes.bbox()
         canvas.box(layer, Box(bounds.left, bounds.bottom,
                               (len(row) - 1) * pitch + bounds.right, bounds.top))
 
@@ -240,6 +243,8 @@ def cell(layout, kit, name, size):
     inner = inner.grow(RING_MARGIN)
 
     # Stubs, vias and a Metal2 track for every net
+    via_size, via_space = canvas.rule("V1_a"), canvas.rule("V1_b")
+    via_enclosure = max(canvas.rule("V1_c1"), canvas.rule("Vn_c1"))
     for net in all_nets:
         bottom, top = track(net.side, level_of[net.name])
         head = high if net.side == "top" else low
@@ -249,7 +254,7 @@ def cell(layout, kit, name, size):
             stub = Box(x + head.left, min(bottom, head.bottom), x + head.right, max(top, head.top))
             canvas.box("Metal1", stub)
             crossing = Box(stub.left, bottom, stub.right, top)
-            canvas.cuts("Via1", crossing, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+            canvas.cuts("Via1", crossing, via_size, via_space, via_enclosure)
             crossings.append(crossing)
         canvas.box("Metal2", Box(crossings[0].left, bottom, crossings[-1].right, top))
         if net.port:
@@ -267,9 +272,7 @@ def cell(layout, kit, name, size):
 
 def subckt(name, size):
     """The schematic: one rppd instance per unit bar, no dummies."""
-    from .. import pdk
-    kit = pdk.Kit()
-    width, length = check_size(kit, size)
+    width, length = check_size(Kit(), size)
     lines = [f".subckt {name} {' '.join(ports(size))}"]
     for index, resistor in enumerate(size.resistors):
         letter = NAMES[index]
@@ -278,7 +281,7 @@ def subckt(name, size):
                 first = f"{letter}1" if unit == 0 else f"{letter}_{branch}_{unit - 1}"
                 last = f"{letter}2" if unit == resistor.series - 1 else f"{letter}_{branch}_{unit}"
                 lines.append(f"XR{letter.upper()}{branch}_{unit} {first} {last} sub {MODEL} "
-                             f"w={width / 1000:g}u l={length / 1000:g}u")
+                             f"w={um_string(width)} l={um_string(length)}")
     lines.append(f".ends {name}")
     return lines
 

@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs and the mirror arrays.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, and the layout check that proves their matching structure.
 
 ## Set-up
 
@@ -35,8 +35,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `pair_cc_s`, `pair_cc_m`, `pair_cc_l` | common-centroid PMOS pair over two rows | `d1 d2 g1 g2 s w` |
 | `mirror_n_s`, `mirror_n_m`, `mirror_n_l` | NMOS mirror array, reference and two outputs | `dr d1 d2 g s sub` |
 | `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | PMOS mirror array, reference and two outputs | `dr d1 d2 g s w` |
+| `resarray_s`, `resarray_m`, `resarray_l` | rppd array, two ratioed resistors | `a1 a2 b1 b2 sub` |
+| `caparray_s`, `caparray_m`, `caparray_l` | cap_cmim array, two ratioed capacitors on one bottom plate | `a b bot sub` |
 
-The primitives and their benches are described in `doc/primitives.md`.
+The primitives and their benches are described in `doc/primitives.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group.
 
 ## Layout
 

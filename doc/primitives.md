@@ -58,9 +58,68 @@ The large size gives each output 256 um2 of gate, the size class of the adapter'
 | `s` | common source |
 | `sub` or `w` | the ring, bulk of the NMOS or PMOS devices |
 
+### Resistor arrays
+
+A resistor array is one row of vertical rppd bars from the kit's PCell, all of one width and length, in a substrate ring. The bars of the two resistors a and b are spread evenly over each half of the row and mirrored about its centre, so their centroids coincide. A dummy bar ends the row on both sides, with both heads tied to the ring. Metal1 stubs and Metal2 tracks above and below the row join the bars of each branch in series, and the branch ends join in parallel at the ports.
+
+| Cell | Row | Bar W x L (um) | a | b | Nominal b/a |
+|---|---|---|---|---|---|
+| `resarray_s` | babbab | 1.0 x 4.0 | 2 bars in series | 4 bars in series | 2 |
+| `resarray_m` | abba | 1.0 x 20.0 | 2 bars in series | 2 bars in parallel | 0.25 |
+| `resarray_l` | ababababbabababa | 1.0 x 26.25 | 8 bars in series | 8 bars in series | 1 |
+
+The large size holds the adapter's two shift resistors, about 54.5 kOhm each by the kit model's equations at tt.
+
+| Port | Description |
+|---|---|
+| `a1`, `a2` | ends of resistor a |
+| `b1`, `b2` | ends of resistor b |
+| `sub` | the substrate ring, the bars' bulk |
+
+### Capacitor arrays
+
+A capacitor array is a grid of square cap_cmim units from the kit's PCell, with a ring of dummy units around the active ones. Each active column holds units of one capacitor, so every column has the same top-plate wiring and the wiring capacitance follows the unit count. The column pattern is symmetric, so the centroids of a and b coincide. The active units share one Metal5 bottom plate. The dummies sit on a Metal5 frame that is tied to their top plates and, at its four corners, to the substrate ring. TopMetal1 bridges join the units of a column, and TopMetal2 lanes take column a up to its bus and column b down to its own.
+
+| Cell | Unit side (um) | Active rows | Columns | Units a and b | Nominal b/a |
+|---|---|---|---|---|---|
+| `caparray_s` | 5 | 2 | ABBA | 4 and 4 | 1 |
+| `caparray_m` | 8 | 4 | BABAB | 8 and 12 | 1.5 |
+| `caparray_l` | 10 | 6 | BABBAB | 12 and 24 | 2 |
+
+| Port | Description |
+|---|---|
+| `a`, `b` | top plates of capacitors a and b |
+| `bot` | the shared bottom plate |
+| `sub` | the substrate ring and the dummies |
+
+## Layout check
+
+`python3 -m wrasse.check.layout GDS ...` reads each layout and traces its nets through the drawn layers, named by the pin labels. It finds every gate over diffusion, rppd bar and MIM unit, and groups the devices of one kind inside one innermost tap ring. It prints one line for each rule and cell.
+
+| Rule | Passes when |
+|---|---|
+| `devices` | the cell holds at least one device and every pin label lies on its metal |
+| `ring` | every group lies inside a closed ptap or ntap ring whose Metal1 is one closed polygon with contacts on all four sides |
+| `dummies` | both ends of every finger row, bar row and unit row are dummies, with all terminals on one net |
+| `centroids` | in every group of two or more members, the area-weighted centroids of all members lie within one grid step (5 nm) of each other |
+
+A member is a finger set with one gate net and one set of diffusion nets, or a chain of bars or units between the same labelled nets. A missing or unreadable file and a cell with no devices fail. `make check-layout` runs the check with `--primitives build/gds` on every catalogued cell. A standalone ring cell holds no device, so only its ring is judged there, by the same ring rule that `tests/test_ring.py` uses.
+
 ## Mirror bench
 
 `benches/primitives/mirrors.sp` diode-connects each reference and feeds it the current in the table above. A follower source holds both outputs at the reference's drain voltage. The bench prints `ratio_err_pct`, the output current over the nominal ratio times the reference current, less one, in percent, once for each output. `tests/test_mirrors.py` draws O2 of `mirror_n_s` and `mirror_p_s` 1% wide in a schematic case and expects the figure to move by about +1%. It moves by +1.04% for NMOS and +0.89% for PMOS at tt.
+
+## Resistor bench
+
+`benches/primitives/resistors.sp` puts vdd across each resistor of each array, from its port 1 to its port 2 at ground, with the ring at ground. Each resistance is the voltage over the current drawn, wiring to the port labels included. The bench prints `ratio_err_pct`, b over a divided by the nominal ratio, less one, in percent, once for each array.
+
+`tests/test_resistors.py` holds the bench to two hand calculations. On the schematics, a series resistor of 0.6% of b or of a on `resarray_s` moves its figure by +0.6% or -0.6%. On the extraction, a nodal solve of the extracted wiring resistors and of each bar by the kit model's equations gives -0.0222% for `resarray_s` at tt, where the bench on the same netlist gives -0.0238%. The bench runs at vdd, where the bars' field terms, which the hand calculation leaves out, add the rest.
+
+## Capacitor bench
+
+`benches/primitives/capacitors.sp` drives the shared bottom plate of each array with 1 V AC at 1 MHz and holds both top plates at AC ground, as the virtual ground of a switched-capacitor stage holds them. Each top plate's current then measures its units and the wiring that couples it to the bottom plate. The bench prints `ratio_err_pct`, C(b) over C(a) divided by the nominal ratio, less one, in percent, once for each array.
+
+`tests/test_capacitors.py` holds the bench to two hand calculations. On the schematics, a capacitor of 1.1% of a's or b's units added to that plate of `caparray_s` moves its figure by -1.1% or +1.1%. On the extraction of `caparray_s`, each plate's units by the kit model's area and perimeter terms plus its extracted capacitance to `bot` give 0.157%, and the bench on the same netlist gives the same figure. Capacitance from a top plate to `b`, `a` or `sub` carries no current in this bench, since all three sit at AC ground. It is 7.5 fF from `a` and 4.0 fF from `b` to `sub` on `caparray_s`, which a stage that drives its top plates would see.
 
 ## Offset bench
 
@@ -70,12 +129,16 @@ The large size gives each output 256 um2 of gate, the size class of the adapter'
 
 ## Results
 
-The run `signoff run signoff/primitives.toml` of this release gave these figures on the extracted cells (parasitics "rc").
+The run `signoff run signoff/primitives.toml` of this release gave these figures on the extracted cells, with parasitics "rc" for the pairs, mirrors and resistor arrays and "c" for the capacitor arrays.
 
 | Row | Limit | Result |
 |---|---|---|
 | `pair_offset` (binding) | -200 to 200 uV | -0.8 to 8.6 uV over all seven corners |
 | `pair_mismatch` (stretch) | 3 sigma within 3 mV | 2.08 mV from 30 samples at tt |
 | `mirror_ratio` (binding) | -0.5 to 0.5 % | -0.067 to 0.007 % over all seven corners |
+| `resistor_ratio` (binding) | -0.5 to 0.5 % | -0.026 to 0.002 % over all seven corners |
+| `capacitor_ratio` (binding) | -1 to 1 % | -0.062 to 0.174 % over all seven corners |
+
+The same run's `faults` check caught both planted layout faults, and `make check-layout` passes on all 24 primitives.
 
 The largest offset, 8.6 uV on `pair_id_s`, was not traced to its cause. The rings pass drc and pex. signoff's lvs refuses a cell with no device, so the rings' lvs items are pending with a `tool:` reason, and `tests/test_ring.py` checks instead that each ring is one closed, connected and labelled net.
