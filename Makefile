@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
 
-.PHONY: all setup layouts netlists cells check-layout test signoff clean
+.PHONY: all setup layouts primitives route netlists cells check-layout check-rules test signoff clean
 
 all: setup layouts netlists
 
@@ -14,9 +14,14 @@ all: setup layouts netlists
 setup:
 	bash .ci/setup
 
-# Layouts of every primitive
-layouts:
+# Layouts of every primitive and of the routed test cell
+layouts: primitives route
+
+primitives:
 	klayout -zz -r layout/primitives.py -rd out=build/gds
+
+route:
+	klayout -zz -r layout/route_demo.py -rd out=build/gds
 
 # Schematics, written to build/ and compared with the committed ones
 netlists:
@@ -26,6 +31,10 @@ netlists:
 # Rings, end dummies and centroids of every primitive
 check-layout:
 	$(PYTHON) -m wrasse.check.layout --primitives build/gds
+
+# LU.b and the wide-line spacing on every signed-off cell
+check-rules:
+	$(PYTHON) -m wrasse.check.rules --primitives build/gds
 
 # Rewrite the committed schematics
 cells:

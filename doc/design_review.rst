@@ -77,7 +77,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - minor
      - A fault entry names one row, not "rise or fall", and the router spacing cut had no routed cell in any signed-off configuration.
      - The tail fault names ``slew_fall``, and the routed test cell ``route_demo`` joins the primitives.
-     - Not built yet. The ``faults`` check runs them when the router (issue 4) and the buffer are built. Only the layout-check faults of the primitives are listed so far.
+     - Partly. ``route_demo`` is signed off in ``signoff/primitives.toml``, and its ``faults`` check catches ``router_spacing`` through the kit's DRC deck on ``route_demo``. The tail fault is not built yet and comes with the buffer.
    * - 11
      - The CI budget had no reserve.
      - minor
@@ -186,6 +186,11 @@ Extraction sees neither a lost guard ring nor a device off its centroid, so the 
      - The lower row of ``pair_cc_m`` starts B A B A, so one A unit of two fingers changes places with its B neighbour.
      - ``1380.0 nm between g1(d1,s) and g2(d2,s)``, half a unit pitch of 2.76 um, as the unit positions give by hand.
      - Finding 7: the centroid rule that every pair and mirror passes.
+
+Planted fault of the router
+---------------------------
+
+A router that spaces its wires too closely passes extraction and lvs, so the kit's DRC deck is its gate. ``tests/faults/router_spacing.patch`` makes ``wrasse.route.rules`` return half of every spacing rule of the kit, which brings the track pitch to 410 nm. Its ``[[fault]]`` entry in ``signoff/primitives.toml`` rebuilds ``route_demo`` with ``make route`` and expects ``drc`` to fail on it. In the run of this release drc failed on the planted copy with spacing errors on Metal2 to Metal4 (``M2.b``, ``M2.e``, ``M3.b``, ``M4.b``) and with area errors on Metal2 and Metal3 (``M2.d``, ``M3.d``), since a lone via landing shrinks with the pitch. The clean build passed. It covers finding 10.
 
 Rules for parts not built yet
 -----------------------------

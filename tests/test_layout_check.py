@@ -225,7 +225,9 @@ def test_primitives_mode_passes_on_built_cells(built):
                              str(built)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-400:])
     assert result.returncode == 0, result.stdout + result.stderr
-    assert f"{len(catalog.CELLS)} of {len(catalog.CELLS)} files pass" in result.stdout
+    # Every primitive and route_demo
+    count = len(catalog.CELLS) + 1
+    assert f"{count} of {count} files pass" in result.stdout
 
 
 def test_primitives_mode_with_missing_files_fails(tmp_path, built):
@@ -235,5 +237,5 @@ def test_primitives_mode_with_missing_files_fails(tmp_path, built):
                              str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-400:])
     assert result.returncode == 1
-    assert f"1 of {len(catalog.CELLS)} files pass" in result.stdout
+    assert f"1 of {len(catalog.CELLS) + 1} files pass" in result.stdout
     assert "no layout at" in result.stdout

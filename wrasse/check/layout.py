@@ -7,6 +7,7 @@ from fractions import Fraction
 from itertools import combinations
 from pathlib import Path
 
+from . import gds
 from .rings import enclosed, ring_faults
 
 # Conductors from poly up, and the cuts between them
@@ -103,19 +104,7 @@ def inside(region, area):
 # Reading
 def read(path):
     """Read one GDS and return its layout and single top cell."""
-    import klayout.db as db
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path} has {len(tops)} top cells, expected one")
-    return layout, tops[0]
+    return gds.read(path, LayoutError)
 
 
 class Traced:
@@ -647,9 +636,10 @@ def run(paths, kit=None, out=print, rings=None):
 
 
 def primitives(folder):
-    """Every catalogued primitive's GDS in a folder, and the ring cells' labels."""
+    """Every catalogued primitive's GDS and the routed test cell's in a folder, and the ring cells' labels."""
     from ..primitives import catalog, ring
-    paths = [str(Path(folder) / f"{name}.gds") for name in catalog.CELLS]
+    from ..route import demo
+    paths = [str(Path(folder) / f"{name}.gds") for name in catalog.CELLS + [demo.NAME]]
     labels = {str(Path(folder) / f"{name}.gds"): ring.PORT[kind]
               for name, (kind, _) in catalog.RINGS.items()}
     return paths, labels

@@ -1,6 +1,6 @@
 """Guard-ring connectivity check"""
 
-from pathlib import Path
+from . import gds
 
 # Ring layers by kind: the tap's diffusion and its first metal
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0)}
@@ -13,19 +13,7 @@ class RingError(RuntimeError):
 
 def read(path):
     """Read a GDS and return its layout and single top cell."""
-    import klayout.db as db
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingError(f"{path} has {len(tops)} top cells, expected one")
-    return layout, tops[0]
+    return gds.read(path, RingError)
 
 
 def region(layout, cell, name):

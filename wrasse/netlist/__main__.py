@@ -3,8 +3,7 @@
 import sys
 from pathlib import Path
 
-from ..primitives import catalog
-from . import schematic
+from . import CELLS, schematic
 
 
 def main(arguments):
@@ -13,7 +12,7 @@ def main(arguments):
         return 2
     folder = Path(arguments[0])
     folder.mkdir(parents=True, exist_ok=True)
-    for name in catalog.CELLS:
+    for name in CELLS:
         path = folder / f"{name}.spice"
         path.write_text(schematic(name))
         print(f"netlist: wrote {path}")

@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, and the layout check that proves their matching structure.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, and a script that measures two kit rules on every signed-off layout.
 
 ## Set-up
 
@@ -37,15 +37,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | PMOS mirror array, reference and two outputs | `dr d1 d2 g s w` |
 | `resarray_s`, `resarray_m`, `resarray_l` | rppd array, two ratioed resistors | `a1 a2 b1 b2 sub` |
 | `caparray_s`, `caparray_m`, `caparray_l` | cap_cmim array, two ratioed capacitors on one bottom plate | `a b bot sub` |
+| `route_demo` | a mirror, a pair and a mirror joined by the router, `inp` shielded | `vdd gnd ibias bias_out inp inn out sink` |
 
-The primitives and their benches are described in `doc/primitives.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group.
+The primitives and their benches are described in `doc/primitives.md`, and the router and `route_demo` in `doc/router.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group. `make check-rules` runs `python3 -m wrasse.check.rules` on every signed-off cell, which measures the kit's latch-up rule `LU.b` and its wide-line spacing rules beside the kit's DRC deck.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `wrasse/` | the package: `pdk.py`, `primitives/`, `netlist/`, `check/`, `spice.py` |
+| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `spice.py` |
 | `layout/primitives.py` | draws every primitive, run as `klayout -zz -r layout/primitives.py` |
+| `layout/route_demo.py` | routes `route_demo`, run as `klayout -zz -r layout/route_demo.py` |
 | `cells/` | generated schematics (`make cells` rewrites them) |
 | `benches/primitives/` | ngspice benches that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |

@@ -105,6 +105,24 @@ A capacitor array is a grid of square cap_cmim units from the kit's PCell, with 
 
 A member is a finger set with one gate net and one set of diffusion nets, or a chain of bars or units between the same labelled nets. A missing or unreadable file and a cell with no devices fail. `make check-layout` runs the check with `--primitives build/gds` on every catalogued cell. A standalone ring cell holds no device, so only its ring is judged there, by the same ring rule that `tests/test_ring.py` uses.
 
+## Kit-rule check
+
+`python3 -m wrasse.check.rules GDS ...` measures two kit rules on each layout, beside the kit's DRC deck, and prints one line for each rule and cell with the measured figure and where it lies. `make check-rules` runs it with `--primitives build/gds` on every signed-off cell, `route_demo` included. A missing, unreadable or garbled file, a file without exactly one top cell and a missing kit fail.
+
+| Rule | Passes when |
+|---|---|
+| `LU.b` | every point of N+ diffusion outside a well lies within 20 um of a p+ substrate tie |
+| `M1.e` | Metal1 lines keep 0.22 um from a line wider than 0.3 um over a parallel run above 1 um |
+| `M2.e` to `M5.e` | the same with 0.24 um beside a line wider than 0.39 um |
+| `M1.f` to `M5.f` | 0.6 um beside a line wider than 10 um over a run above 10 um |
+| `TM2.bR` | 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um, inductor areas aside |
+
+The values come from the kit's rule file, and `TM2.bR`, which that file lacks, from the deck's own rule file. Where both hold a value they must agree. N+ and ties are derived as the deck derives them. The tie distance is measured to a 512-sided polygon inside each circle, so a diagonal distance reads up to 2 nm high, which errs towards failing.
+
+The check is stricter than the deck in two places, both seen on the cases of `tests/cases/rule_cases.py`. The deck measures each metal against only the wide part of itself, so two wide lines that face each other are never flagged. A `signoff run` with only drc on the case of two 0.4 um Metal2 lines 0.235 um apart over 5 um passed it, while the case of a 0.2 um line beside a 0.4 um one failed `M2.e`. The check adds the wide-to-wide spacing. The deck's `LU.b` flags an N+ shape only when no part of it lies near a tie, while the check takes the farthest part of every shape, as the rule is written. The check also does not see a line between two wide lines for the wide-to-wide part, which matters only for `M1.f`, and no case covers it.
+
+`tests/test_rules.py` holds the check to a hand measurement on `mirror_n_s`. Its row's N+ spans y 0 to 1 um inside a tie opening from y -4.2 to 2.8 um, so the farthest N+ point is 2.8 um from the top strip, and the check reads 2.800 um.
+
 ## Mirror bench
 
 `benches/primitives/mirrors.sp` diode-connects each reference and feeds it the current in the table above. A follower source holds both outputs at the reference's drain voltage. The bench prints `ratio_err_pct`, the output current over the nominal ratio times the reference current, less one, in percent, once for each output. `tests/test_mirrors.py` draws O2 of `mirror_n_s` and `mirror_p_s` 1% wide in a schematic case and expects the figure to move by about +1%. It moves by +1.04% for NMOS and +0.89% for PMOS at tt.
@@ -139,6 +157,6 @@ The run `signoff run signoff/primitives.toml` of this release gave these figures
 | `resistor_ratio` (binding) | -0.5 to 0.5 % | -0.026 to 0.002 % over all seven corners |
 | `capacitor_ratio` (binding) | -1 to 1 % | -0.062 to 0.174 % over all seven corners |
 
-The same run's `faults` check caught both planted layout faults, and `make check-layout` passes on all 24 primitives.
+The same run's `faults` check caught both planted layout faults and the router fault of `doc/router.md`. `make check-layout` passes on all 24 primitives and on `route_demo`. `make check-rules` passes on the same 25 cells. Its largest `LU.b` distance is 8.2 um, in `mirror_n_l`, and the Metal5 plates of the capacitor arrays stand exactly at the 0.6 um of `M5.f`.
 
 The largest offset, 8.6 uV on `pair_id_s`, was not traced to its cause. The rings pass drc and pex. signoff's lvs refuses a cell with no device, so the rings' lvs items are pending with a `tool:` reason, and `tests/test_ring.py` checks instead that each ring is one closed, connected and labelled net.
