@@ -17,11 +17,17 @@ setup:
 # Layouts of every primitive and of the routed test cell
 layouts: primitives route
 
+# The kit's PCell library writes fixed file names into the temporary folder
+# and deletes them, so concurrent runs need a folder each
 primitives:
-	klayout -zz -r layout/primitives.py -rd out=build/gds
+	@mkdir -p build/tmp
+	folder=$$(mktemp -d -p build/tmp) && TMPDIR=$$PWD/$$folder klayout -zz -r layout/primitives.py -rd out=build/gds; \
+	status=$$?; rm -rf $$folder; exit $$status
 
 route:
-	klayout -zz -r layout/route_demo.py -rd out=build/gds
+	@mkdir -p build/tmp
+	folder=$$(mktemp -d -p build/tmp) && TMPDIR=$$PWD/$$folder klayout -zz -r layout/route_demo.py -rd out=build/gds; \
+	status=$$?; rm -rf $$folder; exit $$status
 
 # Schematics, written to build/ and compared with the committed ones
 netlists:

@@ -22,6 +22,8 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # Give the kit's PCell library a temporary folder of its own
+    environment["TMPDIR"] = str(tmp_path_factory.mktemp("kit"))
     for script in ("primitives.py", "route_demo.py"):
         print(f"drawing with klayout layout/{script}", file=sys.stderr)
         result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / script),

@@ -221,6 +221,9 @@ def test_route_demo_builds_and_passes_the_layout_check(tmp_path):
     print("drawing route_demo with klayout")
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # Give the kit's PCell library a temporary folder of its own
+    (tmp_path / "kit").mkdir()
+    environment["TMPDIR"] = str(tmp_path / "kit")
     stale = tmp_path / "route_demo.gds"
     stale.write_text("stale")
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "route_demo.py"),
