@@ -6,9 +6,9 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
 
-.PHONY: all setup layouts primitives route netlists cells check-layout check-rules test signoff clean
+.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules test signoff clean
 
-all: setup layouts netlists
+all: setup layouts netlists sizing
 
 # Debian and PyPI packages
 setup:
@@ -42,12 +42,19 @@ check-layout:
 check-rules:
 	$(PYTHON) -m wrasse.check.rules --primitives build/gds
 
+# gm/ID tables, the feasibility map, build/sizing/buffer.json and doc/sizing.md
+sizing: build/sizing/buffer.json
+
+build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.toml
+	$(PYTHON) -m wrasse.sizing.gmid build/sizing
+	$(PYTHON) -m wrasse.sizing.report build/sizing
+
 # Rewrite the committed schematics
 cells:
 	$(PYTHON) -m wrasse.netlist cells
 
 # Tests; pytest's exit 5 (nothing collected) fails too
-test: setup
+test: setup sizing
 	$(PYTHON) -m pytest -v -s
 
 signoff: all

@@ -23,13 +23,13 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - A 500 kOhm rppd bar into 60 fF has its -3 dB point at 1.65 MHz. With the pair's gate on that node the phase margin falls to 10 to 20 deg.
      - R is sized from the pole, at 4 times the highest UGB or more (about 50 to 60 kOhm). The shift current grows to about 15 uA a side, so the output stage is class AB.
-     - Not built yet. The sizing test of the pole rule against an ``.ac`` run comes with the sizing (issue 5), and the ``openloop`` and ``loop`` benches with the buffer.
+     - The sizing's ``adapter_pole`` rule. ``tests/test_devices.py::test_pole_matches_ac`` holds the pole formula within 10% of an ngspice ``.ac`` run of a 1 x 210 um bar into its node, and ``tests/test_sizing.py::test_adapter_pole_of_chosen_bar`` does the same for the chosen bar. In the ``make sizing`` run of this release the chosen point misses the rule by 17.1 MHz at ss_cold (``doc/sizing.md``). The ``openloop`` and ``loop`` benches come with the buffer.
    * - 2
      - The offset budget dropped a factor of sqrt(2).
      - serious
      - The offset at 1.0 V is 0.65 V times the difference of two independent I x R products. At 0.1% for the resistor and 0.2% for the sink the adapter alone reaches 6.2 mV at 3 sigma.
      - The budget is set on the difference, 0.17% for each product at most and 0.13% as the target.
-     - Not built yet. The sizing test against a 30-sample Monte Carlo run comes with the sizing (issue 5), and the ``offset`` row with the buffer.
+     - The sizing's ``adapter_offset`` rule takes the difference of the two products. ``tests/test_devices.py::test_offset_matches_monte_carlo`` holds it against a 30-sample Monte Carlo run of one bar and sink, in a window of 0.78 to 1.30 that a missing or an extra sqrt(2) falls outside. The ``offset`` bench comes with the buffer.
    * - 3
      - The input current is large at the ends of the common-mode range.
      - serious
@@ -41,19 +41,19 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - The output source charges 5.9 pF at ss with a current that falls at Vsd = 0.3 V, and 48 uA gives 8.0 to 8.1 V/us.
      - A class-AB output stage, and a budget rule on I(Vsd = 0.3 V) / (CL + Cc + C_par).
-     - Not built yet. The ``slew`` bench at the ss corners comes with the buffer.
+     - The sizing predicts ``slew_rise`` and ``slew_fall`` from the output device's current at 0.3 V across it over the load, Cc and its drains (``doc/sizing.md``, Model). ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests each slew row at its limit. The ``slew`` bench at the ss corners comes with the buffer.
    * - 5
      - The adapter cannot follow a step across Vref.
      - serious
      - A full-scale step needs the sink gates to move at about 1.5 V/us, which a 2 uA error-amplifier output cannot do. The rising slew stalls at about 2 V/us at ss_cold.
      - A class-AB or follower output on the error amplifier, 10 uA peak or more.
-     - Not built yet. The ``slew`` and ``settle`` benches at ss_cold come with the buffer.
+     - The sizing's ``adapter_slew`` rule compares the error amplifier's 10 uA peak with the current that the sinks' gates need. ``tests/test_sizing.py::test_compared_rule_just_inside_and_just_past`` tests it at its limit. In the ``make sizing`` run of this release the chosen point misses it by 29.1 uA at ff_hot. The ``slew`` and ``settle`` benches at ss_cold come with the buffer.
    * - 6
      - The shift sinks leave saturation at 125 C.
      - serious
      - A 250 um2 sink at 1.6 uA and Vds = 0.35 V has a vdsat of 0.36 to 0.37 V at ss_hot and ff_hot, and the adapter passes only 0.71 of the signal.
      - Sinks sized for a vdsat of 0.25 V or less at 125 C, or degenerated with rppd, and Vref as high as the pair allows.
-     - Not built yet. The sink-saturation rule comes with the sizing (issue 5), and ``openloop`` at the hot corners with the buffer.
+     - The sizing's ``sink_saturation`` rule at 125 C, which every point of the sizing map must keep. ``tests/test_sizing.py::test_compared_rule_just_inside_and_just_past`` tests it at its limit. The chosen point keeps 11.7 mV at ff_hot. ``openloop`` at the hot corners comes with the buffer.
    * - 7
      - No PMOS mirror primitive.
      - minor
@@ -71,7 +71,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - minor
      - kT/C on each shifted node gives about 200 uV at the output, over the 155 uV stretch row.
      - A noise line in the sizing budget. The stretch row is measured and, if unmet, recorded with this analysis.
-     - Not built yet. The ``noise`` bench comes with the buffer. See also case 2 of the second review.
+     - The sizing's ``noise`` rule, tested against hand sums in ``tests/test_sizing.py``. It predicts 414 uV at ss_cold for the chosen point, so the stretch row stands unmet (``doc/sizing.md``). The ``noise`` bench comes with the buffer. See also case 2 of the second review.
    * - 10
      - Two planted faults could not fail as written.
      - minor
@@ -88,7 +88,7 @@ The eleven findings of the review of the architecture, made before any design wo
 Second review
 -------------
 
-Two cases found by reading the plan and the specification, without simulation. Neither part that they concern is built, so no simulation could show them yet. The rule of each is written into the part's description below, and the case stands in ``signoff/pending`` as a ``miss:`` row.
+Two cases found by reading the plan and the specification, without simulation. The benches that they concern are not built, so no simulation has shown them yet. The sizing's noise rule now counts the shift sinks of case S2, and its prediction confirms the size of that case. The rule of each case is written into the part's description below, and the case stands in ``signoff/pending`` as a ``miss:`` row.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Two cases found by reading the plan and the specification, without simulation. N
      - serious
      - At 1.15 V a sink carries 14.5 uA with a vdsat of 0.25 V, so gm is 116 uS. Two sinks through 55 kOhm give 2 x 4kT x 2/3 x gm x R^2 = 7.8e-15 V^2/Hz, about 275 uV over 9.7 MHz, against 133 uV from the resistors. The total of about 305 uV is twice the 155 uV row. The ``noise`` bench runs only at 0.6 V, where the shift current is 4.5 uA.
      - The sizing noise rule counts the sinks' noise. The ``noise`` bench prints ``out_rms_uv`` at 0.05, 0.6 and 1.15 V, each judged against the row, and the front end's SNDR budget takes the worst of the three.
-     - Not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
+     - The sizing's ``noise`` rule counts the sinks, tested by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
 
 Review of the added rules
 -------------------------
@@ -151,19 +151,19 @@ The rules that the second review's cases add to the plan were read by one fresh 
      - serious
      - With gm/ID of about 8 and R = 55 kOhm at 1.15 V and 27 C, the sinks give about 247 uV and the resistors 120 uV, 274 uV in all (316 uV at 125 C). Since gm x R^2 = (gm/ID) x V_shift x R, meeting 155 uV needs R of 17.5 kOhm or less and 2 x 46 uA of shift current, against the 80 uA ``supply_current`` row.
      - None in the plan. ``noise`` is a stretch row, so it is measured and printed. The sizing (issue 5) records this analysis as the first attempt on the row, and the front end's SNDR budget carries about 274 to 316 uV.
-     - Not built yet. Row ``miss:noise_shift_sinks``.
+     - The sizing predicts 358 to 414 uV over the corners at its chosen point (``doc/sizing.md``), and the map records this as the first attempt on the rows that it cannot close. The bench is not built yet. Row ``miss:noise_shift_sinks``.
    * - R5
      - Below Vref the rule counts the wrong devices.
      - serious
      - Below Vref the extra path reverses the shift current, and the PMOS sources' drains sit on ``vip`` and ``vin``. At 0.05 V with 5.5 uA and a PMOS gm/ID of 10 the true figure is about 207 uV, where the rule predicts about 120 uV.
      - The rule counts every device with a drain on ``vip`` or ``vin`` in both adapter modes, standing current included, each adding 4kT x gamma x gm x R^2.
-     - Not built yet. Row ``miss:noise_both_modes``.
+     - The sizing's ``noise`` rule counts the PMOS sources below Vref, tested at 0.05 V by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_both_modes``.
    * - R6
      - The noise formula needs its terms qualified.
      - minor
      - A sink degenerated by rppd has an effective Gm of gm / (1 + gm Rs), and bare gm overstates its noise by about 35% at Rs = 6.9 kOhm. At 125 C the noise power is 33% higher than at 27 C. The hold switch adds kT/C of 29 to 33 uV, which no buffer bench includes.
      - The rule uses the effective Gm and the corner temperature, and the front end's SNDR budget adds the hold switch's kT/C.
-     - Not built yet. Part of row ``miss:noise_shift_sinks``.
+     - The sizing's ``noise`` rule uses Gm / (1 + gm Rs) and the corner's temperature, tested with degenerated sinks by ``tests/test_sizing.py::test_noise_rule_divides_a_degenerated_sink``. The front end's SNDR budget is not built yet. Part of row ``miss:noise_shift_sinks``.
 
 Planted faults of the layout check
 ----------------------------------

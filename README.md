@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, and a script that measures two kit rules on every signed-off layout.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, a script that measures two kit rules on every signed-off layout, and the buffer's sizing from equations and the kit's own devices.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root, you need two commands.
 | Build every layout and netlist and sign off the primitives | `make signoff` |
 | Run the tests | `make test` |
 
-Both install what they use first (`.ci/setup`): the Debian packages `make`, `patch` and `python3-venv`, and the PyPI packages numpy, scipy, sympy, spicelib, pytest and klayout in `.venv`. Every package that the project names is served by its registry, so none is replaced.
+Both install what they use first (`.ci/setup`): the Debian packages `make`, `patch` and `python3-venv`, and the PyPI packages numpy, scipy, sympy, spicelib, pytest and klayout in `.venv`. Every package that the project names is served by its registry, so none is replaced. The sizing runs ngspice through spicelib with two changes. spicelib starts ngspice with `-D ngbehavior=kiltpsa`, which reads the kit's `.lib` sections as plain includes, so the project's runner turns that mode off. Each sizing worker also sets `PDK=ihp-sg13g2` itself, since spicelib hands ngspice the caller's environment, where `PDK` may name another kit.
 
 The machine must also give you these tools, which no registry serves.
 
@@ -19,7 +19,7 @@ The machine must also give you these tools, which no registry serves.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | KLayout (`klayout`) | draws the layouts with the kit's SG13_dev PCells |
-| ngspice | the tests' own simulations |
+| ngspice | the tests' own simulations and the sizing's gm/ID tables |
 | Magic and Netgen | used by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | the only process kit used |
 
@@ -41,15 +41,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The primitives and their benches are described in `doc/primitives.md`, and the router and `route_demo` in `doc/router.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group. `make check-rules` runs `python3 -m wrasse.check.rules` on every signed-off cell, which measures the kit's latch-up rule `LU.b` and its wide-line spacing rules beside the kit's DRC deck.
 
+## Sizing
+
+`make sizing` sizes the buffer. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, sizes every device of the buffer over a map of shift resistance, Vref, Cc and output current, and writes the chosen design to `build/sizing/buffer.json` and the report to `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. No point of the map closes every binding row yet, which `doc/sizing.md` and the row `miss:sizing_closure` of `signoff/pending` record.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `spice.py` |
+| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `sizing/`, `spice.py` |
 | `layout/primitives.py` | draws every primitive, run as `klayout -zz -r layout/primitives.py` |
 | `layout/route_demo.py` | routes `route_demo`, run as `klayout -zz -r layout/route_demo.py` |
 | `cells/` | generated schematics (`make cells` rewrites them) |
 | `benches/primitives/` | ngspice benches that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | the primitives' description and the design-review table |
+| `doc/` | the primitives' and the router's description, the generated sizing report and the design-review table |
