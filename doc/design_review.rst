@@ -111,7 +111,7 @@ Two cases found by reading the plan and the specification, without simulation. T
      - serious
      - At 1.15 V a sink carries 14.5 uA with a vdsat of 0.25 V, so gm is 116 uS. Two sinks through 55 kOhm give 2 x 4kT x 2/3 x gm x R^2 = 7.8e-15 V^2/Hz, about 275 uV over 9.7 MHz, against 133 uV from the resistors. The total of about 305 uV is twice the 155 uV row. The ``noise`` bench runs only at 0.6 V, where the shift current is 4.5 uA.
      - The sizing noise rule counts the sinks' noise. The ``noise`` bench prints ``out_rms_uv`` at 0.05, 0.6 and 1.15 V, each judged against the row, and the front end's SNDR budget takes the worst of the three.
-     - The sizing's ``noise`` rule counts the sinks, tested by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
+     - The case holds. An ngspice ``.noise`` of one chosen branch (55 kOhm bar and sink) at 1.15 V and tt gives 5.2e-15 V^2/Hz at 1 MHz, where the bar alone gives 0.91e-15 (``tests/test_sizing.py::test_branch_noise_against_ngspice``). The sizing's ``noise`` rule counts the sinks, tested by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
 
 Review of the added rules
 -------------------------

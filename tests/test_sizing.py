@@ -256,3 +256,29 @@ def test_noise_rule_divides_a_degenerated_sink(tables, models):
           f"rule {figures['noise_high_v'] * 1e6:.1f} uV, bare gm {bare * 1e6:.1f} uV")
     assert figures["noise_high_v"] == pytest.approx(hand, rel=0.01)
     assert figures["noise_high_v"] < bare
+
+
+def test_branch_noise_against_ngspice(sized, tables, models, tmp_path):
+    print("noise density of one adapter branch at 1.15 V, the rule's term against ngspice .noise")
+    kit_models = __import__("wrasse.pdk", fromlist=["Kit"]).Kit().models
+    sink, bar = sized["devices"]["sink"], sized["devices"]["shift"]
+    figures = sized["corners"]["tt"]
+    deck = tmp_path / "noise.sp"
+    deck.write_text(devices_benches.branch_noise(kit_models, bar["length"], sink["width"], sink["length"],
+                                                 sink["fingers"], 1.15, figures["vref"], 1e6))
+    found = spice.run(deck, [], tmp_path / "run")
+    simulated = found["node_density"][-1]
+    # The rule's branch term: the bar's 4kTR and the sink's 4kT gamma gm through R squared
+    corner = buffer.typical(tables.corners)
+    design = buffer.size(Point(**sized["point"]), tables, models)
+    resistance = figures["shift_resistance"]
+    current = (1.15 - figures["vref"]) / resistance
+    gm = buffer.operating(tables, corner, design.devices["sink"], current).gm_id * current
+    kt = 1.380649e-23 * (corner.temp + 273.15)
+    rule = 4 * kt * resistance + 4 * kt * (2 / 3) * gm * resistance ** 2
+    bar_only = 4 * kt * resistance
+    print(f"sink gm: ngspice {found['sink_gm'][-1] * 1e6:.1f} uS, tables {gm * 1e6:.1f} uS")
+    print(f"density at 1 MHz: ngspice {simulated:.3e} V^2/Hz, rule {rule:.3e}, bar alone {bar_only:.3e}, "
+          f"ratio {simulated / rule:.3f}")
+    # The rule's gamma of 2/3 lies above the kit model's, so the rule may overstate by up to a quarter
+    assert 0.75 <= simulated / rule <= 1.05

@@ -281,7 +281,9 @@ TEXT = {
         "output's drains.",
         "- The noise counts both bars, the sinks above Vref and the sources below it through R "
         "squared, and the pair with its folding stage, over pi/2 times the UGB, at inputs of 0.05, "
-        "0.6 and 1.15 V.",
+        "0.6 and 1.15 V. Each device adds 4kT x 2/3 x gm, which overstates an ngspice `.noise` of "
+        "one chosen branch at 1.15 V and tt by about a fifth in power "
+        "(`tests/test_sizing.py::test_branch_noise_against_ngspice`).",
         "- A device longer than 8 um, the tables' longest, is looked up at 8 um and the same W/L, with "
         "its gate capacitance and output conductance scaled as for a long channel.",
     ],

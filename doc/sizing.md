@@ -115,5 +115,5 @@ No point of the map closes every binding row, so the chosen point is the one tha
 - The offset adds the adapter's I x R difference with the sinks' output conductance, the pair, and the folding sinks and load referred to the input, at inputs of 0.2 and 1.0 V. Mismatch coefficients are read from the kit's statistical model files.
 - Vref above 0.35 V becomes source degeneration of the shift sinks, in rppd, which divides their mismatch by 1 + gm Rs.
 - Slew on each edge is the smaller of the tail over Cc and the output device's current at a gate drive of 1 V and 0.3 V across it, less the branch current, over the load, Cc and the output's drains.
-- The noise counts both bars, the sinks above Vref and the sources below it through R squared, and the pair with its folding stage, over pi/2 times the UGB, at inputs of 0.05, 0.6 and 1.15 V.
+- The noise counts both bars, the sinks above Vref and the sources below it through R squared, and the pair with its folding stage, over pi/2 times the UGB, at inputs of 0.05, 0.6 and 1.15 V. Each device adds 4kT x 2/3 x gm, which overstates an ngspice `.noise` of one chosen branch at 1.15 V and tt by about a fifth in power (`tests/test_sizing.py::test_branch_noise_against_ngspice`).
 - A device longer than 8 um, the tables' longest, is looked up at 8 um and the same W/L, with its gate capacitance and output conductance scaled as for a long channel.
