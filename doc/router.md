@@ -59,6 +59,6 @@ The run `signoff run signoff/primitives.toml` of this release passed drc, lvs an
 | Vias between routing layers | 55 |
 | Cuts onto pins | 31 |
 | Shield pieces | 6, each tied to the ring at both ends |
-| Router run time | 2.9 to 9.1 s of processor time |
+| Router run time | 2.9 to 9.7 s of processor time |
 
-The run time is the range that `make route` printed in the runs of this release on the 8-core machine that CI ran on. One clean-clone CI run printed 9.1 s, and the next 8.4 s. `tests/test_router.py` routes small cases from `tests/cases/route_cases.py` (a straight net, a net that changes layers, two crossing nets, a shielded net, a walled-in net, an unknown pin and instance, and overlapping cells) and draws `route_demo` once.
+The run time is the range that `make route` printed in the runs made while this release was built, on the 8-core machine that CI ran on. It varies by a factor of three from run to run. `tests/test_router.py` routes small cases from `tests/cases/route_cases.py` (a straight net, a net that changes layers, two crossing nets, a shielded net, a walled-in net, an unknown pin and instance, and overlapping cells) and draws `route_demo` once.
