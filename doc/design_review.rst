@@ -184,7 +184,7 @@ Extraction sees neither a lost guard ring nor a device off its centroid, so the 
      - Finding 7: a mirror or pair that loses its ring fails the ring rule.
    * - ``pair_off_centroid``
      - The lower row of ``pair_cc_m`` starts B A B A, so one A unit of two fingers changes places with its B neighbour.
-     - ``1380.0 nm between g1(d1,s) and g2(d2,s)``, half a unit pitch of 2.76 um, as the unit positions give by hand.
+     - ``1380.0 nm between g1(d1,s) and g2(d2,s)``, half a unit pitch of 2.76 um, as a calculation from the unit positions gives.
      - Finding 7: the centroid rule that every pair and mirror passes.
 
 Planted fault of the router

@@ -20,7 +20,7 @@ BENCH = ROOT / "benches" / "primitives" / "capacitors.sp"
 CELLS = ["caparray_s", "caparray_m", "caparray_l"]
 PINS = {"a": "TopMetal2", "b": "TopMetal2", "bot": "Metal4", "sub": "Metal1"}
 
-# Active units (ABBA x 2 rows, BABAB x 4, BABBAB x 6), counted by hand
+# Active units (ABBA x 2 rows, BABAB x 4, BABBAB x 6), counted from the row patterns
 ACTIVE = {"caparray_s": 4 * 2, "caparray_m": 5 * 4, "caparray_l": 6 * 6}
 # Active units plus the dummy ring, 2 (columns + 2) + 2 rows
 UNITS = {"caparray_s": 8 + 16, "caparray_m": 20 + 22, "caparray_l": 36 + 28}

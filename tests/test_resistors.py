@@ -23,7 +23,7 @@ BENCH = ROOT / "benches" / "primitives" / "resistors.sp"
 CELLS = ["resarray_s", "resarray_m", "resarray_l"]
 PORTS = {"a1", "a2", "b1", "b2", "sub"}
 
-# Unit bars of a and b plus two dummies, counted by hand
+# Unit bars of a and b plus two dummies, counted from the arrays' patterns
 BARS = {"resarray_s": 2 + 4 + 2, "resarray_m": 2 + 2 + 2, "resarray_l": 8 + 8 + 2}
 # Nominal b over a, as the bench's table states
 RATIOS = {"resarray_s": 2.0, "resarray_m": 0.25, "resarray_l": 1.0}

@@ -1,5 +1,5 @@
 * mirror_n_s with output O2 drawn 1% wide
-* Written by hand for tests/test_mirrors.py: the ratio error of O2 must be
+* Written for tests/test_mirrors.py, not generated: the ratio error of O2 must be
 * about +1% and that of O1 must not move.
 .subckt mirror_n_s dr d1 d2 g s sub
 XR dr g s sub sg13_lv_nmos w=4u l=2u ng=4
