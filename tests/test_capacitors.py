@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +15,8 @@ from wrasse.primitives import capacitor
 from wrasse.primitives.capacitor import ArraySize
 
 from cases import capacitor_skew
+from shared import library_file, merged_region, read_top
+from shared import schematics as shared_schematics
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "capacitors.sp"
@@ -40,33 +43,19 @@ def unit_farads(width_um, length_um):
     return CJ * width_um * length_um + 2 * CJSW * (width_um + length_um)
 
 
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    (top,) = layout.top_cells()
-    assert top.name == name
-    return layout, top
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    assert index is not None, f"no layer {layer}"
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 # Built cells
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_pins_and_units(built, kit, name):
-    layout, top = read(built, name)
+    layout, top = read_top(built, name)
     for port, metal in PINS.items():
         index = layout.find_layer(*kit.layer(metal, "text"))
         points = [shape.text.trans.disp.to_p() for shape in top.shapes(index).each()
                   if shape.is_text() and shape.text.string == port]
-        drawn = region(layout, top, kit.layer(metal))
+        drawn = merged_region(layout, top, kit.layer(metal))
         assert any(drawn.interacting(db.Region(db.Box(point, point).enlarged(1))).count()
                    for point in points), f"{port} is not on {metal}"
-    units = region(layout, top, kit.layer("MIM")).count()
+    units = merged_region(layout, top, kit.layer("MIM")).count()
     print(f"{name}: pins on metal, {units} MIM units, {UNITS[name]} expected")
     assert units == UNITS[name]
 
@@ -129,24 +118,14 @@ def test_non_string_pcell_parameter_fails():
 
 # Bench on schematics
 
+schematics = partial(shared_schematics, cells=CELLS, write=capacitor_skew.write)
+
+
 @pytest.fixture(scope="module")
 def models(tmp_path_factory, kit):
     """The kit's typical cap models, since cap_cmim is not in the MOS library that wrasse.spice loads."""
     path = tmp_path_factory.mktemp("models") / "capacitor_models.spice"
-    path.write_text(f".lib {kit.models / 'cornerCAP.lib'} cap_typ\n")
-    return path
-
-
-def schematics(folder, replace=None):
-    cells = []
-    for name in CELLS:
-        if replace and replace[0] == name:
-            cells.append(capacitor_skew.write(folder, *replace))
-        else:
-            path = folder / f"{name}.spice"
-            path.write_text(netlist.schematic(name))
-            cells.append(path)
-    return cells
+    return library_file(path, kit.models / "cornerCAP.lib", "cap_typ")
 
 
 def test_bench_follows_skew(tmp_path, models):

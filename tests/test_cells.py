@@ -8,6 +8,8 @@ import pytest
 from wrasse import netlist
 from wrasse.primitives import catalog, mirror, pair
 
+from shared import read_top
+
 ROOT = Path(__file__).resolve().parent.parent
 PAIR_PINS = {"d1", "d2", "g1", "g2", "s", "w"}
 
@@ -32,17 +34,9 @@ def gates(layout, cell):
     return (poly & active).merged().count()
 
 
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    (top,) = layout.top_cells()
-    assert top.name == name
-    return layout, top
-
-
 @pytest.mark.parametrize("name", list(catalog.RINGS))
 def test_ring_cell(built, name):
-    layout, top = read(built, name)
+    layout, top = read_top(built, name)
     kind, _ = catalog.RINGS[name]
     assert {"sub", "w"} & labels(layout, top) == {"sub" if kind == "sub" else "w"}
     assert gates(layout, top) == 0
@@ -50,7 +44,7 @@ def test_ring_cell(built, name):
 
 @pytest.mark.parametrize("name", list(catalog.PAIRS))
 def test_pair_cell(built, name):
-    layout, top = read(built, name)
+    layout, top = read_top(built, name)
     style, size = catalog.PAIRS[name]
     assert PAIR_PINS <= labels(layout, top)
     # Every device finger plus one dummy at each end of every row
@@ -80,7 +74,7 @@ def test_unknown_cell_fails():
 
 @pytest.mark.parametrize("name", list(mirror.CELLS))
 def test_mirror_cell(built, name):
-    layout, top = read(built, name)
+    layout, top = read_top(built, name)
     kind, size = mirror.CELLS[name]
     assert set(mirror.ports(kind)) <= labels(layout, top)
     # Every unit's two fingers plus one dummy at each end of every row

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
@@ -17,6 +18,8 @@ from wrasse.primitives import resistor
 from wrasse.primitives.resistor import ArraySize, Resistor
 
 from cases import resistor_skew
+from shared import library_file, merged_region, read_top
+from shared import schematics as shared_schematics
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "resistors.sp"
@@ -49,20 +52,6 @@ def unit_ohms(width, length, postsim):
     return RSH * length / (width + WIDTH_OFFSET) + 2 * end
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    assert index is not None, f"no layer {layer}"
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / f"{name}.gds"))
-    (top,) = layout.top_cells()
-    assert top.name == name
-    return layout, top
-
-
 def labels(layout, cell):
     """Every text in the cell with its point."""
     found = {}
@@ -78,10 +67,10 @@ def labels(layout, cell):
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_has_pins_on_metal(built, name):
     print(f"pins of {name}")
-    layout, top = read(built, name)
+    layout, top = read_top(built, name)
     texts = labels(layout, top)
     assert PORTS <= set(texts)
-    metal = region(layout, top, METAL1) + region(layout, top, (10, 0))
+    metal = merged_region(layout, top, METAL1) + merged_region(layout, top, (10, 0))
     for port in PORTS:
         assert any(metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count()
                    for point in texts[port]), f"{port} is not on metal"
@@ -89,8 +78,8 @@ def test_cell_has_pins_on_metal(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_bar_count(built, name):
-    layout, top = read(built, name)
-    bars = region(layout, top, POLYRES).count()
+    layout, top = read_top(built, name)
+    bars = merged_region(layout, top, POLYRES).count()
     print(f"{name}: {bars} bars, {BARS[name]} expected")
     assert bars == BARS[name] == resistor.bar_count(resistor.CELLS[name])
 
@@ -100,12 +89,12 @@ def test_dummies_tied_to_ring(built, name):
     """Both heads of the end bars, and no other head, sit on the ring's Metal1."""
     print(f"dummy ties of {name}")
     report = rings.check(built / f"{name}.gds", "sub")
-    layout, top = read(built, name)
-    metal = region(layout, top, METAL1)
+    layout, top = read_top(built, name)
+    metal = merged_region(layout, top, METAL1)
     ring_box = db.Region(report["ring"])
     ring_metal = metal.interacting(ring_box - ring_box.sized(-1000))
-    heads = region(layout, top, CONT) & region(layout, top, GATPOLY)
-    bars = sorted(region(layout, top, POLYRES).each(), key=lambda bar: bar.bbox().left)
+    heads = merged_region(layout, top, CONT) & merged_region(layout, top, GATPOLY)
+    bars = sorted(merged_region(layout, top, POLYRES).each(), key=lambda bar: bar.bbox().left)
     for index, bar in enumerate(bars):
         box = bar.bbox()
         column = db.Region(db.Box(box.left, box.bottom - 2000, box.right, box.top + 2000))
@@ -185,24 +174,14 @@ def test_non_string_pcell_parameter_fails():
 
 # Bench on schematics
 
+schematics = partial(shared_schematics, cells=CELLS, write=resistor_skew.write)
+
+
 @pytest.fixture(scope="module")
 def models(tmp_path_factory, kit):
     """The kit's typical resistor models, which wrasse.spice does not load itself."""
     path = tmp_path_factory.mktemp("models") / "resistor_models.spice"
-    path.write_text(f".lib {kit.models / 'cornerRES.lib'} res_typ\n")
-    return path
-
-
-def schematics(folder, replace=None):
-    cells = []
-    for name in CELLS:
-        if replace and replace[0] == name:
-            cells.append(resistor_skew.write(folder, *replace))
-        else:
-            path = folder / f"{name}.spice"
-            path.write_text(netlist.schematic(name))
-            cells.append(path)
-    return cells
+    return library_file(path, kit.models / "cornerRES.lib", "res_typ")
 
 
 def test_bench_follows_skew(tmp_path, models):
