@@ -18,3 +18,12 @@ def read(path, error=RuntimeError):
     if len(tops) != 1:
         raise error(f"{path} has {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+def merged(layout, cell, layer):
+    """Every shape of one (layer, datatype) under the cell, flat and merged; empty where the file lacks it."""
+    import klayout.db as db
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()

@@ -17,12 +17,7 @@ def read(path):
 
 
 def region(layout, cell, name):
-    import klayout.db as db
-    layer, datatype = LAYERS[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return gds.merged(layout, cell, LAYERS[name])
 
 
 def check(path, label):

@@ -108,12 +108,7 @@ def read(path):
 
 def region(layout, cell, kit, name, purpose="drawing"):
     """All shapes of one kit layer under a cell, flat and merged."""
-    import klayout.db as db
-    layer, datatype = kit.layer(name, purpose)
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return gds.merged(layout, cell, kit.layer(name, purpose))
 
 
 def um(layout, value):
