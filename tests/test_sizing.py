@@ -7,8 +7,10 @@ from pathlib import Path
 import pytest
 
 from wrasse import spice
+from wrasse.pdk import Kit
 from wrasse.sizing import budget, buffer, gmid, report
 from wrasse.sizing.buffer import COMPARED, ROWS, RULES, Point, SizingError, Tables
+from wrasse.sizing.corners import CornerError, specs
 from wrasse.sizing.corners import read as read_corners
 from wrasse.sizing.devices import Models
 
@@ -17,6 +19,7 @@ from cases import devices_benches
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SIZING = ROOT / "build" / "sizing" / "buffer.json"
+BOLTZMANN = 1.380649e-23
 
 
 @pytest.fixture(scope="session")
@@ -58,6 +61,43 @@ def test_rule_just_inside_and_just_past(rule):
     past = rule.limit - step if rule.sense == "min" else rule.limit + step
     print(f"{rule.name}: {inside:g} inside, {past:g} past the limit {rule.limit:g}")
     assert rule.margin(inside) > 0 > rule.margin(past)
+
+
+def test_rows_take_their_limits_from_the_specification():
+    print("binding rows and the noise rule against signoff/buffer.limits.toml")
+    found = specs()
+    for rule in ROWS + [buffer.RULES[-1]]:
+        spec = found[rule.name]
+        print(f"{rule.name}: {rule.sense} {rule.limit:g}, spec {spec.get('min')} to {spec.get('max')} {spec['unit']}")
+        assert rule.limit / rule.scale == pytest.approx(spec[rule.sense])
+    # The offset row is two-sided and keeps its upper limit
+    assert next(rule for rule in ROWS if rule.name == "offset").sense == "max"
+    assert buffer.OFFSET_POINTS == (0.2, 1.0)
+
+
+@pytest.mark.parametrize("spec, message", [
+    ({"name": "x", "min": 5, "unit": "furlong"}, "unit 'furlong'"),
+    ({"name": "x", "unit": "MHz"}, "no numeric min"),
+    ({"name": "x", "max": "80", "unit": "uA"}, "no numeric max"),
+    ({"name": "x", "max": True, "unit": "uA"}, "no numeric max"),
+])
+def test_garbled_spec_fails(spec, message):
+    with pytest.raises(SizingError, match=message):
+        buffer.spec_rule(spec, "figure")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no limits file"),
+    ("[[spec]\nname = 'x'\n", "cannot read"),
+    ("kind = 'analog'\n", "no \\[\\[spec\\]\\]"),
+    ("[[spec]]\nmin = 3\n", "'name' must be a non-empty string"),
+])
+def test_garbled_limits_fail_the_rows(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CornerError, match=message):
+        specs(path)
 
 
 def compared_figures(**changes):
@@ -179,7 +219,7 @@ def test_chosen_point_closes_every_binding_row(sized):
 
 def test_adapter_pole_of_chosen_bar(sized, tmp_path):
     print("adapter pole of the chosen rppd bar into its node capacitance, against ngspice .ac")
-    kit_models = __import__("wrasse.pdk", fromlist=["Kit"]).Kit().models
+    kit_models = Kit().models
     bar = sized["devices"]["shift"]
     node = sized["corners"]["tt"]["c_node"]
     deck = tmp_path / "pole.sp"
@@ -202,19 +242,23 @@ def test_drain_capacitance_estimate(tmp_path):
     assert buffer.DRAIN_CAP <= 1.5 * max(measured)
 
 
+def noise_terms(tables, corner, design, figures):
+    """kT, the shift resistance, the noise band and the first stage's input density of a hand sum."""
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    gm1 = figures["gm1"]
+    fold, load = (buffer.operating(tables, corner, design.devices[name]).gm_id * design.devices[name].current
+                  for name in ("fold", "load"))
+    stage = 2 * 4 * kt * (2 / 3) / gm1 * (1 + (fold + load) / gm1)
+    return kt, figures["shift_resistance"], math.pi / 2 * figures["ugb_hz"], stage
+
+
 def test_noise_rule_counts_every_device_on_the_shifted_nodes(tables, models):
     print("noise rule at 0.05 and 1.15 V against a hand sum of its terms")
     design = buffer.size(Point(55e3, 0.35, 1e-12, 16e-6), tables, models)
     corner = buffer.typical(tables.corners)
     figures = buffer.predict(design, tables, corner, models)
-    kt = 1.380649e-23 * (corner.temp + 273.15)
-    resistance = figures["shift_resistance"]
-    band = math.pi / 2 * figures["ugb_hz"]
+    kt, resistance, band, stage = noise_terms(tables, corner, design, figures)
     parts = design.devices
-    gm1 = figures["gm1"]
-    fold = buffer.operating(tables, corner, parts["fold"]).gm_id * parts["fold"].current
-    load = buffer.operating(tables, corner, parts["load"]).gm_id * parts["load"].current
-    stage = 2 * 4 * kt * (2 / 3) / gm1 * (1 + (fold + load) / gm1)
     for level, name, device in ((1.15, "noise_high_v", parts["sink"]), (0.05, "noise_low_v", parts["source"])):
         current = abs(level - figures["vref"]) / resistance
         gm = buffer.operating(tables, corner, device, current).gm_id * current
@@ -236,13 +280,7 @@ def test_noise_rule_divides_a_degenerated_sink(tables, models):
     assert "sink_resistor" in parts, "Vref 0.40 V must degenerate the sinks"
     corner = buffer.typical(tables.corners)
     figures = buffer.predict(design, tables, corner, models)
-    kt = 1.380649e-23 * (corner.temp + 273.15)
-    resistance = figures["shift_resistance"]
-    band = math.pi / 2 * figures["ugb_hz"]
-    gm1 = figures["gm1"]
-    fold = buffer.operating(tables, corner, parts["fold"]).gm_id * parts["fold"].current
-    load = buffer.operating(tables, corner, parts["load"]).gm_id * parts["load"].current
-    stage = 2 * 4 * kt * (2 / 3) / gm1 * (1 + (fold + load) / gm1)
+    kt, resistance, band, stage = noise_terms(tables, corner, design, figures)
     degeneration = models.bar(parts["sink_resistor"].width, parts["sink_resistor"].length,
                               buffer.res_section(corner), corner.temp).resistance
     current = (1.15 - figures["vref"]) / resistance
@@ -260,7 +298,7 @@ def test_noise_rule_divides_a_degenerated_sink(tables, models):
 
 def test_branch_noise_against_ngspice(sized, tables, models, tmp_path):
     print("noise density of one adapter branch at 1.15 V, the rule's term against ngspice .noise")
-    kit_models = __import__("wrasse.pdk", fromlist=["Kit"]).Kit().models
+    kit_models = Kit().models
     sink, bar = sized["devices"]["sink"], sized["devices"]["shift"]
     figures = sized["corners"]["tt"]
     deck = tmp_path / "noise.sp"
@@ -274,7 +312,7 @@ def test_branch_noise_against_ngspice(sized, tables, models, tmp_path):
     resistance = figures["shift_resistance"]
     current = (1.15 - figures["vref"]) / resistance
     gm = buffer.operating(tables, corner, design.devices["sink"], current).gm_id * current
-    kt = 1.380649e-23 * (corner.temp + 273.15)
+    kt = BOLTZMANN * (corner.temp + 273.15)
     rule = 4 * kt * resistance + 4 * kt * (2 / 3) * gm * resistance ** 2
     bar_only = 4 * kt * resistance
     print(f"sink gm: ngspice {found['sink_gm'][-1] * 1e6:.1f} uS, tables {gm * 1e6:.1f} uS")

@@ -51,15 +51,21 @@ def _number(entry, key, where):
     return float(value)
 
 
-def read(path=LIMITS):
-    """The [[corner]] entries of a limits TOML, in file order."""
+def _load(path):
+    """A limits TOML as a dictionary; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise CornerError(f"no limits file at {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise CornerError(f"cannot read limits file {path}: {problem}") from None
+
+
+def read(path=LIMITS):
+    """The [[corner]] entries of a limits TOML, in file order."""
+    path = Path(path)
+    data = _load(path)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"limits file {path} has no [[corner]] entry")
@@ -89,6 +95,19 @@ def read(path=LIMITS):
     if doubled:
         raise CornerError(f"limits file {path} repeats corner {', '.join(doubled)}")
     return corners
+
+
+def specs(path=LIMITS):
+    """The [[spec]] entries of a limits TOML, by name."""
+    entries = _load(path).get("spec")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"limits file {path} has no [[spec]] entry")
+    found = {}
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise CornerError(f"{path} spec {number} is not a table")
+        found[_text(entry, "name", f"{path} spec {number}")] = entry
+    return found
 
 
 def library_sections(path):

@@ -2,7 +2,6 @@
 
 import itertools
 import json
-import math
 import os
 import sys
 import time
@@ -183,19 +182,17 @@ def markdown(design, by_corner, margins, results, corners):
     for device in design.devices.values():
         out.append(f"| `{device.name}` | {device.kind} | {device.width:g} | {device.length:g} | "
                    f"{device.fingers} | {device.count} | {number(device.current * 1e6)} | {device.note} |")
-    out += ["", "## Binding rows", "", TEXT["rows"], "",
-            "| Row | Limit | " + " | ".join(names) + " | Worst margin |",
-            "|---|---|" + "---|" * len(names) + "---|"]
-    for rule in ROWS + RULES:
-        if rule in RULES and rule is RULES[0]:
-            out += ["", "## Budget rules", "", TEXT["rules"], "",
-                    "| Rule | Limit | " + " | ".join(names) + " | Worst margin |",
-                    "|---|---|" + "---|" * len(names) + "---|"]
-        sense = "at least" if rule.sense == "min" else "at most"
-        values = [number(by_corner[name][rule.figure] / rule.scale) for name in names]
-        worst_corner, margin = margins[rule.name]
-        out.append(f"| `{rule.name}` | {sense} {number(rule.limit / rule.scale)} {rule.unit} | "
-                   + " | ".join(values) + f" | {number(margin)} {rule.unit} at {worst_corner} |")
+    for heading, first, text, rules in (("Binding rows", "Row", TEXT["rows"], ROWS),
+                                        ("Budget rules", "Rule", TEXT["rules"], RULES)):
+        out += ["", f"## {heading}", "", text, "",
+                f"| {first} | Limit | " + " | ".join(names) + " | Worst margin |",
+                "|---|---|" + "---|" * len(names) + "---|"]
+        for rule in rules:
+            sense = "at least" if rule.sense == "min" else "at most"
+            values = [number(by_corner[name][rule.figure] / rule.scale) for name in names]
+            worst_corner, margin = margins[rule.name]
+            out.append(f"| `{rule.name}` | {sense} {number(rule.limit / rule.scale)} {rule.unit} | "
+                       + " | ".join(values) + f" | {number(margin)} {rule.unit} at {worst_corner} |")
     for name, unit, about, hot_only in COMPARED:
         values = [number(rule_margins(by_corner[corner.name])[name])
                   if corner.temp >= 125 or not hot_only else "" for corner in corners]
@@ -299,7 +296,7 @@ def main(argv=None):
     start = time.monotonic()
     corners = read_corners()
     tables, models = Tables(folder, corners), Models()
-    print(f"sizing: budget")
+    print("sizing: budget")
     for figure in budget.figures():
         print(f"  {figure.line()}")
     print(f"sizing: map over {len(RESISTANCES) * len(VREFS) * len(CAPACITORS) * len(QUIESCENTS)} points")
