@@ -11,7 +11,9 @@ PYTHON ?= .venv/bin/python
 all: setup layouts netlists sizing
 
 # Debian and PyPI packages
-setup:
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
 	bash .ci/setup
 
 # Layouts of every primitive and of the routed test cell
@@ -29,28 +31,33 @@ route:
 	folder=$$(mktemp -d -p build/tmp) && TMPDIR=$$PWD/$$folder klayout -zz -r layout/route_demo.py -rd out=build/gds; \
 	status=$$?; rm -rf $$folder; exit $$status
 
+# Draw the layouts where none are built yet
+build/gds/route_demo.gds:
+	$(MAKE) layouts
+
 # Schematics, written to build/ and compared with the committed ones
-netlists:
+netlists: .venv/installed
 	$(PYTHON) -m wrasse.netlist build/netlist
 	diff -r -q build/netlist cells
 
 # Rings, end dummies and centroids of every primitive
-check-layout:
+check-layout: .venv/installed | build/gds/route_demo.gds
 	$(PYTHON) -m wrasse.check.layout --primitives build/gds
 
 # LU.b and the wide-line spacing on every signed-off cell
-check-rules:
+check-rules: .venv/installed | build/gds/route_demo.gds
 	$(PYTHON) -m wrasse.check.rules --primitives build/gds
 
 # gm/ID tables, the feasibility map, build/sizing/buffer.json and doc/sizing.md
 sizing: build/sizing/buffer.json
 
-build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.toml
+# A new venv alone does not redo the sizing
+build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.toml | .venv/installed
 	$(PYTHON) -m wrasse.sizing.gmid build/sizing
 	$(PYTHON) -m wrasse.sizing.report build/sizing
 
 # Rewrite the committed schematics
-cells:
+cells: .venv/installed
 	$(PYTHON) -m wrasse.netlist cells
 
 # Tests; pytest's exit 5 (nothing collected) fails too
