@@ -72,6 +72,13 @@ def test_capacitor_array_passes(cases, kit):
     assert findings["centroids"][1].startswith("0.0 nm between c(bot,t1) and c(bot,t2)")
 
 
+def test_pmos_in_ntap_ring_passes(cases, kit):
+    lines, findings, failures = check(cases["pmos_in_ntap"], kit)
+    assert failures == 0
+    assert any("group 1 (10 pmos in ntap ring w): pass, closed ntap ring" in line
+               for line in lines)
+
+
 def test_one_member_is_not_a_matched_group(cases, kit):
     lines, findings, failures = check(cases["one_member"], kit)
     assert failures == 0
@@ -92,6 +99,31 @@ def test_ring_metal_with_one_grid_gap_fails(cases, kit):
     assert failures == 1
     assert findings["ring"][0] == "fail"
     assert any("no Metal1 over it" in line for line in lines)
+
+
+@pytest.mark.parametrize("name, group, needed", [
+    ("pmos_in_ptap", "group 1 (10 pmos in ptap ring sub)", "ntap"),
+    ("nmos_in_ntap", "group 1 (10 nmos in ntap ring w)", "ptap"),
+])
+def test_ring_of_wrong_kind_fails(cases, kit, name, group, needed):
+    lines, findings, failures = check(cases[name], kit)
+    assert failures == 1
+    assert findings["ring"] == ("fail", "0 of 1 groups inside a closed ring of the kind "
+                                        "they need")
+    assert any(f"{group}: fail" in line and f"needs a closed {needed} ring of its own" in line
+               for line in lines)
+
+
+def test_route_demo_with_open_pair_ring_fails(built, tmp_path, kit):
+    # The pair's PMOS fall to the outer ptap ring, which must not pass them
+    from cases import broken_rings
+    print("cutting 1 um out of the pair's n-well ring in route_demo")
+    path = broken_rings.pair_ring_gap(built, tmp_path, kit)
+    lines, findings, failures = check(path, kit)
+    assert failures == 1
+    assert findings["ring"][0] == "fail"
+    assert any("(12 pmos in ptap ring gnd+s+sub): fail" in line and
+               "needs a closed ntap ring of its own" in line for line in lines)
 
 
 def test_missing_end_dummy_fails(cases, kit):

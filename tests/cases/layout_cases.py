@@ -160,15 +160,26 @@ def ringed(canvas, kind="sub", net="sub"):
     return draw_ring(canvas, inner, kind, RING_STRIP, net)
 
 
-def pair_cell(kit, pattern=PAIR, shifts=None, names=None, ring=True):
+def pmos_well(canvas):
+    """Mark the drawn diffusion p+ and put it in an n-well of its own."""
+    bounds = db.Region(canvas.cell.shapes(canvas.index("Activ"))).bbox()
+    row = Box(bounds.left, bounds.bottom, bounds.right, bounds.top)
+    canvas.box("pSD", row.grow(300))
+    canvas.box("NWell", row.grow(600))
+
+
+def pair_cell(kit, pattern=PAIR, shifts=None, names=None, ring=True, pmos=False,
+              ring_kind="sub"):
     names = names or {"A": ("g1", "d1"), "B": ("g2", "d2")}
     layout, cell, canvas = new_canvas(kit)
     gates, columns = pattern_row(pattern, names)
     stubs = mos_row(canvas, 0, 0, gates, columns, shifts)
+    if pmos:
+        pmos_well(canvas)
     labels = sorted({net for _, _, net, _ in stubs})
     wire(canvas, stubs, labels)
     if ring:
-        ringed(canvas)
+        ringed(canvas, ring_kind, "w" if ring_kind == "nwell" else "sub")
     return layout, cell, canvas
 
 
@@ -294,6 +305,14 @@ def write(folder, kit=None):
     layout, cell, canvas = pair_cell(kit)
     cut(cell, canvas, right_side(cell), ("Metal1",))
     save("ring_metal_gap", layout)
+
+    # Rings of the wrong kind and of the right one
+    layout, cell, canvas = pair_cell(kit, pmos=True)
+    save("pmos_in_ptap", layout)
+    layout, cell, canvas = pair_cell(kit, pmos=True, ring_kind="nwell")
+    save("pmos_in_ntap", layout)
+    layout, cell, canvas = pair_cell(kit, ring_kind="nwell")
+    save("nmos_in_ntap", layout)
 
     # The left dummy left out
     layout, cell, canvas = pair_cell(kit, PAIR[1:])

@@ -21,6 +21,9 @@ DRAWN = ("Activ", "GatPoly", "Cont", "pSD", "nSD", "NWell", "SalBlock", "PolyRes
 # Purposes whose texts name a net
 LABEL_PURPOSES = ("text", "label", "pin")
 RULES = ("devices", "ring", "dummies", "centroids")
+# Innermost tie ring of each transistor kind
+# An rppd or MIM group may sit in a ring of either kind
+TIE_RING = {"pmos": "ntap", "nmos": "ptap"}
 
 
 class LayoutError(RuntimeError):
@@ -487,25 +490,33 @@ def check_cell(path, kit):
         ordered_groups.append(Group(ring, kind, group_devices,
                                     f"group {number} ({len(group_devices)} {kind} {where})"))
 
-    # Ring around every group
+    # Ring of the right kind around every group
     ring_details = []
     failed = 0
     for group in ordered_groups:
+        needed = TIE_RING.get(group.kind)
+        lacks = f"{group.kind} needs a closed {needed} ring of its own" if needed else ""
         if group.ring is None:
             failed += 1
-            ring_details.append(f"{group.label}: fail, not inside a closed ring")
+            ring_details.append(f"{group.label}: fail, not inside a closed ring"
+                                + (f", {lacks}" if lacks else ""))
             continue
         box = group.ring.polygon.bbox()
         size = f"{box.width() * nm / 1000:g} x {box.height() * nm / 1000:g} um"
-        if group.ring.faults:
+        problems = list(group.ring.faults)
+        # Check the kind of the innermost ring
+        if needed and group.ring.kind != needed:
+            article = "an" if group.ring.kind == "ntap" else "a"
+            problems.insert(0, f"{article} {group.ring.kind} ring, where {lacks}")
+        if problems:
             failed += 1
-            ring_details.append(f"{group.label}: fail, ring {size}: " + ", ".join(group.ring.faults))
+            ring_details.append(f"{group.label}: fail, ring {size}: " + ", ".join(problems))
         else:
             ring_details.append(f"{group.label}: pass, closed {group.ring.kind} ring {size}, "
                                 f"{group.ring.contacts} contacts")
     findings.append(Finding("ring", failed == 0,
                             f"{len(ordered_groups) - failed} of {len(ordered_groups)} groups "
-                            "inside a closed ring", ring_details))
+                            "inside a closed ring of the kind they need", ring_details))
 
     # Dummies at both ends of every row
     row_details = []

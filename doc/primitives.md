@@ -99,7 +99,7 @@ A capacitor array is a grid of square cap_cmim units from the kit's PCell, with 
 | Rule | Passes when |
 |---|---|
 | `devices` | the cell holds at least one device and every pin label lies on its metal |
-| `ring` | every group lies inside a closed ptap or ntap ring whose Metal1 is one closed polygon with contacts on all four sides |
+| `ring` | the innermost ring around every group is a closed tap ring whose Metal1 is one closed polygon with contacts on all four sides. It is an ntap ring for a PMOS group and a ptap ring for an NMOS group, so a PMOS group that only an outer ptap ring encloses fails. An rppd or MIM group may sit in a ring of either kind |
 | `dummies` | both ends of every finger row, bar row and unit row are dummies, with all terminals on one net |
 | `centroids` | in every group of two or more members, the area-weighted centroids of all members lie within one grid step (5 nm) of each other |
 
