@@ -2,10 +2,13 @@
 
 from ..primitives import catalog, pair, ring
 from ..route import demo
+from . import buffer
 
 # Routed cells, after the primitives
 ROUTED = {demo.NAME: demo}
-CELLS = catalog.CELLS + list(ROUTED)
+# Blocks, after the routed cells
+BLOCKS = {buffer.NAME: buffer}
+CELLS = catalog.CELLS + list(ROUTED) + list(BLOCKS)
 
 COMMAND = "python3 -m wrasse.netlist cells"
 
@@ -37,6 +40,10 @@ def schematic(name):
             lines += [line for line in schematic(cell).splitlines() if not line.startswith("*")]
         lines += module.subckt()
         return "\n".join(lines) + "\n"
+    if name in BLOCKS:
+        module = BLOCKS[name]
+        source = f"wrasse.netlist.{module.__name__.rsplit('.', 1)[-1]} with the sizes of {module.SOURCE}"
+        return header(name, source) + "\n".join(module.subckt()) + "\n"
     module = catalog.family(name)
     if module is not None:
         return header(name) + "\n".join(module.subckt(name, module.CELLS[name])) + "\n"

@@ -1,0 +1,90 @@
+"""Chosen buffer design"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """A kit MOS device of equal fingers."""
+    kind: str            # nmos or pmos
+    finger: float        # um, width of one finger
+    length: float        # um
+    fingers: int
+    role: str
+
+    @property
+    def width(self):
+        return self.finger * self.fingers
+
+
+@dataclass(frozen=True)
+class Bar:
+    """An rppd bar."""
+    width: float         # um
+    length: float        # um
+    role: str
+
+
+@dataclass(frozen=True)
+class Plate:
+    """A cap_cmim plate."""
+    width: float         # um
+    length: float        # um
+    role: str
+
+
+# Every device of cells/buffer.spice. Devices that mirror each other share
+# one finger width and length, so a mirror ratio is a ratio of finger counts.
+DEVICES = {
+    # Bias from ibias
+    "bias_n_unit": Transistor("nmos", 2, 2, 1, "ibias diode and NMOS mirror unit, 1 uA"),
+    "bias_p_unit": Transistor("pmos", 4, 2, 1, "PMOS mirror unit, 1 uA"),
+    "cascode_n_bias": Transistor("nmos", 0.5, 4, 1, "diode that sets the NMOS cascode gate"),
+    "cascode_p_bias": Transistor("pmos", 1, 2, 1, "diode that sets the PMOS cascode gate"),
+    # Vref
+    "vref_lower": Bar(0.5, 370, "Vref divider, lower bar"),
+    "vref_upper": Bar(0.5, 815, "Vref divider, upper bar"),
+    "vref_filter": Plate(16, 16, "Vref filter capacitor"),
+    # Error amplifier
+    "amplifier_tail": Transistor("pmos", 4, 2, 3, "error amplifier tail"),
+    "amplifier_input": Transistor("pmos", 1, 4, 1, "error amplifier inputs on vip and vin"),
+    "amplifier_reference": Transistor("pmos", 1, 4, 2, "error amplifier input on Vref"),
+    "amplifier_load": Transistor("nmos", 1, 4, 1, "error amplifier mirror load"),
+    "amplifier_zero": Bar(1, 120, "resistor of the common-mode loop's zero"),
+    "amplifier_integrator": Plate(36, 36, "capacitor of the common-mode loop's integrator"),
+    "follower": Transistor("nmos", 4, 1, 1, "follower that drives the shift sinks' gates"),
+    "follower_sink": Transistor("nmos", 1, 4, 2, "pull-down of the follower, a copy of the load"),
+    # Adapter
+    "shift": Bar(2, 850, "shift resistor, inp to vip and inn to vin"),
+    "feedforward": Plate(14.2, 14.2, "feedforward capacitor across each shift resistor"),
+    "sink": Transistor("nmos", 5, 4, 8, "shift sink on vip and on vin"),
+    "sink_degeneration": Bar(2, 215, "source resistor of each shift sink"),
+    "sink_replica": Transistor("nmos", 5, 4, 2, "quarter replica of a shift sink"),
+    "sink_replica_degeneration": Bar(2, 860, "source resistor of the replica"),
+    "input_source": Transistor("pmos", 4, 1, 4, "source on inp and on inn, the sinks' current"),
+    "input_source_diode": Transistor("pmos", 4, 1, 1, "diode of the replica, and the up path's share"),
+    "up_diode": Transistor("pmos", 2, 2, 1, "diode of the up-shift current"),
+    "up_source": Transistor("pmos", 2, 2, 4, "up-shift source on vip and on vin"),
+    "up_replica": Transistor("pmos", 2, 2, 1, "quarter replica of an up-shift source"),
+    "input_sink_diode": Transistor("nmos", 2, 1, 1, "diode of the up-shift replica"),
+    "input_sink": Transistor("nmos", 2, 1, 2, "sink on inp and on inn, the up sources' current"),
+    # Folded cascode
+    "tail": Transistor("pmos", 4, 2, 10, "input pair tail"),
+    "pair": Transistor("pmos", 5, 2, 2, "input pair, one side"),
+    "fold": Transistor("nmos", 2, 2, 9, "folding sink"),
+    "cascode_n": Transistor("nmos", 2, 0.5, 2, "NMOS cascode"),
+    "load": Transistor("pmos", 2, 2, 3, "PMOS mirror load"),
+    "cascode_p": Transistor("pmos", 4, 0.5, 2, "PMOS cascode"),
+    # Class-AB output
+    "output_p": Transistor("pmos", 2, 1, 5, "output source"),
+    "output_n": Transistor("nmos", 1.25, 1, 2, "output sink"),
+    "class_ab_p": Transistor("pmos", 1, 0.5, 5, "floating class-AB control, PMOS"),
+    "class_ab_n": Transistor("nmos", 1, 0.5, 16, "floating class-AB control, NMOS"),
+    "class_ab_p_replica": Transistor("pmos", 1, 1, 1, "replica of the output source in the PMOS bias"),
+    "class_ab_p_level": Transistor("pmos", 1, 0.5, 1, "replica of the PMOS control in its bias"),
+    "class_ab_n_replica": Transistor("nmos", 0.5, 1, 1, "replica of the output sink in the NMOS bias"),
+    "class_ab_n_level": Transistor("nmos", 1, 0.5, 1, "replica of the NMOS control in its bias"),
+    # Compensation, split between the two output gates
+    "miller": Plate(18, 18, "Miller capacitor from out to each output gate"),
+    "nulling": Bar(1, 300, "nulling resistor in series with each Miller capacitor"),
+}
