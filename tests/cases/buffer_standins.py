@@ -1,0 +1,226 @@
+"""Stand-ins of the buffer for its benches"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from wrasse.netlist import buffer
+
+PORTS = buffer.PORTS
+# Ports of the buffer's parts, from the netlist
+PART_PORTS = {part.__name__: part()[0] for part in buffer.PARTS}
+TWO_PI = 6.283185307179586
+
+
+@dataclass(frozen=True)
+class Line:
+    """A value that moves with the common mode: start + slope * vcm."""
+    start: float
+    slope: float
+
+    def at(self, level):
+        return self.start + self.slope * level
+
+    def spice(self, name="vcm"):
+        return f"({self.start:.12g}+{self.slope:.12g}*{name})"
+
+
+def subcircuit(name, ports, lines):
+    return "\n".join([f".subckt {name} {ports}"] + lines + [f".ends {name}"])
+
+
+def write(folder, name, *subcircuits):
+    """Write one stand-in file and return its path."""
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(f"* {name}\n" + "\n".join(subcircuits) + "\n")
+    return path
+
+
+# Open loop
+def openloop(gain, pole, offset=0.25, level=0.6, transconductance=1e-3):
+    """One pole: out = offset + gain / (1 + jf / pole) * (inp - inn), gain and pole in vcm.
+
+    The gain holds only while the output sits within 20 mV of level and falls
+    off as 1 / (1 + (distance / 0.1 V)^2) beyond, so the gain figure shows
+    where the bench's servo holds the output. The window is flat inside the
+    20 mV, so it adds no small-signal term at the operating point.
+    """
+    resistance = f"({gain.spice()}/{transconductance:.12g})"
+    window = f"1/(1+pow(max(abs(v(out)-{level:g})-0.02,0),2)/0.01)"
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Bstage vss stage I={transconductance:.12g}*(v(inp)-v(inn))*{window}",
+        f"Rstage stage vss {{{resistance}}}",
+        f"Cstage stage vss {{1/({TWO_PI}*{resistance}*{pole.spice()})}}",
+        f"Voffset out shifted {offset:g}",
+        "Eout shifted vss stage vss 1",
+    ])
+
+
+# Loop
+@dataclass(frozen=True)
+class Loop:
+    """Two stages and an output resistance, loaded on inn by rin || cin.
+
+    out = gm1 r1 / (1 + s r1 c1) / (1 + s r2 c2) * (inp - inn) behind ro, with
+    c2 a Line in vcm.
+    """
+    c2: Line
+    gm1: float = 100e-6
+    r1: float = 20e6
+    c1: float = 7.957747e-12
+    r2: float = 10e3
+    ro: float = 5e3
+    rin: float = 10e3
+    cin: float = 1e-12
+
+
+def loop(values):
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Rload inn vss {values.rin:.12g}",
+        f"Cload inn vss {values.cin:.12g}",
+        f"Gfirst vss first inp inn {values.gm1:.12g}",
+        f"Rfirst first vss {values.r1:.12g}",
+        f"Cfirst first vss {values.c1:.12g}",
+        f"Gsecond vss second first vss {1 / values.r2:.12g}",
+        f"Rsecond second vss {values.r2:.12g}",
+        f"Csecond second vss {{{values.c2.spice()}}}",
+        "Eout driven vss second vss 1",
+        f"Rout driven out {values.ro:.12g}",
+    ])
+
+
+# Supply
+def supply(current):
+    """Unity follower that draws current(v(inp)) from vdd; ibias goes to vss."""
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Eout out vss inp vss 1",
+        f"Bsupply vdd vss I={current.spice('v(inp)')}",
+    ])
+
+
+# Start-up
+def startup(gain=99.0, offset=0.3, resistance=1e6, capacitance=1e-12):
+    """out = offset + gain (inp - inn), clamped to the rails, one pole of r c.
+
+    In unity gain the output settles to (gain inp + offset) / (1 + gain).
+    """
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Gstage vss stage inp inn {gain / resistance:.12g}",
+        f"Rstage stage vss {resistance:.12g}",
+        f"Cstage stage vss {capacitance:.12g}",
+        f"Bout out vss V=min(max(v(stage)+{offset:g},0),v(vdd))",
+    ])
+
+
+# Adapter
+@dataclass(frozen=True)
+class Shift:
+    """Shifted inputs of the settling copy.
+
+    Each shifted node is rest + a high-pass of shift(input), so a jump of the
+    input steps the node by shift(new) - shift(old), which then decays with
+    tau(input) in ns. shift(x) = linear y + square y^2 with y = min(x, knee).
+    A slow part of drift * input, decaying with slow_ns, adds a tail that
+    outlasts the hold.
+    """
+    linear: float = 0.2
+    square: float = 0.2
+    knee: float = 2.0
+    tau_ns: Line = Line(20.0, 40.0)
+    drift: float = 0.0
+    slow_ns: float = 10000.0
+    rest: float = 0.35
+
+    def at(self, level):
+        held = min(level, self.knee)
+        return self.linear * held + self.square * held * held
+
+    def spice(self, value):
+        held = f"min({value},{self.knee:g})"
+        return f"{self.linear:.12g}*{held}+{self.square:.12g}*{held}*{held}"
+
+
+@dataclass(frozen=True)
+class CommonLoop:
+    """The copies' common-mode loop.
+
+    The error amplifier loads vip and vin with rin || cin and drives
+    gx = gm1 r1 / (1 + s r1 c1) * ((vip + vin) / 2 - vref). The adapter feeds
+    each of vip and vin from its input through rs, sinks gm2 gx from it and
+    holds c2 on it, with c2 a Line in vcm.
+    """
+    c2: Line
+    gm1: float = 10e-6
+    r1: float = 100e6
+    c1: float = 2.122066e-12
+    gm2: float = 20e-6
+    rs: float = 100e3
+    rin: float = 200e3
+    cin: float = 0.2e-12
+
+
+def adapter(loop_values, shift=Shift()):
+    """Every part that the adapter bench instantiates, and a buffer for its settling copy."""
+    shifted = []
+    for side, node in (("inp", "vip"), ("inn", "vin")):
+        value = f"v({side})"
+        shifted += [
+            f"Bmap_{node} map_{node} vss V={shift.spice(value)}",
+            f"Cfast_{node} map_{node} fast_{node} 1p",
+            f"Bfast_{node} fast_{node} vss I=v(fast_{node})/({shift.tau_ns.spice(value)}*1e-9/1e-12)",
+            f"Bdrift_{node} drift_{node} vss V={shift.drift:.12g}*{value}",
+            f"Cslow_{node} drift_{node} slow_{node} 1p",
+            f"Rslow_{node} slow_{node} vss {shift.slow_ns * 1e-9 / 1e-12:.12g}",
+            f"B{node} {node} vss V={shift.rest:g}+v(fast_{node})+v(slow_{node})",
+        ]
+    values = loop_values
+    parts = {
+        "bias": [
+            "Ribias ibias vss 100k",
+            "Rvbp vbp vss 100k",
+            "Rvcn vcn vss 100k",
+            "Rvcp vcp vss 100k",
+        ],
+        "vref_divider": [
+            "Rupper vdd vref 815k",
+            "Rlower vref vss 370k",
+        ],
+        "error_amplifier": [
+            f"Rloadp vip vss {values.rin:.12g}",
+            f"Rloadn vin vss {values.rin:.12g}",
+            f"Cloadp vip vss {values.cin:.12g}",
+            f"Cloadn vin vss {values.cin:.12g}",
+            f"Gsensep vss e vip vref {values.gm1 / 2:.12g}",
+            f"Gsensen vss e vin vref {values.gm1 / 2:.12g}",
+            f"Re e vss {values.r1:.12g}",
+            f"Ce e vss {values.c1:.12g}",
+            "Efollow gx vss e vss 1",
+        ],
+        "adapter": [
+            f"Rshiftp inp vip {values.rs:.12g}",
+            f"Rshiftn inn vin {values.rs:.12g}",
+            f"Gsinkp vip vss gx vss {values.gm2:.12g}",
+            f"Gsinkn vin vss gx vss {values.gm2:.12g}",
+            f"Cshiftp vip vss {{{values.c2.spice()}}}",
+            f"Cshiftn vin vss {{{values.c2.spice()}}}",
+        ],
+        "folded_cascode": [
+            "Rgp gp vss 100k",
+            "Rgn gn vss 100k",
+        ],
+        "class_ab_output": [
+            "Rout out vss 100k",
+        ],
+        "compensation": [
+            "Rbridge gp gn 1meg",
+        ],
+    }
+    texts = [subcircuit(name, PART_PORTS[name], lines) for name, lines in parts.items()]
+    texts.append(subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Eout out vss inp vss 1",
+    ] + shifted))
+    return texts

@@ -1,0 +1,406 @@
+"""Buffer benches against stand-ins"""
+
+import math
+import re
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from wrasse import spice
+from wrasse.netlist import buffer
+
+from cases import buffer_standins as standins
+from cases.buffer_standins import CommonLoop, Line, Loop, Shift
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "buffer"
+
+# What the decks set: load, levels, jumps, band
+LOAD = 5e-12
+GRID = [0.05 + 0.1 * index for index in range(12)]
+LOOP_LEVELS = [0.05, 0.2, 0.6, 1.0, 1.15]
+COMMON_LEVELS = [0.05, 0.2, 1.0, 1.15]
+STARTUP_LEVELS = [0.05, 0.6, 1.15]
+JUMPS = [(0.1, 0.6), (0.6, 1.1), (1.1, 0.6), (0.6, 0.1)]
+JUMP_TIMES_US = [2.0, 4.0, 6.0, 8.0]
+HOLD_US = 1.99
+BAND = 0.01
+IBIAS = 1e-6
+
+# Stand-in cases
+OPENLOOP = {
+    "gain_rising": (Line(2000.0, 2000.0), Line(4000.0, -3000.0)),
+    "gain_falling": (Line(4400.0, -2000.0), Line(1000.0, 3000.0)),
+}
+LOOP = {
+    "margin_falling": Loop(c2=Line(2e-12, 8e-12)),
+    "margin_rising": Loop(c2=Line(11.6e-12, -8e-12)),
+}
+SUPPLY = {
+    "current_rising": Line(20e-6, 30e-6),
+    "current_falling": Line(50e-6, -30e-6),
+}
+COMMON = CommonLoop(c2=Line(0.4e-12, 1.6e-12))
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """This session's own run folder under build/."""
+    folder = ROOT / "build" / "buffer_benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run_", dir=folder))
+
+
+def simulate(bench, folder, name, *texts):
+    path = standins.write(folder, name, *texts)
+    print(f"ngspice {bench}.sp on stand-in {name}")
+    return spice.run(BENCHES / f"{bench}.sp", [path], folder / name)
+
+
+# Hand calculations
+def crossing(factors):
+    """Unity crossing and phase margin of a loop gain given as a product of factors of s."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        return np.prod([factor(s) for factor in factors])
+
+    frequency = 10 ** brentq(lambda exponent: math.log(abs(gain(10 ** exponent))), 0, 9)
+    s = 2j * math.pi * frequency
+    # Sum the factors' angles, so the phase needs no unwrapping
+    phase = sum(np.angle(factor(s), deg=True) for factor in factors)
+    return frequency, 180 + phase
+
+
+def loop_factors(values, level):
+    """The return ratio of the loop stand-in in the loop deck, with the deck's load."""
+    c2 = values.c2.at(level)
+    series = values.ro * values.rin * (values.cin + LOAD)
+    return [
+        lambda s: values.gm1 * values.r1 / (1 + s * values.r1 * values.c1),
+        lambda s: 1 / (1 + s * values.r2 * c2),
+        lambda s: values.rin / (values.ro + values.rin + s * series),
+    ]
+
+
+def loop_voltage_only(values, level):
+    """Tv alone, the margin that a probe without the loading correction would give."""
+    c2 = values.c2.at(level)
+
+    def ratio(s):
+        amplifier = values.gm1 * values.r1 / (1 + s * values.r1 * values.c1) / (1 + s * values.r2 * c2)
+        source = values.ro / (1 + s * values.ro * LOAD)
+        load = values.rin / (1 + s * values.rin * values.cin)
+        return amplifier / (1 + s * values.ro * LOAD) + source / load
+    return crossing([ratio])
+
+
+def common_factors(values, level):
+    """The common-mode return ratio of the adapter deck's loop copies."""
+    c2 = values.c2.at(level)
+    return [
+        lambda s: values.gm1 * values.r1 / (1 + s * values.r1 * values.c1),
+        lambda s: values.gm2 / (1 / values.rs + 1 / values.rin + s * (c2 + values.cin)),
+    ]
+
+
+def common_voltage_only(values, level):
+    """Tv alone for the common-mode loop."""
+    c2 = values.c2.at(level)
+
+    def ratio(s):
+        amplifier = values.gm1 * values.r1 / (1 + s * values.r1 * values.c1)
+        source = 1 / (1 / values.rs + s * c2)
+        load = 1 / (1 / values.rin + s * values.cin)
+        return amplifier * values.gm2 * source + source / load
+    return crossing([ratio])
+
+
+# Open loop
+@pytest.mark.parametrize("case", list(OPENLOOP))
+def test_openloop_figures(runs, case):
+    gain, pole = OPENLOOP[case]
+    found = simulate("openloop", runs, f"openloop_{case}", standins.openloop(gain, pole))
+    # Compute the gain at the deck's 1 Hz and the unity crossing of one pole
+    gains = [20 * math.log10(gain.at(level) / math.hypot(1, 1 / pole.at(level))) for level in GRID]
+    ugbs = [pole.at(level) * math.sqrt(gain.at(level) ** 2 - 1) for level in GRID]
+    spread = (max(ugbs) - min(ugbs)) / 2 / np.mean(ugbs) * 100
+    print(f"hand: gain {gains[0]:.3f} to {gains[-1]:.3f} dB, unity gain {ugbs[0] / 1e6:.4f} to "
+          f"{ugbs[-1] / 1e6:.4f} MHz, least {min(ugbs) / 1e6:.4f} MHz, spread {spread:.3f}%")
+    print(f"deck: gain_min_db {found['gain_min_db']}, ugb_min_mhz {found['ugb_min_mhz']}, "
+          f"ugb_var_pct {found['ugb_var_pct']}")
+    # Keep the least at opposite ends of the grid in the two cases, and the largest inside
+    ends = {"gain_rising": (0, 11), "gain_falling": (11, 0)}[case]
+    assert (gains.index(min(gains)), ugbs.index(min(ugbs))) == ends
+    assert ugbs.index(max(ugbs)) not in (0, 11)
+    assert found["gain_db"] == pytest.approx(gains, abs=0.01)
+    assert found["ugb_hz"] == pytest.approx(ugbs, rel=0.005)
+    assert found["gain_min_db"] == pytest.approx([min(gains)], abs=0.01)
+    assert found["ugb_min_mhz"] == pytest.approx([min(ugbs) / 1e6], rel=0.005)
+    assert found["ugb_var_pct"] == pytest.approx([spread], rel=0.005)
+
+
+def test_openloop_servo_holds_output_at_mid_supply(runs):
+    # The stand-in's gain holds only within 20 mV of its window's level
+    gain, pole = OPENLOOP["gain_rising"]
+    held = simulate("openloop", runs, "openloop_window_0v6", standins.openloop(gain, pole, level=0.6))
+    moved = simulate("openloop", runs, "openloop_window_0v9", standins.openloop(gain, pole, level=0.9))
+    drop = held["gain_min_db"][0] - moved["gain_min_db"][0]
+    print(f"gain with the window at 0.6 V {held['gain_min_db'][0]:.3f} dB, at 0.9 V "
+          f"{moved['gain_min_db'][0]:.3f} dB")
+    assert held["gain_min_db"][0] == pytest.approx(20 * math.log10(gain.at(0.05)), abs=0.01)
+    assert drop > 10
+
+
+# Loop
+@pytest.mark.parametrize("case", list(LOOP))
+def test_loop_phase_margin(runs, case):
+    values = LOOP[case]
+    found = simulate("loop", runs, f"loop_{case}", standins.loop(values))
+    exact = [crossing(loop_factors(values, level)) for level in LOOP_LEVELS]
+    margins = [margin for _, margin in exact]
+    print("hand: margins " + ", ".join(f"{margin:.2f}" for margin in margins) + " deg")
+    print(f"deck: pm_min_deg {found['pm_min_deg']}")
+    # Keep the least at opposite ends, and the loading correction worth more than the tolerance
+    assert margins.index(min(margins)) == {"margin_falling": 4, "margin_rising": 0}[case]
+    assert min(abs(first - second) for first, second in zip(margins, margins[1:])) > 2
+    least = LOOP_LEVELS[margins.index(min(margins))]
+    _, voltage_only = loop_voltage_only(values, least)
+    print(f"Tv alone would give {voltage_only:.2f} deg")
+    assert abs(voltage_only - min(margins)) > 5
+    assert found["crossing_hz"] == pytest.approx([frequency for frequency, _ in exact], rel=0.005)
+    assert found["pm_min_deg"] == pytest.approx([min(margins)], abs=0.5)
+
+
+# Supply
+@pytest.mark.parametrize("case", list(SUPPLY))
+def test_supply_current_is_the_greatest(runs, case):
+    current = SUPPLY[case]
+    found = simulate("supply", runs, f"supply_{case}", standins.supply(current))
+    # Add ibias, drawn from the same supply
+    currents = [(current.at(level) + IBIAS) * 1e6 for level in GRID]
+    print(f"hand: {currents[0]:.2f} to {currents[-1]:.2f} uA; deck: idd_max_ua {found['idd_max_ua']}")
+    assert currents.index(max(currents)) == {"current_rising": 11, "current_falling": 0}[case]
+    assert found["idd_max_ua"] == pytest.approx([max(currents)], abs=0.01)
+
+
+# Start-up
+def test_startup_error_in_input_order(runs):
+    gain, offset = 99.0, 0.3
+    found = simulate("startup", runs, "startup_offset", standins.startup(gain=gain, offset=offset))
+    # Settle the unity-gain loop: out - in = (offset - in) / (1 + gain)
+    errors = [(offset - level) / (1 + gain) * 1e3 for level in STARTUP_LEVELS]
+    print("hand: errors " + ", ".join(f"{error:+.2f}" for error in errors) + " mV; "
+          f"deck: startup_err_mv {found['startup_err_mv']}")
+    assert any(error < 0 for error in errors)
+    assert found["startup_err_mv"] == pytest.approx([abs(error) for error in errors], abs=0.05)
+
+
+# Adapter
+def settle_times(shift):
+    """tau ln(step / band) of each jump, in the deck's order."""
+    times = []
+    for start, stop in JUMPS:
+        step = shift.at(stop) - shift.at(start)
+        times.append(shift.tau_ns.at(stop) * math.log(abs(step) / BAND))
+    return times
+
+
+def test_adapter_settling_and_common_mode_margin(runs):
+    shift = Shift()
+    found = simulate("adapter", runs, "adapter_settling", *standins.adapter(COMMON, shift))
+    times = settle_times(shift)
+    margins = [crossing(common_factors(COMMON, level))[1] for level in COMMON_LEVELS]
+    print("hand: settling " + ", ".join(f"{time:.1f}" for time in times) + " ns, margins "
+          + ", ".join(f"{margin:.2f}" for margin in margins) + " deg")
+    print(f"deck: cm_settle_ns {found['cm_settle_ns']}, cm_pm_deg {found['cm_pm_deg']}")
+    # Keep every value apart from its neighbours by more than the tolerance
+    assert min(abs(first - second) for first, second in zip(times, times[1:])) > 10
+    assert min(abs(first - second) for first, second in zip(margins, margins[1:])) > 2
+    voltage_only = [common_voltage_only(COMMON, level)[1] for level in COMMON_LEVELS]
+    assert min(abs(first - second) for first, second in zip(voltage_only, margins)) > 2
+    # The 1 ns edge takes about half a nanosecond off each time
+    assert found["cm_settle_ns"] == pytest.approx(times, abs=2)
+    assert found["cm_pm_deg"] == pytest.approx(margins, abs=0.5)
+
+
+# Failed measures
+def test_openloop_without_unity_crossing_fails(runs):
+    # Put the pole far above the sweep's 1 GHz
+    text = standins.openloop(Line(2000.0, 0.0), Line(1e12, 0.0))
+    with pytest.raises(spice.SimulationError, match="ugb_hz"):
+        simulate("openloop", runs, "openloop_no_crossing", text)
+
+
+def test_loop_without_crossing_fails(runs):
+    # Hold the loop gain below 1 at every frequency
+    text = standins.loop(Loop(c2=Line(2e-12, 0.0), gm1=1e-8))
+    with pytest.raises(spice.SimulationError, match="crossing_hz"):
+        simulate("loop", runs, "loop_no_crossing", text)
+
+
+def test_common_mode_loop_without_crossing_fails(runs):
+    texts = standins.adapter(CommonLoop(c2=Line(0.4e-12, 0.0), gm2=1e-9))
+    with pytest.raises(spice.SimulationError, match="crossing_hz"):
+        simulate("adapter", runs, "adapter_no_crossing", *texts)
+
+
+def test_jump_inside_the_band_fails(runs):
+    # Flatten the shift above 0.6 V, so the second and third jumps stay inside 10 mV
+    shift = Shift(linear=0.34, square=0.0, knee=0.6)
+    assert abs(shift.at(1.1) - shift.at(0.6)) < BAND
+    with pytest.raises(spice.SimulationError, match="last_out"):
+        simulate("adapter", runs, "adapter_inside_band", *standins.adapter(COMMON, shift))
+
+
+def test_common_mode_still_moving_at_end_of_hold_fails(runs):
+    shift = Shift(drift=0.06)
+    # Sum the slow tails left at the end of each hold
+    left = []
+    for index, end in enumerate(JUMP_TIMES_US):
+        tail = 0.0
+        for (start, stop), time in zip(JUMPS[:index + 1], JUMP_TIMES_US):
+            tail += shift.drift * (stop - start) * math.exp(-(end + HOLD_US - time) / (shift.slow_ns / 1e3))
+        left.append(tail)
+    print("hand: common mode still " + ", ".join(f"{tail * 1e3:+.1f}" for tail in left)
+          + " mV from its settled value at the end of each hold")
+    assert min(abs(tail) for tail in left) > BAND
+    with pytest.raises(spice.SimulationError):
+        simulate("adapter", runs, "adapter_still_moving", *standins.adapter(COMMON, shift))
+
+
+# Missing and garbled stand-ins
+STANDINS = {
+    "openloop": lambda: [standins.openloop(*OPENLOOP["gain_rising"])],
+    "loop": lambda: [standins.loop(LOOP["margin_falling"])],
+    "supply": lambda: [standins.supply(SUPPLY["current_rising"])],
+    "adapter": lambda: standins.adapter(COMMON),
+    "startup": lambda: [standins.startup()],
+}
+
+
+@pytest.mark.parametrize("bench", list(STANDINS))
+def test_missing_standin_fails(runs, bench):
+    print(f"ngspice {bench}.sp on a stand-in file that does not exist")
+    with pytest.raises(spice.SimulationError):
+        spice.run(BENCHES / f"{bench}.sp", [runs / "missing" / "buffer.spice"], runs / f"missing_{bench}")
+
+
+@pytest.mark.parametrize("bench", list(STANDINS))
+@pytest.mark.parametrize("damage", ["truncated", "port_dropped"])
+def test_garbled_standin_fails(runs, bench, damage):
+    text = "\n".join(STANDINS[bench]())
+    if damage == "truncated":
+        # Cut the file inside its last subcircuit
+        text = text[:len(text) - 40]
+    else:
+        text = text.replace(f".subckt buffer {standins.PORTS}", ".subckt buffer inp inn out ibias vdd")
+    with pytest.raises(spice.SimulationError):
+        simulate(bench, runs, f"{bench}_{damage}", text)
+
+
+# Wiring of the adapter deck's loop copies
+INPUT = "in_c"
+PROBED = {"vip": "ea_p", "vin": "ea_n"}
+COPIES = ("_a", "_b")
+
+
+def elements(text):
+    """Each copy's instances by suffix as (instance, nets, part) in deck order, and every voltage source's two nodes."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    copies, sources = {}, []
+    for line in joined:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0].upper() == "V" and len(fields) > 2:
+            sources.append(set(fields[1:3]))
+        match = re.fullmatch(r"(X\w+?)(_[ab])", fields[0], re.IGNORECASE)
+        if match:
+            copies.setdefault(match.group(2), []).append((match.group(1), fields[1:-1], fields[-1]))
+    return copies, sources
+
+
+def expected_copy(top, suffix):
+    """The top cell's instances as the deck must wire them in one copy."""
+    lines = []
+    for instance, nets, part in top:
+        mapped = []
+        for net in nets.split():
+            if net == "vdd":
+                mapped.append("vdd")
+            elif net == "vss":
+                mapped.append("0")
+            elif net in ("inp", "inn"):
+                mapped.append(INPUT)
+            elif part == "error_amplifier" and net in PROBED:
+                mapped.append(PROBED[net] + suffix)
+            else:
+                mapped.append(net + suffix)
+        lines.append((instance, mapped, part))
+    return lines
+
+
+def wiring_differences(text, top):
+    """Where the deck's loop copies leave the top cell's wiring."""
+    copies, sources = elements(text)
+    differences = []
+    for suffix in COPIES:
+        found = copies.get(suffix, [])
+        expected = expected_copy(top, suffix)
+        if [line[0] for line in found] != [line[0] for line in expected]:
+            differences.append(f"copy {suffix}: instances {[line[0] for line in found]}, "
+                               f"top cell {[line[0] for line in expected]}")
+            continue
+        for (instance, nets, part), (_, want_nets, want_part) in zip(found, expected):
+            if (nets, part) != (want_nets, want_part):
+                differences.append(f"{instance}{suffix}: deck {' '.join(nets)} {part}, "
+                                   f"top cell {' '.join(want_nets)} {want_part}")
+        # Each probe joins an amplifier input to its shifted node
+        for node, probe in PROBED.items():
+            if {probe + suffix, node + suffix} not in sources:
+                differences.append(f"copy {suffix}: no probe between {probe}{suffix} and {node}{suffix}")
+    return differences
+
+
+def test_adapter_copies_follow_the_top_cell():
+    print(f"comparing the loop copies of adapter.sp with the top cell {buffer.NAME}")
+    differences = wiring_differences((BENCHES / "adapter.sp").read_text(), buffer.TOP)
+    assert differences == []
+
+
+def swap(text, line_start, first, second):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(line_start):
+            fields = line.split()
+            fields = [second if field == first else first if field == second else field for field in fields]
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("change", ["top_output_swapped", "deck_fold_swapped", "deck_line_dropped",
+                                    "deck_probe_moved"])
+def test_wiring_change_is_found(change):
+    text = (BENCHES / "adapter.sp").read_text()
+    top = buffer.TOP
+    if change == "top_output_swapped":
+        top = tuple((instance, "gn gp out vbp ibias vdd vss" if part == "class_ab_output" else nets, part)
+                    for instance, nets, part in top)
+    elif change == "deck_fold_swapped":
+        text = swap(text, "Xfold_b", "vip_b", "vin_b")
+    elif change == "deck_line_dropped":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("Xcompensation_a"))
+    else:
+        text = swap(text, "Vna", "vin_a", "vip_a")
+    differences = wiring_differences(text, top)
+    print(f"{change}: " + "; ".join(differences))
+    assert differences
