@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
 
-.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules test signoff clean
+.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules studies test signoff clean
 
 all: setup layouts netlists sizing
 
@@ -60,12 +60,19 @@ build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.t
 cells: .venv/installed
 	$(PYTHON) -m wrasse.netlist cells
 
+# The buffer's feedforward capacitor, branch currents at ff and output noise
+studies: .venv/installed
+	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
+	$(PYTHON) -m wrasse.study.branches build/study/branches
+	$(PYTHON) -m wrasse.study.noise build/study/noise
+
 # Tests; pytest's exit 5 (nothing collected) fails too
 test: setup sizing
 	$(PYTHON) -m pytest -v -s
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/buffer.toml
 
 clean:
 	rm -rf build

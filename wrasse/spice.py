@@ -10,6 +10,7 @@ from pathlib import Path
 from .pdk import Kit
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+SECTIONS = ("typ", "bcs", "wcs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -17,8 +18,12 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or printed no usable figure."""
 
 
-def deck_text(bench, cells, kit, process="tt", vdd=1.2, temp=27.0):
-    """The bench with the kit's models, the cells, {vdd} and the temperature."""
+def deck_text(bench, cells, kit, process="tt", vdd=1.2, temp=27.0, res=None, cap=None):
+    """The bench with the kit's models, the cells, {vdd} and the temperature.
+
+    res and cap name a section of cornerRES.lib and cornerCAP.lib (typ, bcs
+    or wcs); a deck of MOS devices alone leaves them out.
+    """
     if process not in CORNERS:
         raise SimulationError(f"unknown process corner '{process}': use one of {', '.join(CORNERS)}")
     lines = Path(bench).read_text().splitlines()
@@ -26,6 +31,14 @@ def deck_text(bench, cells, kit, process="tt", vdd=1.2, temp=27.0):
         raise SimulationError(f"bench {bench} is empty")
     header = [
         f".lib {kit.models / 'cornerMOSlv.lib'} {CORNERS[process]}",
+    ]
+    for library, prefix, section in (("cornerRES.lib", "res", res), ("cornerCAP.lib", "cap", cap)):
+        if section is None:
+            continue
+        if section not in SECTIONS:
+            raise SimulationError(f"unknown {library} section '{section}': use one of {', '.join(SECTIONS)}")
+        header.append(f".lib {kit.models / library} {prefix}_{section}")
+    header += [
         f".param vdd={vdd:g}",
         f".temp {temp:g}",
         ".option numdgt=9",
@@ -53,7 +66,7 @@ def figures(output):
     return found
 
 
-def run(bench, cells, folder, kit=None, process="tt", vdd=1.2, temp=27.0):
+def run(bench, cells, folder, kit=None, process="tt", vdd=1.2, temp=27.0, res=None, cap=None):
     """Run a bench in its own folder, one thread, and return its figures."""
     kit = kit or Kit()
     if shutil.which("ngspice") is None:
@@ -61,7 +74,7 @@ def run(bench, cells, folder, kit=None, process="tt", vdd=1.2, temp=27.0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "bench.sp"
-    deck.write_text(deck_text(bench, cells, kit, process, vdd, temp))
+    deck.write_text(deck_text(bench, cells, kit, process, vdd, temp, res, cap))
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent),
                        OMP_NUM_THREADS="1")
