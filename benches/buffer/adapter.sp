@@ -76,8 +76,8 @@ while index < 4
     echo "adapter: the common mode moved $&drift V in the last 1 us of a hold"
     quit 1
   end
-  let error = abs(cm - final)
-  meas tran last_out when error=0.01 cross=last from=$&start to=$&stop
+  let deviation = abs(cm - final)
+  meas tran last_out when deviation=0.01 cross=last from=$&start to=$&stop
   let cm_settle_ns = (last_out - start) * 1e9
   print cm_settle_ns
   let index = index + 1

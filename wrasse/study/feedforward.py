@@ -29,10 +29,13 @@ def chosen_pf():
 
 def variant(capacitance=None):
     """The buffer's netlist with square feedforward plates of this many pF, or with shorted bars."""
-    lines = buffer.subckt()
     out = []
-    for line in lines:
-        name = line.split()[0] if line.strip() else ""
+    part = None
+    for line in buffer.subckt():
+        fields = line.split()
+        if fields[0] == ".subckt":
+            part = fields[1]
+        name = fields[0] if part == "adapter" else ""
         if name in ("XFP", "XFN"):
             if capacitance is None:
                 continue

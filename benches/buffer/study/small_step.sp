@@ -14,8 +14,8 @@ Cl out 0 5p
 .control
 tran 0.2n 8u 0 0.5n
 meas tran final find v(out) at=7.9u
-let error = abs(v(out) - final)
-meas tran last_out when error=4.8828e-6 cross=last from=4.001u to=7.9u
+let deviation = abs(v(out) - final)
+meas tran last_out when deviation=4.8828e-6 cross=last from=4.001u to=7.9u
 let step_settle_ns = (last_out - 4.001u) * 1e9
 print step_settle_ns
 .endc
