@@ -67,7 +67,7 @@ DEVICES = {
     "up_source": Transistor("pmos", 2, 2, 4, "up-shift source on vip and on vin"),
     "up_replica": Transistor("pmos", 2, 2, 1, "quarter replica of an up-shift source"),
     "input_sink_diode": Transistor("nmos", 2, 1, 1, "diode of the up-shift replica"),
-    "input_sink": Transistor("nmos", 2, 1, 2, "sink on inp and on inn, the up sources' current"),
+    "input_sink": Transistor("nmos", 2, 1, 4, "sink on inp and on inn, the up sources' current"),
     # Folded cascode
     "tail": Transistor("pmos", 4, 2, 10, "input pair tail"),
     "pair": Transistor("pmos", 5, 2, 2, "input pair, one side"),
