@@ -53,7 +53,7 @@ sizing: build/sizing/buffer.json
 
 # A new venv alone does not redo the sizing
 build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.toml | .venv/installed
-	$(PYTHON) -m wrasse.sizing.gmid build/sizing
+	$(PYTHON) -m wrasse.sizing.gmid build/sizing --workers 2
 	$(PYTHON) -m wrasse.sizing.report build/sizing
 
 # Rewrite the committed schematics

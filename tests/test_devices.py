@@ -16,6 +16,7 @@ from wrasse.sizing.devices import ModelError, Models
 
 from cases import devices_benches as benches
 from cases import devices_faults as faults
+from cases import sizing_benches
 
 SEED = 1
 RUNS = 30
@@ -102,6 +103,57 @@ def test_bar_sigma_by_hand(models):
     found = models.bar_sigma(2.0, 20.0)
     print(f"rppd sigma 2 x 20 um: model {found * 100:.4f} %, hand {hand * 100:.4f} %")
     assert found == pytest.approx(hand, rel=1e-6)
+
+
+# Degenerated sinks
+def test_degenerated_sigma_by_formula(models):
+    print("the review's case T3: a 40/4 um sink at I Rs 0.153 V and I / gm 0.065 V")
+    sigma_vt, sigma_beta = models.mos_sigmas("sg13_lv_nmos", 40.0, 4.0)
+    print(f"sigma VT {sigma_vt * 1e3:.3f} mV, sigma beta {sigma_beta * 100:.4f} %")
+    assert sigma_vt == pytest.approx(0.0039 / math.sqrt(160), rel=1e-9)
+    current, resistance = 10e-6, 15.3e3
+    gm = current / 0.065
+    found = devices.degenerated_sigma(current, gm, resistance, sigma_vt, 0.0, 0.0)
+    print(f"threshold term {found * 100:.4f} %")
+    assert found == pytest.approx(sigma_vt / 0.218, rel=1e-9)
+    assert found == pytest.approx(0.0014, abs=0.00005)
+    # The beta term falls by 1 + gm Rs, the resistor's passes with gm Rs / (1 + gm Rs)
+    loop = gm * resistance
+    assert devices.degenerated_sigma(current, gm, resistance, 0.0, 0.01, 0.0) == pytest.approx(0.01 / (1 + loop))
+    assert devices.degenerated_sigma(current, gm, resistance, 0.0, 0.0, 0.01) == pytest.approx(
+        0.01 * loop / (1 + loop))
+
+
+def test_degenerated_sigma_without_resistor_is_the_plain_source(models):
+    print("with no source resistor the sink's sigma is the current source's")
+    sigma_vt, sigma_beta = models.mos_sigmas("sg13_lv_nmos", 40.0, 4.0)
+    plain = models.current_sigma("sg13_lv_nmos", 12.0, 40.0, 4.0)
+    assert devices.degenerated_sigma(5e-6, 60e-6, 0.0, sigma_vt, sigma_beta, 0.0) == pytest.approx(plain, rel=1e-9)
+    for arguments in ((0.0, 60e-6, 0.0, sigma_vt, sigma_beta, 0.0), (5e-6, 60e-6, -1.0, sigma_vt, sigma_beta, 0.0),
+                      (5e-6, 60e-6, 0.0, sigma_vt, -sigma_beta, 0.0)):
+        with pytest.raises(ValueError):
+            devices.degenerated_sigma(*arguments)
+
+
+# Plates
+def test_plate_by_formula(models):
+    for corner, scale in (("cap_typ", 1.0), ("cap_wcs", 1.1), ("cap_bcs", 0.9)):
+        found = models.plate(16.0, 16.0, corner).capacitance
+        formula = scale * 1.5e-15 * 256 + 40e-18 * 64
+        print(f"cap_cmim 16 x 16 um {corner}: model {found * 1e12:.4f} pF, formula {formula * 1e12:.4f} pF")
+        assert found == pytest.approx(formula, rel=1e-9)
+    # TC1 and TC2 move it by under a thousandth at 125 C
+    assert models.plate(16.0, 16.0, "cap_typ", 125.0).capacitance == pytest.approx(
+        models.plate(16.0, 16.0).capacitance, rel=1e-3)
+
+
+@pytest.mark.parametrize("corner", ["cap_typ", "cap_wcs"])
+def test_plate_matches_ac(kit, models, tmp_path, corner):
+    bench = write(tmp_path, "plate.sp", sizing_benches.plate_ac(kit.models, corner))
+    simulated = spice.run(bench, [], tmp_path / "run", kit=kit)["plate_farad"][-1]
+    found = models.plate(sizing_benches.PLATE_SIDE, sizing_benches.PLATE_SIDE, corner).capacitance
+    print(f"cap_cmim {corner}: model {found * 1e12:.4f} pF, ngspice {simulated * 1e12:.4f} pF")
+    assert found == pytest.approx(simulated, rel=0.01)
 
 
 # Resistance and capacitance
@@ -223,7 +275,9 @@ def test_spread_matches_monte_carlo(kit, models, tmp_path, kind):
 def test_missing_model_file_fails(kit, tmp_path):
     for name, reading in (("sg13g2_moslv_mismatch.lib", lambda found: found.mismatch("sg13_lv_nmos")),
                           ("resistors_mod.lib", lambda found: found.bar(1.0, 210.0)),
-                          ("resistors_mod_mismatch.lib", lambda found: found.bar_sigma(1.0, 210.0))):
+                          ("resistors_mod_mismatch.lib", lambda found: found.bar_sigma(1.0, 210.0)),
+                          ("cornerCAP.lib", lambda found: found.plate(16.0, 16.0)),
+                          ("capacitors_mod.lib", lambda found: found.plate(16.0, 16.0))):
         folder = faults.copy(kit.models, tmp_path / name)
         (folder / name).unlink()
         print(f"reading with {name} removed")
@@ -240,7 +294,8 @@ def test_garbled_model_fails(kit, tmp_path, fault):
     found = Models(folder)
     call = {"mismatch": lambda: found.mismatch("sg13_lv_nmos"),
             "bar": lambda: found.bar(1.0, 210.0),
-            "bar_sigma": lambda: found.bar_sigma(1.0, 210.0)}[reading]
+            "bar_sigma": lambda: found.bar_sigma(1.0, 210.0),
+            "plate": lambda: found.plate(16.0, 16.0)}[reading]
     with pytest.raises(ModelError, match=message) as failure:
         call()
     assert str(path) in str(failure.value)
@@ -254,6 +309,8 @@ def test_unknown_names_fail(models):
         models.bar_sigma(1.0, 210.0, "nokit")
     with pytest.raises(ModelError, match="unknown MOS device 'nokit'"):
         models.mismatch("nokit")
+    with pytest.raises(ModelError, match="unknown cap_cmim corner 'nokit'"):
+        models.plate(16.0, 16.0, "nokit")
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         Kit("nokit")
 
@@ -264,3 +321,7 @@ def test_bad_sizes_fail(models):
         models.bar(0.0, 210.0)
     with pytest.raises(ValueError, match="positive"):
         models.current_sigma("sg13_lv_nmos", 10.0, 40.0, -8.0)
+    with pytest.raises(ValueError, match="positive"):
+        models.plate(16.0, 0.0)
+    with pytest.raises(ValueError, match="positive"):
+        models.mos_sigmas("sg13_lv_nmos", 40.0, 0.0)

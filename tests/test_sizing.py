@@ -2,23 +2,26 @@
 
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from scipy import integrate
 
 from wrasse import spice
 from wrasse.pdk import Kit
-from wrasse.sizing import budget, buffer, gmid, report
-from wrasse.sizing.buffer import COMPARED, ROWS, RULES, Point, SizingError, Tables
+from wrasse.sizing import budget, buffer, chosen, gmid, report
+from wrasse.sizing.buffer import ROWS, RULES, Point, SizingError, Tables
 from wrasse.sizing.corners import CornerError, specs
 from wrasse.sizing.corners import read as read_corners
 from wrasse.sizing.devices import Models
 
-from cases import devices_benches
+from cases import sizing_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SIZING = ROOT / "build" / "sizing" / "buffer.json"
+CELL = ROOT / "cells" / "buffer.spice"
 BOLTZMANN = 1.380649e-23
 
 
@@ -27,7 +30,7 @@ def tables(tmp_path_factory):
     """gm/ID tables of both devices at every corner, built once."""
     folder = tmp_path_factory.mktemp("sizing")
     print("building the gm/ID tables")
-    gmid.build(folder)
+    gmid.build(folder, workers=2)
     return Tables(folder, read_corners())
 
 
@@ -37,10 +40,25 @@ def models():
 
 
 @pytest.fixture(scope="session")
+def drawn(tables, models):
+    """The drawn design's figures and margins at every corner."""
+    print("predicting the drawn design at every corner")
+    return buffer.evaluate(buffer.chosen_design(), tables, models)
+
+
+@pytest.fixture(scope="session")
 def sized():
     """The design that 'make sizing' wrote; a missing one fails."""
     assert SIZING.is_file(), f"{SIZING} is missing: run make sizing first"
     return json.loads(SIZING.read_text())
+
+
+def typical_values(design, tables, models):
+    """The tt corner and the design's passives and bias there."""
+    corner = buffer.typical(tables.corners)
+    values = buffer.passives(design, models, corner)
+    values.update(buffer.biasing(design, tables, corner, values))
+    return corner, values
 
 
 # Budget
@@ -56,17 +74,40 @@ def test_thesis_numbers():
 # Rules at their limits
 @pytest.mark.parametrize("rule", ROWS + RULES, ids=lambda rule: rule.name)
 def test_rule_just_inside_and_just_past(rule):
-    step = abs(rule.limit) * 1e-3
+    step = max(abs(rule.limit), rule.scale) * 1e-3
     inside = rule.limit + step if rule.sense == "min" else rule.limit - step
     past = rule.limit - step if rule.sense == "min" else rule.limit + step
     print(f"{rule.name}: {inside:g} inside, {past:g} past the limit {rule.limit:g}")
     assert rule.margin(inside) > 0 > rule.margin(past)
 
 
+@pytest.mark.parametrize("rule", ROWS + RULES, ids=lambda rule: rule.name)
+def test_rule_fails_on_a_missing_or_garbled_figure(rule):
+    print(f"{rule.name}: a figure of None, NaN and text, and a corner without the figure")
+    for value in (None, math.nan, "1.0", True):
+        with pytest.raises(SizingError, match=rule.name):
+            rule.margin(value)
+    figures = {other.figure: other.limit for other in ROWS + RULES}
+    missing = dict(figures)
+    del missing[rule.figure]
+    with pytest.raises(SizingError, match=f"no figure '{rule.figure}'"):
+        buffer.judge({"tt": figures, "ss_hot": missing})
+
+
+def test_rules_of_the_plan_are_all_held():
+    print("every rule of the plan's table has its rule")
+    names = {rule.name for rule in RULES}
+    assert {"adapter_offset", "adapter_offset_up", "sink_saturation", "adapter_settling", "adapter_phase",
+            "adapter_step", "rising_slew", "internal_slew", "noise"} <= names
+    # The plan's phase margin rule is the binding row's prediction
+    assert "phase_margin" in {rule.name for rule in ROWS}
+
+
 def test_rows_take_their_limits_from_the_specification():
     print("binding rows and the noise rule against signoff/buffer.limits.toml")
     found = specs()
-    for rule in ROWS + [buffer.RULES[-1]]:
+    noise = next(rule for rule in RULES if rule.name == "noise")
+    for rule in ROWS + [noise]:
         spec = found[rule.name]
         print(f"{rule.name}: {rule.sense} {rule.limit:g}, spec {spec.get('min')} to {spec.get('max')} {spec['unit']}")
         assert rule.limit / rule.scale == pytest.approx(spec[rule.sense])
@@ -100,29 +141,6 @@ def test_garbled_limits_fail_the_rows(tmp_path, text, message):
         specs(path)
 
 
-def compared_figures(**changes):
-    """Figures of one corner where every compare rule sits 1% inside its limit."""
-    figures = {"ugb_hz": 6e6, "adapter_pole_hz": 4 * 6e6 * 1.01,
-               "adapter_need_a": buffer.EA_PEAK * 0.99,
-               "sink_drain": 0.35, "sink_vdsat": (0.35 - buffer.SINK_HEADROOM) * 0.99,
-               "vref": 0.35, "pair_top": 0.35 * 1.01}
-    figures.update(changes)
-    return figures
-
-
-@pytest.mark.parametrize("name,past", [
-    ("adapter_pole", {"adapter_pole_hz": 4 * 6e6 * 0.99}),
-    ("adapter_slew", {"adapter_need_a": buffer.EA_PEAK * 1.01}),
-    ("sink_saturation", {"sink_vdsat": (0.35 - buffer.SINK_HEADROOM) * 1.01}),
-    ("pair_range", {"pair_top": 0.35 * 0.99}),
-])
-def test_compared_rule_just_inside_and_just_past(name, past):
-    print(f"{name} 1% inside and 1% past its limit")
-    assert buffer.rule_margins(compared_figures())[name] > 0
-    assert buffer.rule_margins(compared_figures(**past))[name] < 0
-    assert name in [entry[0] for entry in COMPARED]
-
-
 def test_worst_corner_in_both_orders():
     print("the worst corner of unequal margins, given in both orders")
     forward = {"tt": 1.5, "ss_hot": -0.25, "ff_cold": 0.75}
@@ -133,102 +151,165 @@ def test_worst_corner_in_both_orders():
         buffer.worst({})
 
 
-def margins_with(score):
-    """Margins where every binding row stands at score of its limit."""
-    found = {rule.name: ("tt", score * abs(rule.limit) / rule.scale) for rule in ROWS}
-    for name in buffer.STRUCTURAL:
-        found[name] = ("tt", 1.0)
-    return found
+# Model pieces against written-out formulas
+def test_adapter_corners_by_formula():
+    print("bar of 55 kOhm with 1 pF across it into 0.2 pF, the review's case T1")
+    zero, pole = buffer.adapter_corners(55e3, 1e-12, 0.2e-12)
+    print(f"zero {zero / 1e6:.3f} MHz, pole {pole / 1e6:.3f} MHz")
+    assert zero == pytest.approx(2.894e6, rel=1e-3)
+    assert pole == pytest.approx(2.411e6, rel=1e-3)
+    # Far above both the bar passes Cf / (Cf + Cn)
+    assert abs(buffer.adapter_transfer(1e10, 55e3, 1e-12, 0.2e-12, 0.0)) == pytest.approx(1 / 1.2, rel=1e-4)
+    for arguments in ((0.0, 1e-12, 0.2e-12), (55e3, 0.0, 0.2e-12), (55e3, 1e-12, -1e-15)):
+        with pytest.raises(ValueError):
+            buffer.adapter_corners(*arguments)
 
 
-def test_choice_in_both_orders():
-    print("the chosen point of two unequal points, given in both orders")
-    first = (Point(40e3, 0.35, 1e-12, 16e-6), margins_with(0.05), None)
-    second = (Point(60e3, 0.35, 1e-12, 16e-6), margins_with(0.02), None)
-    assert report.choose([first, second])[0] == report.choose([second, first])[0] == first[0]
-    # A point whose sinks leave saturation is never chosen
-    broken = margins_with(0.5)
-    broken["sink_saturation"] = ("ff_hot", -1.0)
-    third = (Point(50e3, 0.35, 1e-12, 16e-6), broken, None)
-    assert report.choose([third, second])[0] == second[0]
-    with pytest.raises(SizingError, match="no point of the map"):
-        report.choose([third])
+def test_crossing_of_an_integrator():
+    print("an integrator of 1 MHz crosses at 1 MHz, a gain under 1 never crosses")
+    assert buffer.crossing(lambda frequency: 1e6 / (1j * frequency)) == pytest.approx(1e6, rel=1e-5)
+    assert buffer.crossing(lambda frequency: 0.5 + 0j) is None
+
+    # A gain that falls through 1 at 10 kHz, rises again at 100 kHz and falls at 1 MHz gives the last
+    def twice(frequency):
+        if frequency < 1e4 or 1e5 <= frequency < 1e6:
+            return 2.0 * (1e4 / frequency if frequency < 1e4 else 1.0)
+        return 0.5 if frequency < 1e5 else 0.5 * 1e6 / frequency
+
+    found = buffer.crossing(twice)
+    print(f"three crossings, the highest found at {found / 1e6:.4f} MHz")
+    assert 0.9e6 <= found <= 1.1e6
 
 
-def test_conflicts_name_rows_that_never_close_together():
-    print("conflicts of two rows that close only apart")
-    one = margins_with(0.1)
-    one["phase_margin"] = ("ss_hot", -1.0)
-    two = margins_with(0.1)
-    two["offset"] = ("ss_cold", -0.1)
-    results = [(Point(40e3, 0.35, 1e-12, 16e-6), one, None), (Point(60e3, 0.35, 1e-12, 16e-6), two, None)]
-    assert report.conflicts(results) == [("phase_margin", "offset")]
-    assert report.conflicts(list(reversed(results))) == [("phase_margin", "offset")]
+def test_step_settling_of_one_pole():
+    print("one pole at 1 MHz settles to 2^-11 in ln(2^11) / (2 pi 1 MHz)")
+    scale = 2 * math.pi * 1e6
+    found = buffer.step_settling([1.0], [1.0, 1.0], scale)
+    formula = math.log(2 ** 11) / scale
+    print(f"step {found * 1e9:.2f} ns, formula {formula * 1e9:.2f} ns")
+    assert found == pytest.approx(formula, abs=1e-9)
+    with pytest.raises(SizingError, match="right half plane"):
+        buffer.step_settling([1.0], [1.0, -1.0], scale)
+    with pytest.raises(SizingError, match="not strictly proper"):
+        buffer.step_settling([1.0, 1.0], [1.0, 1.0], scale)
 
 
-# Sizing
-@pytest.mark.parametrize("point,message", [
-    (Point(-45e3, 0.35, 1e-12, 16e-6), "shift resistor"),
-    (Point(45e3, 1.3, 1e-12, 16e-6), "Vref"),
-    (Point(45e3, 0.35, 0.0, 16e-6), "Cc"),
-    (Point(45e3, 0.35, 1e-12, "16u"), "output quiescent current"),
+def test_shaped_noise_band_by_integration():
+    print("the noise band of the bar's pole and the loop, against a numerical integral")
+    pole, ugb = 2.8e6, 8.6e6
+    # Integrate in units of the pole, which keeps quad's infinite range well scaled
+    numeric, _ = integrate.quad(lambda x: 1 / ((1 + x ** 2) * (1 + (x * pole / ugb) ** 2)), 0, math.inf)
+    numeric *= pole
+    assert buffer.shaped_band(pole, ugb) == pytest.approx(numeric, rel=1e-6)
+    with pytest.raises(ValueError):
+        buffer.shaped_band(0.0, ugb)
+
+
+def test_noise_rule_divides_a_degenerated_sink():
+    print("a degenerated sink's noise current: its own, and its resistor's through gm + gmb")
+    kt = BOLTZMANN * 300.15
+    gm, gmb, rs = 120e-6, 25e-6, 27.8e3
+    formula = (4 * kt * (2 / 3) * gm + 4 * kt * (gm + gmb) ** 2 * rs) / (1 + (gm + gmb) * rs) ** 2
+    assert buffer.sink_noise(kt, gm, gmb, rs) == pytest.approx(formula, rel=1e-12)
+    assert buffer.sink_noise(kt, gm, gmb, 0.0) == pytest.approx(4 * kt * (2 / 3) * gm, rel=1e-12)
+    assert buffer.sink_noise(kt, gm, gmb, rs) < buffer.sink_noise(kt, gm, gmb, 0.0)
+
+
+def test_cm_settling_by_formula():
+    print("one common-mode jump: slew of the integrator, then the loop from the coupled step")
+    values = {"amplifier_integrator": 2e-12, "amplifier": 4e-6, "cf": 0.3e-12}
+    before = {"gx": 0.2, "sink_cgg": 0.5e-12, "replica_cgg": 0.1e-12}
+    after = {"gx": 0.4, "sink_cgg": 0.6e-12, "replica_cgg": 0.1e-12}
+    found = buffer.cm_settling(values, before, after, 2e6, 0.2e-12, 0.5)
+    formula = 2e-12 * 0.2 / 4e-6 + math.log(0.5 * 0.3 / 0.5 / 0.01) / (2 * math.pi * 2e6)
+    print(f"rising gates {found * 1e9:.1f} ns, formula {formula * 1e9:.1f} ns")
+    assert found == pytest.approx(formula, rel=1e-9)
+    # Falling, the follower's pull-down of twice the tail slews the gates
+    falling = buffer.cm_settling(values, after, before, 2e6, 0.2e-12, -0.5)
+    gates = (2 * 0.5e-12 + 0.1e-12) * 0.2 / 8e-6
+    assert falling == pytest.approx(max(2e-12 * 0.2 / 4e-6, gates)
+                                    + math.log(30.0) / (2 * math.pi * 2e6), rel=1e-9)
+    assert buffer.cm_settling(values, before, after, None, 0.2e-12, 0.5) == math.inf
+
+
+# The drawn design
+def test_drawn_design_holds_every_device_of_the_table():
+    print("the drawn design against wrasse.sizing.chosen")
+    design = buffer.chosen_design()
+    assert design.devices == chosen.DEVICES
+    buffer.check_design(design)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda parts: parts.pop("sink"), "no device 'sink'"),
+    (lambda parts: parts.update(sink=replace(parts["sink"], length=-4)), "garbled size"),
+    (lambda parts: parts.update(sink=replace(parts["sink"], fingers=math.nan)), "garbled size"),
+    (lambda parts: parts.update(sink=replace(parts["sink"], kind="pmos")), "is pmos, not nmos"),
+    (lambda parts: parts.update(shift=chosen.Plate(2, 850, "x")), "is a Plate, not a Bar"),
 ])
-def test_garbled_point_fails(tables, models, point, message):
-    print(f"sizing a garbled point: {point}")
+def test_garbled_design_fails(tables, models, change, message):
+    parts = dict(chosen.DEVICES)
+    change(parts)
+    print(f"predicting a garbled design: {message}")
     with pytest.raises(SizingError, match=message):
-        buffer.size(point, tables, models)
+        buffer.predict(buffer.Design(parts), tables, tables.corners[0], models)
 
 
-def test_missing_table_fails(tmp_path, models):
-    print("sizing with no tables")
-    with pytest.raises((gmid.TableError, SizingError), match="no gm/ID table"):
-        buffer.size(Point(45e3, 0.35, 1e-12, 16e-6), Tables(tmp_path, read_corners()), models)
+def test_drawn_values_by_formula(tables, models):
+    print("the drawn design's passives at tt against the kit's sheet values")
+    corner, values = typical_values(buffer.chosen_design(), tables, models)
+    # rppd 260 Ohm per square on W + 0.012 um, cap_cmim 1.5 fF/um2 and 40 aF/um
+    assert values["resistance"] == pytest.approx(260 * 850 / 2.012, rel=0.01)
+    assert values["degeneration"] == pytest.approx(260 * 215 / 2.012, rel=0.02)
+    assert values["vref"] == pytest.approx(1.2 * 370 / (370 + 815), rel=0.01)
+    side = chosen.DEVICES["feedforward"].width
+    assert values["cf"] == pytest.approx(1.5e-15 * side ** 2 + 40e-18 * 4 * side, rel=1e-6)
+    assert values["cc"] == pytest.approx(2 * (1.5e-15 * 18 ** 2 + 40e-18 * 72), rel=1e-6)
+    assert values["rz"] == pytest.approx(260 * 300 / 1.012 / 2, rel=0.01)
+    print(f"R {values['resistance'] / 1e3:.1f} kOhm, Rs {values['degeneration'] / 1e3:.1f} kOhm, "
+          f"Vref {values['vref']:.4f} V, Cf {values['cf'] * 1e12:.3f} pF, Cc {values['cc'] * 1e12:.3f} pF")
 
 
-def test_size_and_predict_one_point(tables, models):
-    print("sizing and predicting one point at every corner")
-    design = buffer.size(Point(45e3, 0.35, 1e-12, 16e-6), tables, models)
-    by_corner, margins = buffer.evaluate(design, tables, models)
-    assert set(by_corner) == {corner.name for corner in tables.corners}
-    # The UGB at tt is the target, since gm1 is sized for it
-    assert by_corner["tt"]["ugb_hz"] == pytest.approx(buffer.UGB_TARGET, rel=0.02)
-    # Hand check: the supply current at tt adds up the branches
-    figures = by_corner["tt"]
-    expected = 2 * (1.15 - figures["vref"]) / figures["shift_resistance"] + buffer.EA_QUIESCENT \
-        + design.tail + 4 * design.branch + 16e-6 + buffer.BIAS_CURRENT + buffer.VREF_CURRENT
-    assert figures["supply_a"] == pytest.approx(expected, rel=0.01)
-    for rule in ROWS + RULES:
-        assert rule.name in margins
+def test_bias_against_ngspice(tables, models, tmp_path):
+    print("the model's currents at tt against an ngspice .op of cells/buffer.spice")
+    assert CELL.is_file(), f"{CELL} is missing"
+    deck = tmp_path / "op.sp"
+    deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
+    found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
+    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    pairs = [("tail", figures["tail"], found["tail_current"], 0.10),
+             ("folding sink", figures["fold"], found["fold_current"], 0.10),
+             ("error amplifier tail", figures["amplifier"], found["amplifier_current"], 0.10),
+             ("output quiescent", figures["quiescent"],
+              (found["output_p_current"] + found["output_n_current"]) / 2, 0.15),
+             ("Vref", figures["vref"], found["vref_node"], 0.01),
+             ("sink at 1.0 V", figures["sink_current"]["1.0"], found["sink_current"], 0.10),
+             # The grid holds 0.95 and 1.05 V
+             ("supply at 1.0 V", (figures["supply_by_input"]["0.95"] + figures["supply_by_input"]["1.05"]) / 2,
+              found["supply_current"], 0.10)]
+    for name, model, simulated, window in pairs:
+        print(f"{name}: model {model:.4g}, ngspice {simulated:.4g} ({model / simulated - 1:+.1%})")
+        assert model == pytest.approx(simulated, rel=window)
 
 
-# The chosen design
-def test_sizing_names_every_row(sized):
-    print(f"reading {SIZING}")
-    assert set(sized["margins"]) >= {rule.name for rule in ROWS + RULES}
-    assert len(sized["corners"]) == 7
-
-
-@pytest.mark.xfail(strict=True, reason="miss:sizing_closure in signoff/pending")
-def test_chosen_point_closes_every_binding_row(sized):
-    print("the chosen point against every binding row at its worst corner")
-    failing = {name: entry for name, entry in sized["margins"].items()
-               if name in {rule.name for rule in ROWS} and entry["margin"] < 0}
-    print(f"rows past their limit: {failing}")
-    assert not failing
-
-
-def test_adapter_pole_of_chosen_bar(sized, tmp_path):
-    print("adapter pole of the chosen rppd bar into its node capacitance, against ngspice .ac")
-    kit_models = Kit().models
-    bar = sized["devices"]["shift"]
-    node = sized["corners"]["tt"]["c_node"]
-    deck = tmp_path / "pole.sp"
-    deck.write_text(devices_benches.rppd_ac(kit_models, bar["width"], bar["length"], node))
-    simulated = spice.run(deck, [], tmp_path / "run")["pole_hz"][-1]
-    predicted = sized["corners"]["tt"]["adapter_pole_hz"]
-    print(f"bar {bar['width']} x {bar['length']} um into {node * 1e15:.1f} fF: "
-          f"ngspice {simulated / 1e6:.2f} MHz, predicted {predicted / 1e6:.2f} MHz")
-    assert predicted == pytest.approx(simulated, rel=0.10)
+def test_adapter_pole_of_chosen_bar(tables, models, tmp_path):
+    print("the bar with its feedforward plate into the node, against ngspice .ac")
+    corner, values = typical_values(buffer.chosen_design(), tables, models)
+    node = 0.2e-12
+    frequencies = (1e6, 3e6, 8e6)
+    deck = tmp_path / "adapter.sp"
+    side = chosen.DEVICES["feedforward"].width
+    deck.write_text(sizing_benches.adapter_ac(Kit().models, side, node, frequencies))
+    found = spice.run(deck, [], tmp_path / "run")
+    # The bar's own capacitance counts half at vip, as r3_cmc lumps it
+    cn = node + values["bar_cap"] / 2
+    for number, frequency in enumerate(frequencies):
+        model = buffer.adapter_transfer(frequency, values["resistance"], values["cf"], cn, 0.0)
+        gain, angle = found[f"gain_{number}"][-1], found[f"phase_{number}"][-1]
+        print(f"{frequency / 1e6:g} MHz: ngspice {gain:.4f} at {angle:.2f} deg, "
+              f"model {abs(model):.4f} at {math.degrees(math.atan2(model.imag, model.real)):.2f} deg")
+        assert abs(model) == pytest.approx(gain, rel=0.03)
+        assert math.degrees(math.atan2(model.imag, model.real)) == pytest.approx(angle, abs=2.0)
 
 
 def test_drain_capacitance_estimate(tmp_path):
@@ -242,81 +323,222 @@ def test_drain_capacitance_estimate(tmp_path):
     assert buffer.DRAIN_CAP <= 1.5 * max(measured)
 
 
-def noise_terms(tables, corner, design, figures):
-    """kT, the shift resistance, the noise band and the first stage's input density of a hand sum."""
+def test_supply_adds_every_branch(drawn):
+    by_corner, _ = drawn
+    for name, figures in by_corner.items():
+        branches = figures["branches"]
+        print(f"{name}: " + ", ".join(f"{key} {value * 1e6:.2f}" for key, value in branches.items()) + " uA")
+        assert set(branches) == set(buffer.BRANCHES)
+        assert all(value > 0 for value in branches.values())
+        assert sum(branches.values()) == pytest.approx(figures["supply_by_input"]["1.15"], rel=1e-12)
+        assert figures["supply_a"] == max(figures["supply_by_input"].values())
+
+
+def test_up_path_hands_over_to_the_sinks(drawn):
+    print("the up current falls and the sink current rises through Vref, and the up path is off at the top")
+    figures = drawn[0]["tt"]
+    sink, up = figures["sink_current"], figures["up_current"]
+    levels = sorted(sink, key=float)
+    assert all(sink[a] < sink[b] for a, b in zip(levels, levels[1:]))
+    assert all(up[a] >= up[b] for a, b in zip(levels, levels[1:]))
+    assert up["0.05"] > 0 and up["1.15"] == 0
+    # The node's balance: sink less up is the bar current
+    for level in ("0.05", "0.6", "1.15"):
+        bar = (float(level) - figures["vref"]) / figures["resistance"]
+        assert sink[level] - up[level] == pytest.approx(bar, abs=1e-11)
+
+
+def test_offset_rules_by_formula(drawn, tables, models):
+    print("the adapter offset at 1.0 V from the sink's three terms and the bar")
+    design = buffer.chosen_design()
+    corner, values = typical_values(design, tables, models)
+    values["up_unit"] = buffer.copy(tables, corner, design.devices["bias_n_unit"], values["vgs_n"], 0.6)
+    state = buffer.adapter_state(design, tables, corner, values, 1.0)
+    assert state["up"] == 0
+    sink = design.devices["sink"]
+    sigma_vt = 3.9e-3 / math.sqrt(sink.width * sink.length)
+    beta = math.sqrt((0.005 ** 2) / (sink.width * sink.length) + (0.004 / sink.width) ** 2
+                     + (0.002 / sink.length) ** 2)
+    loop = state["sink_gm"] * values["degeneration"]
+    sigma_rs = models.bar_sigma(2, 215)
+    current = math.sqrt((sigma_vt / (state["sink"] * values["degeneration"] + state["sink"] / state["sink_gm"])) ** 2
+                        + (beta / (1 + loop)) ** 2 + (sigma_rs * loop / (1 + loop)) ** 2)
+    formula = 3 * math.sqrt(2) * (1.0 - values["vref"]) * math.hypot(current, models.bar_sigma(2, 850)) \
+        / (1 + values["resistance"] * state["node_conductance"])
+    predicted = drawn[0]["tt"]["adapter_offset_v"]
+    print(f"sink sigma {current:.4%}, formula {formula * 1e3:.3f} mV, rule {predicted * 1e3:.3f} mV")
+    assert predicted == pytest.approx(formula, rel=1e-6)
+    # The up-shift at 0.2 V adds the up sources' spread
+    assert drawn[0]["tt"]["adapter_offset_up_v"] > 0
+
+
+def test_adapter_offset_is_largest_cold(drawn):
+    by_corner, margins = drawn
+    print(f"adapter offset by corner: {[(name, round(f['adapter_offset_v'] * 1e3, 3)) for name, f in by_corner.items()]}")
+    assert margins["adapter_offset"][0].endswith("cold")
+
+
+def test_sink_saturation_by_formula(drawn, tables, models):
+    print("Vref less I Rs less vdsat at a 1.2 V input, at ff_hot")
+    corner = next(corner for corner in tables.corners if corner.name == "ff_hot")
+    design = buffer.chosen_design()
+    values = buffer.passives(design, models, corner)
+    current = (1.2 - values["vref"]) / values["resistance"]
+    source = current * values["degeneration"]
+    vdsat = buffer.at_current(tables, corner, design.devices["sink"], current, values["vref"] - source,
+                              source).vdsat
+    formula = values["vref"] - source - vdsat
+    found = drawn[0]["ff_hot"]["sink_headroom_v"]
+    print(f"I {current * 1e6:.2f} uA, I Rs {source * 1e3:.1f} mV, vdsat {vdsat * 1e3:.1f} mV, "
+          f"formula {formula * 1e3:.1f} mV, rule {found * 1e3:.1f} mV")
+    assert found == pytest.approx(formula, abs=1e-6)
+
+
+def test_noise_rule_counts_every_device_on_the_shifted_nodes(drawn, tables, models):
+    print("noise at 0.05 V counts the sink and the up source, at 1.15 V the sink alone")
+    design = buffer.chosen_design()
+    corner, values = typical_values(design, tables, models)
+    values["up_unit"] = buffer.copy(tables, corner, design.devices["bias_n_unit"], values["vgs_n"], 0.6)
     kt = BOLTZMANN * (corner.temp + 273.15)
-    gm1 = figures["gm1"]
-    fold, load = (buffer.operating(tables, corner, design.devices[name]).gm_id * design.devices[name].current
-                  for name in ("fold", "load"))
-    stage = 2 * 4 * kt * (2 / 3) / gm1 * (1 + (fold + load) / gm1)
-    return kt, figures["shift_resistance"], math.pi / 2 * figures["ugb_hz"], stage
+    low = buffer.adapter_state(design, tables, corner, values, 0.05)
+    high = buffer.adapter_state(design, tables, corner, values, 1.15)
+    assert low["up_gm"] > 0 and high["up_gm"] == 0
+    for state in (low, high):
+        formula = buffer.sink_noise(kt, state["sink_gm"], state["sink_gmb"], values["degeneration"]) \
+            + 4 * kt * (2 / 3) * state["up_gm"] + 4 * kt / values["resistance"]
+        assert buffer.node_noise(kt, state, values["degeneration"], values["resistance"]) == pytest.approx(formula)
+    figures = drawn[0]["tt"]
+    stage = figures["stage_density"] * math.pi / 2 * figures["noise_band_hz"]
+    # Each input's noise lies above the stage's own share
+    for name in ("noise_low_v", "noise_mid_v", "noise_high_v"):
+        assert figures[name] ** 2 > stage
 
 
-def test_noise_rule_counts_every_device_on_the_shifted_nodes(tables, models):
-    print("noise rule at 0.05 and 1.15 V against a hand sum of its terms")
-    design = buffer.size(Point(55e3, 0.35, 1e-12, 16e-6), tables, models)
-    corner = buffer.typical(tables.corners)
-    figures = buffer.predict(design, tables, corner, models)
-    kt, resistance, band, stage = noise_terms(tables, corner, design, figures)
-    parts = design.devices
-    for level, name, device in ((1.15, "noise_high_v", parts["sink"]), (0.05, "noise_low_v", parts["source"])):
-        current = abs(level - figures["vref"]) / resistance
-        gm = buffer.operating(tables, corner, device, current).gm_id * current
-        # Both sides: the bar's 4kTR and the device's 4kT gamma gm through R squared
-        hand = math.sqrt((2 * (4 * kt * resistance + 4 * kt * (2 / 3) * gm * resistance ** 2) + stage) * band)
-        print(f"{level} V: {device.name} gm {gm * 1e6:.1f} uS, hand {hand * 1e6:.1f} uV, "
-              f"rule {figures[name] * 1e6:.1f} uV")
-        assert figures[name] == pytest.approx(hand, rel=0.01)
-        # The device's own share, over what the bars and the stage give
-        bars_only = (2 * 4 * kt * resistance + stage) * band
-        device_share = 2 * 4 * kt * (2 / 3) * gm * resistance ** 2 * band
-        assert figures[name] ** 2 - bars_only == pytest.approx(device_share, rel=0.01)
-
-
-def test_noise_rule_divides_a_degenerated_sink(tables, models):
-    print("noise rule at 1.15 V with Vref 0.40 V, where rppd degenerates the sinks")
-    design = buffer.size(Point(55e3, 0.40, 1e-12, 16e-6), tables, models)
-    parts = design.devices
-    assert "sink_resistor" in parts, "Vref 0.40 V must degenerate the sinks"
-    corner = buffer.typical(tables.corners)
-    figures = buffer.predict(design, tables, corner, models)
-    kt, resistance, band, stage = noise_terms(tables, corner, design, figures)
-    degeneration = models.bar(parts["sink_resistor"].width, parts["sink_resistor"].length,
-                              buffer.res_section(corner), corner.temp).resistance
-    current = (1.15 - figures["vref"]) / resistance
-    gm = buffer.operating(tables, corner, parts["sink"], current).gm_id * current
-    # Drain noise current of a degenerated sink: its own and its resistor's, each divided by 1 + gm Rs
-    loop = 1 + gm * degeneration
-    sink_current = (4 * kt * (2 / 3) * gm + 4 * kt * gm ** 2 * degeneration) / loop ** 2
-    hand = math.sqrt((2 * (4 * kt * resistance + sink_current * resistance ** 2) + stage) * band)
-    bare = math.sqrt((2 * (4 * kt * resistance + 4 * kt * (2 / 3) * gm * resistance ** 2) + stage) * band)
-    print(f"Rs {degeneration / 1e3:.2f} kOhm, gm Rs {gm * degeneration:.2f}, hand {hand * 1e6:.1f} uV, "
-          f"rule {figures['noise_high_v'] * 1e6:.1f} uV, bare gm {bare * 1e6:.1f} uV")
-    assert figures["noise_high_v"] == pytest.approx(hand, rel=0.01)
-    assert figures["noise_high_v"] < bare
-
-
-def test_branch_noise_against_ngspice(sized, tables, models, tmp_path):
-    print("noise density of one adapter branch at 1.15 V, the rule's term against ngspice .noise")
-    kit_models = Kit().models
-    sink, bar = sized["devices"]["sink"], sized["devices"]["shift"]
-    figures = sized["corners"]["tt"]
+def test_branch_noise_against_ngspice(tables, models, tmp_path):
+    print("noise density on vip of one drawn adapter branch at 1.15 V, the rule's term against ngspice .noise")
+    design = buffer.chosen_design()
+    corner, values = typical_values(design, tables, models)
+    values["up_unit"] = buffer.copy(tables, corner, design.devices["bias_n_unit"], values["vgs_n"], 0.6)
+    state = buffer.adapter_state(design, tables, corner, values, 1.15)
     deck = tmp_path / "noise.sp"
-    deck.write_text(devices_benches.branch_noise(kit_models, bar["length"], sink["width"], sink["length"],
-                                                 sink["fingers"], 1.15, figures["vref"], 1e6))
+    deck.write_text(sizing_benches.degenerated_noise(Kit().models, 1.15, values["vref"], 1e6))
     found = spice.run(deck, [], tmp_path / "run")
     simulated = found["node_density"][-1]
-    # The rule's branch term: the bar's 4kTR and the sink's 4kT gamma gm through R squared
-    corner = buffer.typical(tables.corners)
-    design = buffer.size(Point(**sized["point"]), tables, models)
-    resistance = figures["shift_resistance"]
-    current = (1.15 - figures["vref"]) / resistance
-    gm = buffer.operating(tables, corner, design.devices["sink"], current).gm_id * current
     kt = BOLTZMANN * (corner.temp + 273.15)
-    rule = 4 * kt * resistance + 4 * kt * (2 / 3) * gm * resistance ** 2
-    bar_only = 4 * kt * resistance
-    print(f"sink gm: ngspice {found['sink_gm'][-1] * 1e6:.1f} uS, tables {gm * 1e6:.1f} uS")
-    print(f"density at 1 MHz: ngspice {simulated:.3e} V^2/Hz, rule {rule:.3e}, bar alone {bar_only:.3e}, "
-          f"ratio {simulated / rule:.3f}")
-    # The rule's gamma of 2/3 lies above the kit model's, so the rule may overstate by up to a quarter
-    assert 0.75 <= simulated / rule <= 1.05
+    node = values["resistance"] / (1 + values["resistance"] * state["node_conductance"])
+    rule = buffer.node_noise(kt, state, values["degeneration"], values["resistance"]) * node ** 2
+    print(f"sink: ngspice {found['sink_id'][-1] * 1e6:.2f} uA, gm {found['sink_gm'][-1] * 1e6:.1f} uS, "
+          f"model {state['sink'] * 1e6:.2f} uA, gm {state['sink_gm'] * 1e6:.1f} uS")
+    print(f"density at 1 MHz: ngspice {simulated:.3e} V^2/Hz, rule {rule:.3e}, ratio {simulated / rule:.3f}")
+    # The rule takes gamma as 2/3 and leaves out flicker noise, so it may miss the kit's model by a tenth
+    assert 0.9 <= simulated / rule <= 1.1
+
+
+# The map
+@pytest.mark.parametrize("point,message", [
+    (Point(-45e3, 0.375, 1e-12, 16e-6), "shift resistor"),
+    (Point(110e3, 1.3, 1e-12, 16e-6), "Vref"),
+    (Point(110e3, 0.375, 0.0, 16e-6), "Cc"),
+    (Point(110e3, 0.375, 1e-12, "16u"), "output quiescent current"),
+    (Point(110e3, 0.2, 1e-12, 16e-6), "leaves .* for the sinks' degeneration"),
+])
+def test_garbled_point_fails(tables, models, point, message):
+    print(f"sizing a garbled point: {point}")
+    with pytest.raises(SizingError, match=message):
+        buffer.size(point, tables, models)
+
+
+def test_missing_table_fails(tmp_path, models):
+    print("predicting with no tables")
+    with pytest.raises((gmid.TableError, SizingError), match="no gm/ID table"):
+        buffer.evaluate(buffer.chosen_design(), Tables(tmp_path, read_corners()), models)
+
+
+def test_map_point_at_the_drawn_values_is_the_drawn_circuit(drawn, tables, models):
+    print("the map's sizing at the drawn design's R, Vref, Cc and output current")
+    figures = drawn[0]["tt"]
+    point = buffer.point_of(figures)
+    design = buffer.size(point, tables, models)
+    again = buffer.predict(design, tables, buffer.typical(tables.corners), models)
+    for name in ("resistance", "vref", "cc", "cf", "quiescent", "rz"):
+        print(f"{name}: drawn {figures[name]:.4g}, map {again[name]:.4g}")
+        assert again[name] == pytest.approx(figures[name], rel=0.02)
+    assert design.devices["shift"].width == 2.0
+    assert design.devices["tail"].fingers == chosen.DEVICES["tail"].fingers
+    assert design.devices["fold"].fingers == chosen.DEVICES["fold"].fingers
+    # The map's sinks take what the saturation rule allows, with its reserve
+    _, margins = buffer.evaluate(design, tables, models)
+    print(f"map point's sink saturation margin {margins['sink_saturation']}")
+    assert margins["sink_saturation"][1] >= 0
+    assert buffer.structural(margins)
+
+
+def margins_with(score):
+    """Margins where every binding row stands at score of its limit."""
+    found = {rule.name: ("tt", score * abs(rule.limit) / rule.scale) for rule in ROWS}
+    for name in buffer.STRUCTURAL:
+        found[name] = ("tt", 1.0)
+    return found
+
+
+def test_best_point_in_both_orders():
+    print("the best map point of two unequal points, given in both orders")
+    first = (Point(70e3, 0.375, 1e-12, 16e-6), margins_with(0.05), None)
+    second = (Point(110e3, 0.375, 1e-12, 16e-6), margins_with(0.02), None)
+    assert report.best_point([first, second])[0] == report.best_point([second, first])[0] == first[0]
+    # A point whose sinks leave saturation is never the best
+    broken = margins_with(0.5)
+    broken["sink_saturation"] = ("ff_hot", -1.0)
+    third = (Point(85e3, 0.375, 1e-12, 16e-6), broken, None)
+    assert report.best_point([third, second])[0] == second[0]
+    with pytest.raises(SizingError, match="no point of the map"):
+        report.best_point([third])
+
+
+def test_conflicts_name_rows_that_never_close_together():
+    print("conflicts of two rows that close only apart")
+    one = margins_with(0.1)
+    one["phase_margin"] = ("ss_hot", -1.0)
+    two = margins_with(0.1)
+    two["offset"] = ("ss_cold", -0.1)
+    results = [(Point(70e3, 0.375, 1e-12, 16e-6), one, None), (Point(110e3, 0.375, 1e-12, 16e-6), two, None)]
+    assert report.conflicts(results) == [("phase_margin", "offset")]
+    assert report.conflicts(list(reversed(results))) == [("phase_margin", "offset")]
+
+
+def test_row_that_never_closes_is_no_conflict():
+    print("a row that no point closes is named alone, not in a pair")
+    one = margins_with(0.1)
+    one["offset"] = ("ss_cold", -1.0)
+    two = margins_with(0.1)
+    two["offset"] = ("tt", -0.5)
+    two["ugb"] = ("ss_hot", -0.1)
+    results = [(Point(70e3, 0.375, 1e-12, 16e-6), one, None), (Point(110e3, 0.375, 1e-12, 16e-6), two, None)]
+    for order in (results, list(reversed(results))):
+        assert report.never_closed(order) == ["offset"]
+        assert report.conflicts(order) == []
+
+
+def test_nearest_grid_value():
+    print("the nearest grid value, a tie going to the lower one")
+    assert report.nearest((0.35, 0.375, 0.40), 0.38) == 0.375
+    assert report.nearest((0.40, 0.375, 0.35), 0.38) == 0.375
+    assert report.nearest((1.0, 2.0), 1.5) == report.nearest((2.0, 1.0), 1.5) == 1.0
+
+
+# The written design
+def test_sizing_names_every_row(sized):
+    print(f"reading {SIZING}")
+    assert sized["source"] == "wrasse.sizing.chosen"
+    assert set(sized["devices"]) == set(chosen.DEVICES)
+    assert set(sized["margins"]) >= {rule.name for rule in ROWS + RULES}
+    assert len(sized["corners"]) == 7
+
+
+@pytest.mark.xfail(strict=True, reason="miss:sizing_closure in signoff/pending")
+def test_chosen_point_closes_every_binding_row(sized):
+    print("the drawn design against every binding row at its worst corner")
+    failing = {name: entry for name, entry in sized["margins"].items()
+               if name in {rule.name for rule in ROWS} and entry["margin"] < 0}
+    print(f"rows past their limit: {failing}")
+    assert not failing

@@ -4,7 +4,7 @@ import shutil
 from pathlib import Path
 
 FILES = ("cornerRES.lib", "resistors_mod.lib", "resistors_mod_mismatch.lib",
-         "sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib")
+         "sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
 
 # name: (file, text in the kit, planted text, reading that must fail, expected message)
 GARBLED = {
@@ -17,6 +17,11 @@ GARBLED = {
     "tc1_pair": ("resistors_mod.lib", "+tc1=170e-6", "+tc1 170e-6", "bar", "garbled parameter line"),
     "smm_value": ("resistors_mod_mismatch.lib", "+smm_rsh=1.5 ;", "+smm_rsh=1..5 ;", "bar_sigma",
                   "garbled expression"),
+    "carea_value": ("cornerCAP.lib", ".param cap_carea = 1.5E-15", ".param cap_carea = 1.5f",
+                    "plate", "garbled expression"),
+    "cjsw_missing": ("capacitors_mod.lib", "CJSW=40E-18", "CJSX=40E-18", "plate", "sets no cjsw"),
+    "cmim_model_open": ("capacitors_mod.lib", "CJSW=40E-18)", "CJSW=40E-18", "plate",
+                        "garbled parameter line"),
 }
 
 

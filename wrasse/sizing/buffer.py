@@ -1,50 +1,65 @@
-"""Buffer sizing and budget rules"""
+"""Buffer model and budget rules"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+import numpy as np
+from scipy import optimize
+
+from . import chosen
+from .chosen import Bar, Plate, Transistor
 from .corners import specs
-from .devices import adapter_pole, offset_3sigma
-from .gmid import Table, TableError
+from .devices import degenerated_sigma
+from .gmid import AXES, Table, TableError, _weights
 
 BOLTZMANN = 1.380649e-23
 VDD = 1.2
 LOAD = 5e-12
+IBIAS = 1e-6               # the block's one reference, into ibias
 CM_LOW, CM_HIGH = 0.05, 1.15
 
-# Currents that the plan fixes
-EA_QUIESCENT = 3e-6        # error amplifier with its 1:10 reference branch
-EA_PEAK = 10e-6            # its class-AB output, at the least
-BIAS_CURRENT = 2e-6        # ibias and its diode mirrors
-VREF_CURRENT = 2e-6        # through the Vref divider at tt
-BRANCH_SHARE = 0.6         # folding branch current over half the tail
+# Inputs of the benches, in V
+GRID = tuple(round(0.05 + 0.1 * step, 2) for step in range(12))
+LOOP_INPUTS = (0.05, 0.2, 0.6, 1.0, 1.15)
+NOISE_INPUTS = (0.05, 0.6, 1.15)
+CM_INPUTS = (0.05, 0.2, 1.0, 1.15)
+CM_JUMPS = ((0.1, 0.6), (0.6, 1.1), (1.1, 0.6), (0.6, 0.1))
+SATURATION_INPUT = 1.2
+STEP_INPUT = 0.6
 
-# Targets of the first cut
-UGB_TARGET = 6.5e6         # Hz at tt, gm1 / (2 pi Cc)
+# Limits of the plan's budget rules
+ADAPTER_OFFSET = 4e-3      # V, 3 sigma of the adapter alone
+SINK_HEADROOM = 0.1        # V, Vref less I Rs less vdsat
+CM_SETTLE = 150e-9         # s, to 10 mV of the final value
+CM_MARGIN = 60.0           # deg
+CM_ERROR = 0.01            # V
+RISING_SLEW = 8e6          # V/s
 INTERNAL_SLEW = 10e6       # V/s, I_tail / Cc
-PAIR_OFFSET = 2.5e-3       # V, 3 sigma of the input pair
-STAGE_OFFSET = 2.0e-3      # V, 3 sigma of the folding sinks and load, referred to the input
-ADAPTER_OFFSET = 4.8e-3    # V, 3 sigma of the adapter at 1.0 V
-SINK_VDSAT = 0.25          # V at 125 C
-PAIR_HEADROOM = 0.05       # V kept between the pair's highest input and Vref
+STEP_RATIO = 1.5           # small-step settling with the bars over that with them shorted
+STEP_ERROR = 2.0 ** -11
+
+# Model values
+GAMMA = 2 / 3
 GATE_DRIVE = 1.0           # V, the largest |Vgs| that the first stage gives an output device
 SLEW_VDS = 0.3             # V across the output device at the 20% and 80% points
+PAIR_HEADROOM = 0.05       # V kept between the pair's highest input and Vref
 FLOOR_CAP = 30e-15         # F of wiring on each high-impedance node
-SHIFT_BAR_WIDTH = 1.0      # um of rppd
-NOISE_INPUTS = (0.05, 0.6, 1.15)   # V, the noise bench's inputs
-
-SINK_DRAIN = 0.35          # V, the shift sinks' drain voltage; Vref above it degenerates them
-SINK_HEADROOM = SINK_DRAIN - SINK_VDSAT
-SHIFT_CURRENT_SIGMA = 0.0013  # relative sigma of each shift current, the plan's target
-DEGENERATION_WIDTH = 4.0   # um of rppd under each sink
-START_LENGTH = 4.0         # um, shift devices before they grow for area
 # F per um of drain width, junction and overlap. An ngspice .ac of kit devices
 # at 2 to 8 fingers gives 0.76 fF/um for NMOS and 0.63 fF/um for PMOS at tt.
 DRAIN_CAP = 0.8e-15
+SMALLEST_CURRENT = 1e-9    # A, the least current a device is looked up at
 
-# Lengths in um that the sizing may choose from, shortest first
-LENGTHS = (0.5, 1.0, 2.0, 4.0)
+# Map sizing, scaled from the drawn design
+SHIFT_WIDTH = 2.0          # um of rppd
+NULLING_WIDTH = 1.0        # um of rppd
+UP_RESERVE = 1.3           # up current at 0.05 V over the bar current there
+LEAST_DEGENERATION = 0.05  # V of I Rs at 1.2 V, below which a point is not sized
+SATURATION_RESERVE = 0.01  # V kept above the sink saturation rule, for the corners' spread of Vref and Rs
+
+
+class SizingError(RuntimeError):
+    """The sizing or a prediction cannot be done as asked."""
 
 
 # Design point
@@ -53,51 +68,97 @@ class Point:
     """The four quantities that the feasibility map sweeps, in SI units."""
     resistance: float    # shift resistor, ohm
     vref: float          # common mode of the shifted inputs, V
-    cc: float            # Miller capacitor, F
+    cc: float            # Miller capacitance, both halves, F
     quiescent: float     # output stage quiescent current, A
 
 
 @dataclass
-class Device:
-    """One sized device or device pair of the buffer."""
-    name: str
-    kind: str            # nmos, pmos or rppd
-    width: float         # um
-    length: float        # um
-    fingers: int
-    current: float       # A, quiescent at tt
-    count: int = 1       # matched copies
-    vds: float = 0.35    # V, magnitude
-    vsb: float = 0.0     # V
-    note: str = ""
-
-
-@dataclass
 class Design:
-    """The sized buffer at one point."""
-    point: Point
-    tail: float
-    branch: float
-    shift_high: float
-    shift_low: float
-    divider: float
-    rz: float
-    degeneration: float = 0.0
-    devices: dict = field(default_factory=dict)
+    """Every device of the buffer, by the names of wrasse.sizing.chosen."""
+    devices: dict
+    up_units: int = 1    # ibias units that feed the up path
+    source: str = "wrasse.sizing.chosen"
 
 
-class SizingError(RuntimeError):
-    """The sizing cannot be done as asked."""
+def chosen_design():
+    """The drawn design of cells/buffer.spice."""
+    return Design(dict(chosen.DEVICES))
+
+
+def check_design(design):
+    """Fail on a device that is missing, of the wrong kind or not a positive size."""
+    if not isinstance(design, Design):
+        raise SizingError(f"not a design: {design!r}")
+    for name, drawn in chosen.DEVICES.items():
+        device = design.devices.get(name)
+        if device is None:
+            raise SizingError(f"the design has no device '{name}'")
+        if type(device) is not type(drawn):
+            raise SizingError(f"device '{name}' is a {type(device).__name__}, not a {type(drawn).__name__}")
+        sizes = [device.width, device.length] + ([device.fingers] if isinstance(device, Transistor) else [])
+        if not all(isinstance(size, (int, float)) and not isinstance(size, bool) and math.isfinite(size)
+                   and size > 0 for size in sizes):
+            raise SizingError(f"device '{name}' has a garbled size: {device}")
+        if isinstance(device, Transistor) and device.kind != drawn.kind:
+            raise SizingError(f"device '{name}' is {device.kind}, not {drawn.kind}")
+    if not (isinstance(design.up_units, int) and design.up_units >= 1):
+        raise SizingError(f"up_units must be a whole number of at least 1, not {design.up_units!r}")
 
 
 # Table access
+@dataclass(frozen=True)
+class Bias:
+    """One device's figures at one bias, per um of width where it says so."""
+    vgs: float
+    id_per_w: float
+    gm_id: float
+    gmb_id: float
+    gds_per_w: float
+    vdsat: float
+    cgg_per_w: float
+
+
+class Curve:
+    """Every figure of one device against Vgs at one length, Vds and Vsb."""
+
+    def __init__(self, vgs, figures):
+        self.vgs = vgs
+        self.log_id = np.log(figures["id_per_w"])
+        self.log_gds = np.log(figures["gds_per_w"])
+        self.figures = figures
+
+    def at_vgs(self, vgs):
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise TableError(f"Vgs = {vgs:.4g} V is outside the table's {self.vgs[0]:g} to {self.vgs[-1]:g} V")
+        return Bias(vgs, math.exp(np.interp(vgs, self.vgs, self.log_id)),
+                    *(float(np.interp(vgs, self.vgs, self.figures[key])) for key in ("gm_id", "gmb_id")),
+                    math.exp(np.interp(vgs, self.vgs, self.log_gds)),
+                    *(float(np.interp(vgs, self.vgs, self.figures[key])) for key in ("vdsat", "cgg_per_w")))
+
+    @property
+    def floor(self):
+        """Current per um at Vgs = 0."""
+        return math.exp(self.log_id[0])
+
+    def at_density(self, density):
+        if not math.exp(self.log_id[0]) <= density <= math.exp(self.log_id[-1]):
+            raise TableError(f"a current of {density:.3g} A/um is outside the table's "
+                             f"{math.exp(self.log_id[0]):.3g} to {math.exp(self.log_id[-1]):.3g} A/um")
+        return self.at_vgs(float(np.interp(math.log(density), self.log_id, self.vgs)))
+
+
 class Tables:
-    """gm/ID tables of both devices at every corner, loaded once."""
+    """gm/ID tables of both devices at every corner, loaded once, with curves cached.
+
+    Vds and Vsb are clipped to the tables' grid and rounded to 10 mV, so a
+    device biased above 0.6 V or below 0.1 V is looked up at the grid's edge.
+    """
 
     def __init__(self, folder, corners):
         self.folder = Path(folder)
         self.corners = corners
         self.loaded = {}
+        self.curves = {}
 
     def table(self, kind, corner):
         key = (kind, corner.name)
@@ -105,32 +166,53 @@ class Tables:
             self.loaded[key] = Table.load(self.folder, DEVICE[kind], corner.name)
         return self.loaded[key]
 
-    def longest(self, kind, corner):
-        return float(self.table(kind, corner).length[-1])
-
-    def by_gm_id(self, kind, corner, length, vds, vsb, gm_id):
-        return self.table(kind, corner).at(length, vds, vsb, gm_id)
-
-    def by_vgs(self, kind, corner, length, vds, vsb, vgs):
-        return self.table(kind, corner).at_vgs(length, vds, vsb, vgs)
+    def curve(self, kind, corner, length, vds, vsb):
+        table = self.table(kind, corner)
+        vds = round(min(max(vds, table.vds[0]), table.vds[-1]), 2)
+        vsb = round(min(max(vsb, table.vsb[0]), table.vsb[-1]), 2)
+        key = (kind, corner.name, length, vds, vsb)
+        if key not in self.curves:
+            self.curves[key] = blend(table, length, vds, vsb)
+        return self.curves[key]
 
     def by_density(self, kind, corner, length, vds, vsb, density):
-        """The bias point where the current per um is density, by bisection on Vgs."""
-        table = self.table(kind, corner)
-        low, high = 0.05, VDD
-        if table.at_vgs(length, vds, vsb, high).id_per_w < density:
-            raise SizingError(f"{kind} L = {length} um cannot carry {density:.3g} A/um "
-                              f"at {corner.name} with |Vgs| up to {VDD} V")
-        for _ in range(30):
-            middle = (low + high) / 2
-            if table.at_vgs(length, vds, vsb, middle).id_per_w < density:
-                low = middle
-            else:
-                high = middle
-        return table.at_vgs(length, vds, vsb, (low + high) / 2)
+        return self.curve(kind, corner, length, vds, vsb).at_density(density)
+
+    def by_vgs(self, kind, corner, length, vds, vsb, vgs):
+        return self.curve(kind, corner, length, vds, vsb).at_vgs(vgs)
 
 
 DEVICE = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def blend(table, length, vds, vsb):
+    """A table's curves at one length, Vds and Vsb, mixed over the grid as Table.at_vgs mixes them."""
+    raw = table.figures
+
+    def node(first, second, third):
+        current = raw["id"][first, second, third]
+        return {"id_per_w": current / table.width, "gm_id": raw["gm"][first, second, third] / current,
+                "gmb_id": raw["gmb"][first, second, third] / current,
+                "gds_per_w": raw["gds"][first, second, third] / table.width,
+                "vdsat": raw["vdsat"][first, second, third],
+                "cgg_per_w": raw["cgg"][first, second, third] / table.width}
+
+    def mix(parts, geometric):
+        total = {}
+        for weight, record in parts:
+            for key, value in record.items():
+                total[key] = total.get(key, 0.0) + weight * (np.log(value) if key in geometric else value)
+        return {key: np.exp(value) if key in geometric else value for key, value in total.items()}
+
+    lengths = []
+    for first, share_length in _weights(table.length, length, "length", logarithmic=True):
+        drains = []
+        for second, share_drain in _weights(table.vds, vds, "Vds"):
+            bodies = [(share_body, node(first, second, third))
+                      for third, share_body in _weights(table.vsb, vsb, "Vsb")]
+            drains.append((share_drain, mix(bodies, AXES["vsb"])))
+        lengths.append((share_length, mix(drains, AXES["vds"])))
+    return Curve(table.vgs, mix(lengths, AXES["length"]))
 
 
 def res_section(corner):
@@ -138,21 +220,9 @@ def res_section(corner):
     return f"res_{corner.res}" if corner.res else "res_typ"
 
 
-def bar_length(models, resistance, width):
-    """Length in um of an rppd bar of this resistance at res_typ and 27 C."""
-    first = models.bar(width, 10.0).resistance
-    second = models.bar(width, 20.0).resistance
-    per_um = (second - first) / 10.0
-    length = 10.0 + (resistance - first) / per_um
-    if length <= 0:
-        raise SizingError(f"a {width} um rppd bar cannot be as low as {resistance:.3g} Ohm")
-    return length
-
-
-def fingers_for(width, most=5.0):
-    """An even finger count that keeps each finger at or under most um."""
-    count = max(2, math.ceil(width / most))
-    return count + count % 2
+def cap_section(corner):
+    """The cornerCAP.lib section of a corner; a corner without one is typical."""
+    return f"cap_{corner.cap}" if corner.cap else "cap_typ"
 
 
 def typical(corners):
@@ -162,396 +232,695 @@ def typical(corners):
     raise SizingError("the corners hold no tt corner")
 
 
-# Sizing
-def size_by_gm_id(tables, corner, name, kind, length, current, gm_id, vds, vsb=0.0, count=1, note=""):
-    found = tables.by_gm_id(kind, corner, length, vds, vsb, gm_id)
-    width = current / found.id_per_w
-    return Device(name, kind, round(width, 2), length, fingers_for(width), current, count, vds, vsb, note)
+# Devices at a bias
+def at_current(tables, corner, device, current, vds, vsb=0.0):
+    """The bias of a device that carries current, from its current per um.
+
+    A device that carries less than it would at Vgs = 0 is looked up there.
+    """
+    curve = tables.curve(device.kind, corner, device.length, vds, vsb)
+    return curve.at_density(max(current / device.width, curve.floor))
 
 
-def size(point, tables, models):
-    """Size every device at tt for one point; raise SizingError where it cannot."""
-    for name, value, low, high in (("shift resistor", point.resistance, 0, math.inf),
-                                   ("Vref", point.vref, CM_LOW, CM_HIGH),
-                                   ("Cc", point.cc, 0, math.inf),
-                                   ("output quiescent current", point.quiescent, 0, math.inf)):
-        if not (isinstance(value, (int, float)) and low < value < high):
-            raise SizingError(f"{name} of {value!r} is outside {low:g} to {high:g}")
-    corner = typical(tables.corners)
-    tail = INTERNAL_SLEW * point.cc
-    branch = BRANCH_SHARE * tail / 2
-    shift_high = (CM_HIGH - point.vref) / point.resistance
-    shift_low = (point.vref - CM_LOW) / point.resistance
-    divider = VDD / VREF_CURRENT
-    design = Design(point, tail, branch, shift_high, shift_low, divider, 0.0)
+def diode(tables, corner, device, current, vsb=0.0):
+    """A diode-connected device, whose Vds is its own Vgs."""
+    vds = 0.5
+    for _ in range(3):
+        found = at_current(tables, corner, device, current, vds, vsb)
+        vds = found.vgs
+    return found
+
+
+def copy(tables, corner, device, vgs, vds, vsb=0.0):
+    """Current of a device at a gate voltage and Vds, as in a mirror's output."""
+    return tables.by_vgs(device.kind, corner, device.length, vds, vsb, vgs).id_per_w * device.width
+
+
+# Passives
+def passives(design, models, corner):
+    """Every rppd and cap_cmim value of the design at one corner."""
     parts = design.devices
 
-    # Input pair: gm from the UGB target, length for the area of its offset share
-    gm1 = 2 * math.pi * UGB_TARGET * point.cc
-    pair_gm_id = gm1 / (tail / 2)
-    area = (3 * math.sqrt(2) * models.mismatch(DEVICE["pmos"]).a_vt / PAIR_OFFSET) ** 2
+    def bar(name):
+        return models.bar(parts[name].width, parts[name].length, res_section(corner), corner.temp)
 
-    def pair_at(length):
-        return size_by_gm_id(tables, corner, "pair", "pmos", round(length, 2), tail / 2, pair_gm_id,
-                             0.35, count=2, note="input pair, one side")
+    def plate(name):
+        return models.plate(parts[name].width, parts[name].length, cap_section(corner),
+                            corner.temp).capacitance
 
-    try:
-        short, long = LENGTHS[0], tables.longest("pmos", corner)
-        if pair_at(long).width * long < area:
-            chosen = pair_at(long)
-        else:
-            # Bisect the length, since W L grows with L at a fixed gm/ID
-            for _ in range(12):
-                middle = math.sqrt(short * long)
-                if pair_at(middle).width * middle < area:
-                    short = middle
-                else:
-                    long = middle
-            chosen = pair_at(long)
-    except TableError as error:
-        raise SizingError(f"the input pair cannot reach gm/ID = {pair_gm_id:.3g} /V: {error}") from None
-    parts["pair"] = chosen
-
-    # Folded cascode and its bias
-    parts["tail"] = size_by_gm_id(tables, corner, "tail", "pmos", 2.0, tail, 12, 0.3, note="pair tail")
-    parts["fold"] = size_by_gm_id(tables, corner, "fold", "nmos", 2.0, tail / 2 + branch, 8, 0.25,
-                                  count=2, note="folding sinks")
-    parts["cascode_n"] = size_by_gm_id(tables, corner, "cascode_n", "nmos", 0.5, branch, 15, 0.3,
-                                       0.25, count=2, note="NMOS cascodes")
-    parts["load"] = size_by_gm_id(tables, corner, "load", "pmos", 2.0, branch, 8, 0.3, count=2,
-                                  note="PMOS cascode mirror")
-    # Folding sinks and load mirror: area for their share of the input offset
-    for name in ("fold", "load"):
-        device = parts[name]
-        found = tables.by_gm_id(device.kind, corner, device.length, device.vds, 0.0, 8)
-        coefficients = models.mismatch(DEVICE[device.kind])
-        spread = math.hypot(coefficients.a_vt, coefficients.a_beta / found.gm_id)
-        referred = 3 * math.sqrt(2) * spread * found.gm_id * device.current / gm1
-        enlarge(device, (referred / (STAGE_OFFSET / math.sqrt(2))) ** 2)
-    parts["cascode_p"] = size_by_gm_id(tables, corner, "cascode_p", "pmos", 0.5, branch, 15, 0.3,
-                                       0.3, count=2, note="PMOS cascodes")
-
-    # Class-AB output stage
-    parts["out_p"] = size_by_gm_id(tables, corner, "out_p", "pmos", 0.5, point.quiescent, 12, 0.6,
-                                   note="output source")
-    parts["out_n"] = size_by_gm_id(tables, corner, "out_n", "nmos", 0.5, point.quiescent, 12, 0.6,
-                                   note="output sink")
-    parts["ab_p"] = size_by_gm_id(tables, corner, "ab_p", "pmos", 0.5, branch, 12, 0.4,
-                                  note="class-AB control, floating source")
-    parts["ab_n"] = size_by_gm_id(tables, corner, "ab_n", "nmos", 0.5, branch, 12, 0.4,
-                                  note="class-AB control, floating sink")
-
-    # Adapter: Vref above the sinks' drain voltage goes into their degeneration
-    drain = min(point.vref, SINK_DRAIN)
-    degeneration = point.vref - drain
-    parts["sink"] = size_shift(tables, models, "sink", "nmos", shift_high, drain, degeneration,
-                               "shift sinks on vip and vin", drain - SINK_HEADROOM)
-    parts["source"] = size_shift(tables, models, "source", "pmos", shift_low, 0.6, 0.0,
-                                 "shift sources on vip and vin")
-    if degeneration > 0:
-        resistance = degeneration / shift_high
-        parts["sink_resistor"] = Device("sink_resistor", "rppd", DEGENERATION_WIDTH,
-                                        round(bar_length(models, resistance, DEGENERATION_WIDTH), 2),
-                                        1, shift_high, 2, note="degeneration of the shift sinks")
-    design.degeneration = degeneration
-    parts["sink_input"] = Device("sink_input", "nmos", parts["sink"].width, parts["sink"].length,
-                                 parts["sink"].fingers, shift_low, 2, 0.05,
-                                 note="replicas of the sources on inp and inn")
-    parts["source_input"] = Device("source_input", "pmos", parts["source"].width,
-                                   parts["source"].length, parts["source"].fingers, shift_high, 2,
-                                   0.05, note="replicas of the sinks on inp and inn")
-    bar = bar_length(models, point.resistance, SHIFT_BAR_WIDTH)
-    parts["shift"] = Device("shift", "rppd", SHIFT_BAR_WIDTH, round(bar, 2), 1, shift_high, 2,
-                            note="shift resistors")
-    parts["ea_pair"] = size_by_gm_id(tables, corner, "ea_pair", "pmos", 1.0, EA_QUIESCENT / 2 / 10, 15,
-                                     0.4, count=4, note="error amplifier, pseudo-differential inputs")
-    # Vref divides the supply in two rppd bars, so it keeps its ratio at every resistor corner
-    lower = divider * point.vref / VDD
-    for name, resistance in (("vref_lower", lower), ("vref_upper", divider - lower)):
-        parts[name] = Device(name, "rppd", SHIFT_BAR_WIDTH,
-                             round(bar_length(models, resistance, SHIFT_BAR_WIDTH), 2), 1,
-                             VREF_CURRENT, 1, note="Vref divider")
-    parts["bias"] = size_by_gm_id(tables, corner, "bias", "nmos", 2.0, 1e-6, 8, 0.4,
-                                  note="ibias diode")
-
-    # Nulling resistor: zero onto the output pole at tt
-    figures = predict(design, tables, corner, models, with_zero=False)
-    design.rz = (1 + (LOAD + figures["c_out"]) / point.cc) / figures["gm2"]
-    return design
+    shift = bar("shift")
+    lower, upper = bar("vref_lower").resistance, bar("vref_upper").resistance
+    return {
+        "resistance": shift.resistance,
+        "bar_cap": shift.capacitance,
+        "degeneration": bar("sink_degeneration").resistance,
+        "replica_degeneration": bar("sink_replica_degeneration").resistance,
+        # Vref is the divider's ratio, so it keeps its value at every resistor corner
+        "vref": VDD * lower / (lower + upper),
+        "divider": VDD / (lower + upper),
+        "amplifier_zero": bar("amplifier_zero").resistance,
+        "amplifier_integrator": plate("amplifier_integrator"),
+        "cf": plate("feedforward"),
+        # The two Miller halves act in parallel: 2 Cc in series with Rz / 2
+        "cc": 2 * plate("miller"),
+        "rz": bar("nulling").resistance / 2,
+    }
 
 
-def enlarge(device, area):
-    """Scale W and L together up to a gate area in um2, which keeps W/L and so gm/ID."""
-    if device.width * device.length < area:
-        scale = math.sqrt(area / (device.width * device.length))
-        device.width = round(device.width * scale, 2)
-        device.length = round(device.length * scale, 2)
-        device.fingers = fingers_for(device.width)
-    return device
+# Bias currents
+def biasing(design, tables, corner, values):
+    """Currents and node voltages of the bias, first stage, error amplifier and output stage at one corner."""
+    parts = design.devices
+    vref = values["vref"]
+    n_unit, p_unit = parts["bias_n_unit"], parts["bias_p_unit"]
+    found = {}
+
+    # NMOS unit from ibias, PMOS unit from its copy
+    vgs_n = diode(tables, corner, n_unit, IBIAS).vgs
+    p_reference = IBIAS
+    for _ in range(3):
+        vsg_p = diode(tables, corner, p_unit, p_reference).vgs
+        p_reference = copy(tables, corner, n_unit, vgs_n, VDD - vsg_p)
+
+    def n_copy(device, vds):
+        return copy(tables, corner, device, vgs_n, vds)
+
+    def p_copy(device, vds):
+        return copy(tables, corner, device, vsg_p, vds)
+
+    found["vgs_n"], found["vsg_p"] = vgs_n, vsg_p
+    found["n_to_p"] = p_reference
+
+    # Cascode gates
+    into_vcn = p_copy(p_unit, 0.5)
+    for _ in range(2):
+        vcn = diode(tables, corner, parts["cascode_n_bias"], into_vcn).vgs
+        into_vcn = p_copy(p_unit, VDD - vcn)
+    into_vcp = n_copy(n_unit, 0.5)
+    for _ in range(2):
+        vsg_vcp = diode(tables, corner, parts["cascode_p_bias"], into_vcp).vgs
+        into_vcp = n_copy(n_unit, VDD - vsg_vcp)
+    vcp = VDD - vsg_vcp
+    found.update(vcn=vcn, vcp=vcp, into_vcn=into_vcn, into_vcp=into_vcp)
+
+    # Input pair tail
+    tail = p_copy(parts["tail"], 0.3)
+    for _ in range(2):
+        pair = at_current(tables, corner, parts["pair"], tail / 2, 0.5)
+        tail = p_copy(parts["tail"], VDD - vref - pair.vgs)
+    found["tail"] = tail
+    found["tail_node"] = vref + pair.vgs
+
+    # Folding sinks under the NMOS cascodes
+    fold = n_copy(parts["fold"], 0.2)
+    for _ in range(3):
+        branch = fold - tail / 2
+        if branch <= 0:
+            raise SizingError(f"at {corner.name} the folding sinks carry {fold * 1e6:.3g} uA, "
+                              f"not more than half the tail's {tail * 1e6:.3g} uA")
+        fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, 0.2).vgs
+        fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, fold_node).vgs
+        fold = n_copy(parts["fold"], fold_node)
+    branch = fold - tail / 2
+    if branch <= 0:
+        raise SizingError(f"at {corner.name} the folding sinks carry {fold * 1e6:.3g} uA, "
+                          f"not more than half the tail's {tail * 1e6:.3g} uA")
+    found.update(fold=fold, branch=branch, fold_node=fold_node)
+
+    # Error amplifier: balanced, half the tail in each side
+    amplifier = p_copy(parts["amplifier_tail"], 0.3)
+    for _ in range(2):
+        reference = at_current(tables, corner, parts["amplifier_reference"], amplifier / 2, 0.3)
+        amplifier = p_copy(parts["amplifier_tail"], VDD - vref - reference.vgs)
+    found["amplifier"] = amplifier
+    found["amplifier_tail_node"] = vref + reference.vgs
+    found["vgs_sense"] = diode(tables, corner, parts["amplifier_load"], amplifier / 2).vgs
+
+    # Class-AB bias stacks and the translinear loops
+    stack_p = n_copy(n_unit, 0.4)
+    stack_n = p_copy(p_unit, 0.4)
+    for _ in range(2):
+        replica_p = diode(tables, corner, parts["class_ab_p_replica"], stack_p)
+        vsb_p = replica_p.vgs
+        level_p = diode(tables, corner, parts["class_ab_p_level"], stack_p, vsb_p)
+        replica_n = diode(tables, corner, parts["class_ab_n_replica"], stack_n)
+        vsb_n = replica_n.vgs
+        level_n = diode(tables, corner, parts["class_ab_n_level"], stack_n, vsb_n)
+        stack_p = n_copy(n_unit, VDD - replica_p.vgs - level_p.vgs)
+        stack_n = p_copy(p_unit, VDD - replica_n.vgs - level_n.vgs)
+    found.update(stack_p=stack_p, stack_n=stack_n)
+    found.update(quiescent_state(design, tables, corner, branch, replica_p.vgs + level_p.vgs,
+                                 replica_n.vgs + level_n.vgs, vsb_p, vsb_n))
+    return found
 
 
-def size_shift(tables, models, name, kind, current, vds, degeneration, note, vdsat_limit=1.0):
-    """A shift device: gm/ID from vdsat at 125 C, area from its current sigma.
+def quiescent_state(design, tables, corner, branch, loop_p, loop_n, vsb_p, vsb_n):
+    """Output currents where the floating pair splits the branch so that both loops agree.
 
-    degeneration is the voltage across an rppd source resistor at this
-    current. The resistor divides the device's own mismatch by 1 + gm Rs.
+    Vsg(output_p) + Vsg(class_ab_p) holds loop_p and Vgs(output_n) +
+    Vgs(class_ab_n) holds loop_n. The floating devices share the Vsb of
+    their stacks' level devices, since both sit one output gate from a rail.
     """
-    hot = [corner for corner in tables.corners if corner.temp >= 125] or tables.corners
-    corner = typical(tables.corners)
-    chosen = None
-    for gm_id in (4, 5, 6, 7, 8, 9, 10, 11, 12, 14, 16, 18, 20):
-        try:
-            device = size_by_gm_id(tables, corner, name, kind, START_LENGTH, current, gm_id, vds,
-                                   count=2, note=note)
-            vdsat = max(tables.by_density(kind, other, START_LENGTH, vds, 0.0,
-                                          current / device.width).vdsat for other in hot)
-        except (TableError, SizingError):
-            continue
-        chosen = (device, gm_id)
-        if vdsat <= vdsat_limit:
-            break
-    if chosen is None:
-        raise SizingError(f"no gm/ID sizes the {name} device")
-    device, gm_id = chosen
-    coefficients = models.mismatch(DEVICE[kind])
-    spread = math.hypot(gm_id * coefficients.a_vt, coefficients.a_beta)
-    gm_rs = gm_id * degeneration
-    resistor_sigma = 0.0
-    if degeneration > 0:
-        bar = bar_length(models, degeneration / current, DEGENERATION_WIDTH)
-        resistor_sigma = models.bar_sigma(DEGENERATION_WIDTH, bar)
-    # Solve for the area that meets the target, where the resistor leaves room
-    room = (SHIFT_CURRENT_SIGMA * (1 + gm_rs)) ** 2 - (gm_rs * resistor_sigma) ** 2
-    if room <= 0:
-        raise SizingError(f"the {name} degeneration resistor alone exceeds "
-                          f"{SHIFT_CURRENT_SIGMA:.2%} of current sigma")
-    enlarge(device, spread ** 2 / room)
-    return device
+    parts = design.devices
+    output_p, output_n = parts["output_p"], parts["output_n"]
+    # Vds of the floating devices, gp less gn
+    gap = 0.2
+
+    def currents(share):
+        control_p = at_current(tables, corner, parts["class_ab_p"], share, gap, vsb_p)
+        control_n = at_current(tables, corner, parts["class_ab_n"], branch - share, gap, vsb_n)
+        vsg = loop_p - control_p.vgs
+        vgs = loop_n - control_n.vgs
+        return (copy(tables, corner, output_p, vsg, 0.6) if vsg > 0 else 0.0,
+                copy(tables, corner, output_n, vgs, 0.6) if vgs > 0 else 0.0, vsg, vgs)
+
+    low, high = branch * 1e-3, branch * (1 - 1e-3)
+    ends = [currents(share) for share in (low, high)]
+    if (ends[0][0] - ends[0][1]) * (ends[1][0] - ends[1][1]) > 0:
+        raise SizingError(f"at {corner.name} the class-AB loops do not meet: output currents "
+                          f"{ends[0][0] * 1e6:.3g} and {ends[0][1] * 1e6:.3g} uA to "
+                          f"{ends[1][0] * 1e6:.3g} and {ends[1][1] * 1e6:.3g} uA")
+    share = optimize.brentq(lambda share: currents(share)[0] - currents(share)[1], low, high,
+                            xtol=branch * 1e-6)
+    current_p, current_n, vsg, vgs = currents(share)
+    return {"quiescent": (current_p + current_n) / 2, "control_p": share, "control_n": branch - share,
+            "vsg_output": vsg, "vgs_output": vgs}
+
+
+# Adapter at one input
+def adapter_state(design, tables, corner, values, level):
+    """Currents and small-signal figures of the adapter with both inputs at level, in unity gain."""
+    parts = design.devices
+    resistance, degeneration, vref = values["resistance"], values["degeneration"], values["vref"]
+    n_unit = parts["bias_n_unit"]
+    bar = (level - vref) / resistance
+    up_unit = design.up_units * copy(tables, corner, n_unit, values["vgs_n"], 0.6)
+
+    def up_path(sink):
+        # The replica carries a quarter of the sink current, by its width and source resistor
+        left = up_unit - sink / 4
+        if left <= SMALLEST_CURRENT:
+            return 0.0, 0.0, None
+        found = diode(tables, corner, parts["up_diode"], left)
+        return copy(tables, corner, parts["up_source"], found.vgs, VDD - vref), left, found
+
+    most = up_path(0.0)[0]
+    state = {"level": level, "bar": bar, "up_most": most, "in_range": most + bar >= 0}
+    if state["in_range"]:
+        sink = optimize.brentq(lambda sink: sink - up_path(sink)[0] - bar, 0.0,
+                               max(bar, 0.0) + most + SMALLEST_CURRENT, xtol=1e-12)
+    else:
+        sink = 0.0
+    sink = max(sink, SMALLEST_CURRENT)
+    up, left, up_diode = up_path(sink)
+
+    # Sink on its source resistor, its drain at Vref
+    source = sink * degeneration
+    found = at_current(tables, corner, parts["sink"], sink, vref - source, source)
+    loop = (found.gm_id + found.gmb_id) * sink * degeneration
+    state.update(sink=sink, up=up, up_left=left, source_node=source, gx=source + found.vgs,
+                 sink_gm=found.gm_id * sink, sink_gmb=found.gmb_id * sink,
+                 sink_gds=found.gds_per_w * parts["sink"].width, sink_vdsat=found.vdsat,
+                 sink_cgg=found.cgg_per_w * parts["sink"].width,
+                 sink_transconductance=found.gm_id * sink / (1 + loop))
+    state["sink_gds_degenerated"] = state["sink_gds"] / (1 + loop)
+    replica = at_current(tables, corner, parts["sink_replica"], sink / 4, 0.6, source)
+    state["replica_cgg"] = replica.cgg_per_w * parts["sink_replica"].width
+
+    # Up source and its path
+    if up > 0:
+        bias = at_current(tables, corner, parts["up_source"], up, VDD - vref)
+        state.update(up_gm=bias.gm_id * up, up_gds=bias.gds_per_w * parts["up_source"].width)
+        state["up_gate_gm"] = up_diode.gm_id * left
+        state["up_gate_cap"] = up_diode.cgg_per_w * (parts["up_diode"].width + 2 * parts["up_source"].width
+                                                     + parts["up_replica"].width)
+        state["up_replica"] = copy(tables, corner, parts["up_replica"], up_diode.vgs, 0.6)
+    else:
+        state.update(up_gm=0.0, up_gds=0.0, up_gate_gm=0.0, up_gate_cap=0.0, up_replica=0.0)
+    source_diode = diode(tables, corner, parts["input_source_diode"], sink / 4)
+    state["source_gate_gm"] = source_diode.gm_id * sink / 4
+    state["source_gate_cap"] = source_diode.cgg_per_w * (2 * parts["input_source_diode"].width
+                                                         + 2 * parts["input_source"].width)
+    state["input_source"] = copy(tables, corner, parts["input_source"], source_diode.vgs, VDD - level)
+
+    # Follower and its pull-down, a copy of the sense diode
+    follower_current = copy(tables, corner, parts["follower_sink"], values["vgs_sense"], state["gx"])
+    follower = at_current(tables, corner, parts["follower"], follower_current, VDD - state["gx"], state["gx"])
+    state.update(follower=follower_current, follower_gm=follower.gm_id * follower_current,
+                 follower_gmb=follower.gmb_id * follower_current,
+                 follower_cap=follower.cgg_per_w * parts["follower"].width,
+                 e_node=state["gx"] + follower.vgs)
+    state["node_conductance"] = state["sink_gds_degenerated"] + state["up_gds"]
+    return state
+
+
+def node_capacitance(design, values):
+    """Capacitance of vip or vin to ground, without the feedforward capacitor.
+
+    The pair's gate counts half, since its source follows half of a
+    differential signal and its n-well sits on its source.
+    """
+    parts = design.devices
+    return (values["pair_cgg"] / 2 + values["bar_cap"] / 2 + values["amplifier_cgg"]
+            + DRAIN_CAP * (parts["sink"].width + parts["up_source"].width) + FLOOR_CAP)
+
+
+BRANCHES = ("ibias and its copies", "Vref divider", "error amplifier and follower", "sink replica",
+            "input-node sources", "up path and its replica", "first stage", "output stage",
+            "class-AB bias stacks")
+
+
+def supply_branches(values, state):
+    """Supply current of each branch with both inputs at the state's level, ibias drawn from the same supply."""
+    return dict(zip(BRANCHES, (
+        IBIAS + values["n_to_p"] + values["into_vcn"] + values["into_vcp"],
+        values["divider"],
+        values["amplifier"] + state["follower"],
+        state["sink"] / 4,
+        2 * state["input_source"],
+        values["up_unit"] + 2 * state["up"] + state["up_replica"],
+        # Tail and both loads end in the two folding sinks
+        2 * values["fold"],
+        values["quiescent"],
+        values["stack_p"] + values["stack_n"],
+    )))
+
+
+# Noise
+def sink_noise(kt, gm, gmb, degeneration):
+    """Drain noise current density of a sink on its source resistor, its own and the resistor's.
+
+    The resistor's noise moves the source against both the gate and the
+    grounded body, so it reaches the drain through gm + gmb.
+    """
+    loop = gm + gmb
+    return (4 * kt * GAMMA * gm + 4 * kt * loop ** 2 * degeneration) / (1 + loop * degeneration) ** 2
+
+
+def node_noise(kt, state, degeneration, resistance):
+    """Noise current density into vip: the sink, the up source and the bar."""
+    return (sink_noise(kt, state["sink_gm"], state["sink_gmb"], degeneration)
+            + 4 * kt * GAMMA * state["up_gm"] + 4 * kt / resistance)
+
+
+def shaped_band(pole_hz, ugb):
+    """Noise bandwidth in Hz of the bar's pole and a closed loop of one pole at the UGB.
+
+    The integral of 1 / ((1 + (f / a)^2) (1 + (f / b)^2)) over all f is
+    pi / 2 x a b / (a + b).
+    """
+    if not (pole_hz > 0 and ugb > 0):
+        raise ValueError(f"pole and UGB must be positive, got {pole_hz} and {ugb}")
+    return math.pi / 2 * pole_hz * ugb / (pole_hz + ugb)
+
+
+# Transfer functions
+def phase(value):
+    return math.degrees(math.atan(value))
+
+
+def adapter_transfer(frequency, resistance, cf, cn, conductance):
+    """The bar with its feedforward capacitor into vip: (1 + s R Cf) / (1 + R g + s R (Cf + Cn))."""
+    s = 2j * math.pi * frequency
+    return (1 + s * resistance * cf) / (1 + resistance * conductance + s * resistance * (cf + cn))
+
+
+def adapter_corners(resistance, cf, cn, conductance=0.0):
+    """The zero and the pole in Hz of the bar with its feedforward capacitor."""
+    if not (resistance > 0 and cf > 0 and cn >= 0 and conductance >= 0):
+        raise ValueError(f"resistance and Cf must be positive and Cn and g not negative, "
+                         f"got {resistance}, {cf}, {cn}, {conductance}")
+    return (1 / (2 * math.pi * resistance * cf),
+            (1 + resistance * conductance) / (2 * math.pi * resistance * (cf + cn)))
+
+
+def open_loop(core, frequency, adapter=None):
+    """Open-loop gain at one frequency: two stages with their nulling zero, the folding pole and the adapter."""
+    s = 1j * frequency
+    gain = core["gain"] * (1 + s / core["zero"]) / ((1 + s / core["p1"]) * (1 + s / core["p2"])
+                                                   * (1 + s / core["p3"]) * (1 + s / core["fold"]))
+    if adapter is not None:
+        gain = gain * adapter(frequency)
+    return gain
+
+
+def crossing(gain, low=1e3, high=1e9):
+    """The highest frequency where |gain| falls through 1, on a log grid refined by bisection."""
+    grid = np.logspace(math.log10(low), math.log10(high), 241)
+    magnitude = np.array([abs(gain(frequency)) for frequency in grid])
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0 or above[-1] == grid.size - 1:
+        return None
+    first, second = grid[above[-1]], grid[above[-1] + 1]
+    return optimize.brentq(lambda frequency: math.log(abs(gain(frequency))), first, second, rtol=1e-6)
+
+
+def step_settling(numerator, denominator, scale, error=STEP_ERROR, span=4e-6, points=8001):
+    """Time in s after which the step response of num/den stays within error of its final value.
+
+    The polynomials are in s / scale. The response is the sum of the poles'
+    residues, so num/den must be strictly proper with distinct poles.
+    """
+    numerator, denominator = np.trim_zeros(numerator, "f"), np.trim_zeros(denominator, "f")
+    if len(numerator) >= len(denominator):
+        raise SizingError("the closed loop is not strictly proper")
+    poles = np.roots(denominator)
+    if np.any(poles.real >= 0):
+        raise SizingError("the closed loop has a pole in the right half plane")
+    derivative = np.polyder(denominator)
+    residues = np.polyval(numerator, poles) / (poles * np.polyval(derivative, poles))
+    final = np.polyval(numerator, 0) / np.polyval(denominator, 0)
+    time = np.linspace(0, span, points)
+    # A plain sum, not a matrix product, which would start BLAS threads
+    response = final + np.real((np.exp(np.outer(time * scale, poles)) * residues).sum(axis=1))
+    outside = np.nonzero(np.abs(response - final) > error * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == points - 1:
+        raise SizingError(f"the step response does not settle within {span * 1e6:g} us")
+    return float(time[outside[-1] + 1])
+
+
+def closed_loop_settling(core, zero_hz, pole_hz, passed):
+    """Unity-gain small-step settling with the bars (zero and pole in Hz) or, with zero None, without them.
+
+    out / in = H A / (1 + A H), with H the bar on each input.
+    """
+    # Polynomials in s / (2 pi 1 MHz), which keeps their coefficients near 1
+    scale = 2 * math.pi * 1e6
+
+    def factor(frequency):
+        return np.array([1e6 / frequency, 1.0])
+
+    numerator = core["gain"] * factor(core["zero"])
+    denominator = np.array([1.0])
+    for pole in ("p1", "p2", "p3", "fold"):
+        denominator = np.polymul(denominator, factor(core[pole]))
+    if zero_hz is None:
+        bar_numerator, bar_denominator = np.array([1.0]), np.array([1.0])
+    else:
+        bar_numerator, bar_denominator = passed * factor(zero_hz), factor(pole_hz)
+    loop_numerator = np.polymul(numerator, bar_numerator)
+    loop_denominator = np.polymul(denominator, bar_denominator)
+    return step_settling(np.polymul(loop_numerator, bar_numerator),
+                         np.polymul(np.polyadd(loop_denominator, loop_numerator), bar_denominator), scale)
+
+
+# Common-mode loop
+def cm_loop(values, state, cn):
+    """The common-mode loop gain as a function of frequency, for one input.
+
+    Error amplifier (gm into e, with the series RC to ground), follower into
+    the sinks' gates, degenerated sinks, the bar with Cf + Cn. Below Vref the
+    up path adds the same current again through the replica and two mirror
+    gates, each a pole.
+    """
+    resistance, cf = values["resistance"], values["cf"]
+    follower = state["follower_gm"] + state["follower_gmb"]
+    follow = state["follower_gm"] / follower
+    gate_cap = 2 * state["sink_cgg"] + state["replica_cgg"] + FLOOR_CAP
+    node = resistance / (1 + resistance * state["node_conductance"])
+
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        e = 1 / (values["amplifier_gds"] + s * (state["follower_cap"] + FLOOR_CAP)
+                 + 1 / (values["amplifier_zero"] + 1 / (s * values["amplifier_integrator"])))
+        up = 0.0
+        if state["up"] > 0:
+            up = 1 / ((1 + s * state["source_gate_cap"] / state["source_gate_gm"])
+                      * (1 + s * state["up_gate_cap"] / state["up_gate_gm"]))
+        return (values["amplifier_gm"] * e * follow / (1 + s * gate_cap / follower)
+                * state["sink_transconductance"] * (1 + up) * node / (1 + s * node * (cf + cn)))
+
+    return gain
+
+
+def cm_margin(values, state, cn):
+    """Crossing in Hz and phase margin in deg of the common-mode loop; no crossing gives none."""
+    gain = cm_loop(values, state, cn)
+    found = crossing(gain, 1e4, 1e9)
+    if found is None:
+        return None, None
+    # Unwrap the phase from a low frequency, where the integrator gives -90 deg
+    grid = np.logspace(3, math.log10(found), 200)
+    angles = np.unwrap(np.angle([gain(frequency) for frequency in grid]))
+    return found, 180 + math.degrees(angles[-1])
+
+
+def cm_settling(values, before, after, crossing_hz, cn, jump):
+    """Settling time of one common-mode jump: the error amplifier slews its integrator, then the loop settles.
+
+    The integrator moves by the change of the sinks' gate voltage at the
+    error amplifier's tail current. The follower's pull-down, twice the
+    sense current at most, slews the gates down. The linear part starts from
+    the share of the jump that Cf couples onto vip and decays with the
+    loop's crossing.
+    """
+    change = abs(after["gx"] - before["gx"])
+    slew = values["amplifier_integrator"] * change / values["amplifier"]
+    if after["gx"] < before["gx"]:
+        gates = (2 * after["sink_cgg"] + after["replica_cgg"]) * change / (2 * values["amplifier"])
+        slew = max(slew, gates)
+    coupled = abs(jump) * values["cf"] / (values["cf"] + cn)
+    if crossing_hz is None:
+        return math.inf
+    linear = math.log(max(coupled / CM_ERROR, 1.0)) / (2 * math.pi * crossing_hz)
+    return slew + linear
 
 
 # Prediction
-@dataclass(frozen=True)
-class Bias:
-    """A device's operating point, per um of its own width."""
-    gm_id: float
-    gm_gds: float
-    gds_per_w: float
-    cgg_per_w: float
-    vdsat: float
-    vgs: float
-
-
-def operating(tables, corner, device, current=None, vds=None):
-    """The device's bias point from the tables.
-
-    A device longer than the tables' longest length is looked up as that
-    length at the same W/L, which keeps gm/ID and vdsat, with its gate
-    capacitance scaled up by the length and its gds down, as for a long channel.
-    """
-    current = device.current if current is None else current
-    vds = device.vds if vds is None else vds
-    longest = tables.longest(device.kind, corner)
-    stretch = max(device.length / longest, 1.0)
-    length = min(device.length, longest)
-    found = tables.by_density(device.kind, corner, length, min(max(vds, 0.1), 0.6), device.vsb,
-                              current * stretch / device.width)
-    return Bias(found.gm_id, found.gm_gds * stretch, found.gds_per_w / stretch ** 2,
-                found.cgg_per_w * stretch, found.vdsat, found.vgs)
-
-
-def predict(design, tables, corner, models, with_zero=True):
+def predict(design, tables, corner, models):
     """Every predicted figure of the design at one corner, in SI units."""
-    point = design.point
+    check_design(design)
     parts = design.devices
-    temperature = corner.temp + 273.15
-    kt = BOLTZMANN * temperature
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    values = passives(design, models, corner)
+    values.update(biasing(design, tables, corner, values))
+    vref, resistance, cc = values["vref"], values["resistance"], values["cc"]
+    values["up_unit"] = design.up_units * copy(tables, corner, parts["bias_n_unit"], values["vgs_n"], 0.6)
 
-    pair = operating(tables, corner, parts["pair"])
-    tail_bias = operating(tables, corner, parts["tail"])
-    fold = operating(tables, corner, parts["fold"])
-    cascode_n = operating(tables, corner, parts["cascode_n"])
-    load = operating(tables, corner, parts["load"])
-    cascode_p = operating(tables, corner, parts["cascode_p"])
-    out_p = operating(tables, corner, parts["out_p"])
-    out_n = operating(tables, corner, parts["out_n"])
-    # Vref is a current into an rppd bar, so it moves with the resistor corner
-    section = res_section(corner)
-    shift_bar = models.bar(SHIFT_BAR_WIDTH, parts["shift"].length, section, corner.temp)
-    resistance = shift_bar.resistance
-    lower, upper = (models.bar(parts[name].width, parts[name].length, section, corner.temp).resistance
-                    for name in ("vref_lower", "vref_upper"))
-    vref = VDD * lower / (lower + upper)
-    divider_current = VDD / (lower + upper)
-    shift_high = (CM_HIGH - vref) / resistance
-    shift_low = (vref - CM_LOW) / resistance
-    degeneration_resistance = 0.0
-    if "sink_resistor" in parts:
-        resistor = parts["sink_resistor"]
-        degeneration_resistance = models.bar(resistor.width, resistor.length, section,
-                                             corner.temp).resistance
-    sink_drain = vref - shift_high * degeneration_resistance
-    sink = operating(tables, corner, parts["sink"], shift_high, sink_drain)
-    source = operating(tables, corner, parts["source"], shift_low)
-
-    def gm(found, device, current=None):
-        return found.gm_id * (device.current if current is None else current)
-
-    def gds(found, device):
-        return found.gds_per_w * device.width
-
-    def cgg(found, device):
-        return found.cgg_per_w * device.width
-
-    gm1 = gm(pair, parts["pair"])
-    ugb = gm1 / (2 * math.pi * point.cc)
-
-    # Gain: cascoded first stage, then the common-source output
-    down = gm(cascode_n, parts["cascode_n"]) / gds(cascode_n, parts["cascode_n"]) \
-        / (gds(fold, parts["fold"]) + gds(pair, parts["pair"]))
-    up = gm(cascode_p, parts["cascode_p"]) / gds(cascode_p, parts["cascode_p"]) / gds(load, parts["load"])
+    # First stage
+    tail, branch = values["tail"], values["branch"]
+    pair = at_current(tables, corner, parts["pair"], tail / 2, values["tail_node"] - values["fold_node"])
+    gm1 = pair.gm_id * tail / 2
+    values["pair_cgg"] = pair.cgg_per_w * parts["pair"].width
+    fold = at_current(tables, corner, parts["fold"], values["fold"], values["fold_node"])
+    cascode_n = at_current(tables, corner, parts["cascode_n"], branch, 0.3, values["fold_node"])
+    load_node = values["vcp"] + at_current(tables, corner, parts["cascode_p"], branch, 0.3).vgs
+    load = at_current(tables, corner, parts["load"], branch, VDD - load_node)
+    cascode_p = at_current(tables, corner, parts["cascode_p"], branch, 0.3)
+    down = cascode_n.gm_id * branch / (cascode_n.gds_per_w * parts["cascode_n"].width) \
+        / (fold.gds_per_w * parts["fold"].width + pair.gds_per_w * parts["pair"].width)
+    up = cascode_p.gm_id * branch / (cascode_p.gds_per_w * parts["cascode_p"].width) \
+        / (load.gds_per_w * parts["load"].width)
     r1 = 1 / (1 / down + 1 / up)
-    gm2 = gm(out_p, parts["out_p"]) + gm(out_n, parts["out_n"])
-    r2 = 1 / (gds(out_p, parts["out_p"]) + gds(out_n, parts["out_n"]))
-    # A degenerated sink's output conductance falls by 1 + gm Rs
-    gm_rs = sink.gm_id * shift_high * degeneration_resistance
-    sink_gds = gds(sink, parts["sink"]) / (1 + gm_rs)
-    passed = 1 / (1 + sink_gds * resistance)
-    gain = gm1 * r1 * gm2 * r2 * passed
 
-    # Capacitances of the nodes
+    # Output stage
+    quiescent = values["quiescent"]
+    output_p = at_current(tables, corner, parts["output_p"], quiescent, 0.6)
+    output_n = at_current(tables, corner, parts["output_n"], quiescent, 0.6)
+    gm2 = (output_p.gm_id + output_n.gm_id) * quiescent
+    r2 = 1 / (output_p.gds_per_w * parts["output_p"].width + output_n.gds_per_w * parts["output_n"].width)
+
     def drains(*names):
         return sum(parts[name].width for name in names) * DRAIN_CAP
 
-    c_first = cgg(out_p, parts["out_p"]) + cgg(out_n, parts["out_n"]) \
-        + drains("cascode_n", "cascode_p", "ab_p", "ab_n") + FLOOR_CAP
-    c_out = drains("out_p", "out_n") + FLOOR_CAP
-    c_node = cgg(pair, parts["pair"]) + drains("sink", "source") + FLOOR_CAP
-    c_fold = cgg(cascode_n, parts["cascode_n"]) + drains("fold", "pair") + FLOOR_CAP
-
-    # Poles and the nulling zero
+    c_first = output_p.cgg_per_w * parts["output_p"].width + output_n.cgg_per_w * parts["output_n"].width \
+        + drains("cascode_n", "cascode_p", "class_ab_p", "class_ab_n") + FLOOR_CAP
+    c_out = drains("output_p", "output_n") + FLOOR_CAP
+    c_fold = cascode_n.cgg_per_w * parts["cascode_n"].width + drains("fold", "pair") + FLOOR_CAP
     c_load = LOAD + c_out
-    f_out = gm2 * point.cc / (2 * math.pi * (c_first * c_load + point.cc * (c_first + c_load)))
-    f_adapter = adapter_pole(resistance, c_node, shift_bar.capacitance)
-    f_fold = gm(cascode_n, parts["cascode_n"]) / (2 * math.pi * c_fold)
-    rz = design.rz
-    f_third = 1 / (2 * math.pi * rz * c_first) if with_zero and rz > 0 else math.inf
-    if with_zero and rz > 0:
-        excess = rz - 1 / gm2
-        zero = 1 / (2 * math.pi * point.cc * abs(excess)) if excess else math.inf
-        zero_phase = math.degrees(math.atan(ugb / zero)) * (1 if excess > 0 else -1)
-    else:
-        zero = 2 * math.pi * 0 + gm2 / (2 * math.pi * point.cc)
-        zero_phase = -math.degrees(math.atan(ugb / zero))
-    margin = 90 - sum(math.degrees(math.atan(ugb / pole))
-                      for pole in (f_out, f_adapter, f_fold, f_third)) + zero_phase
+    rz = values["rz"]
+    core = {
+        "gain": gm1 * r1 * gm2 * r2,
+        "p1": 1 / (2 * math.pi * r1 * gm2 * r2 * cc),
+        "p2": gm2 * cc / (2 * math.pi * (c_first * c_load + cc * (c_first + c_load))),
+        "p3": (c_first + cc) / (2 * math.pi * rz * c_first * cc),
+        "fold": cascode_n.gm_id * branch / (2 * math.pi * c_fold),
+    }
+    excess = rz - 1 / gm2
+    if abs(excess) * gm2 < 1e-6:
+        raise SizingError(f"at {corner.name} the nulling resistor cancels 1 / gm2, so the zero is at infinity")
+    # A nulling resistor below 1 / gm2 leaves the zero in the right half plane
+    core["zero"] = 1 / (2 * math.pi * cc * excess)
 
-    # Slew on both edges
-    cap = LOAD + point.cc + c_out
-    internal = design.tail / point.cc
-    peak_p = tables.by_vgs("pmos", corner, parts["out_p"].length, SLEW_VDS, 0.0, GATE_DRIVE).id_per_w \
-        * parts["out_p"].width
-    peak_n = tables.by_vgs("nmos", corner, parts["out_n"].length, SLEW_VDS, 0.0, GATE_DRIVE).id_per_w \
-        * parts["out_n"].width
-    rise = min(internal, (peak_p - design.branch) / cap)
-    fall = min(internal, (peak_n - design.branch) / cap)
+    # Error amplifier small-signal figures
+    amplifier_input = at_current(tables, corner, parts["amplifier_input"], values["amplifier"] / 4,
+                                 values["amplifier_tail_node"] - values["vgs_sense"])
+    values["amplifier_cgg"] = amplifier_input.cgg_per_w * parts["amplifier_input"].width
+    values["amplifier_gm"] = amplifier_input.gm_id * values["amplifier"] / 2
 
-    # Adapter: gate slew of the sinks, vdsat, offset
-    gate = 2 * cgg(sink, parts["sink"]) * 2
-    adapter_need = gate * 8e6 / ((CM_HIGH - vref) * sink.gm_id)
-    sigma_r = models.bar_sigma(SHIFT_BAR_WIDTH, parts["shift"].length, res_section(corner), corner.temp)
+    # Adapter at every input the rows and rules use
+    levels = sorted(set(GRID) | set(LOOP_INPUTS) | set(NOISE_INPUTS) | set(CM_INPUTS)
+                    | {level for jump in CM_JUMPS for level in jump} | {SATURATION_INPUT, STEP_INPUT}
+                    | set(OFFSET_POINTS))
+    states = {level: adapter_state(design, tables, corner, values, level) for level in levels}
+    e_node = states[STEP_INPUT]["e_node"]
+    load_e = at_current(tables, corner, parts["amplifier_load"], values["amplifier"] / 2, e_node)
+    reference = at_current(tables, corner, parts["amplifier_reference"], values["amplifier"] / 2,
+                           values["amplifier_tail_node"] - e_node)
+    values["amplifier_gds"] = load_e.gds_per_w * parts["amplifier_load"].width \
+        + reference.gds_per_w * parts["amplifier_reference"].width
+    # The node's capacitance does not follow the input, but each input keeps its own entry
+    cn = {level: node_capacitance(design, values) for level in states}
+    cf = values["cf"]
 
-    def current_sigma(found, device):
-        return models.current_sigma(DEVICE[device.kind], found.gm_id, device.width, device.length)
+    def bar(level):
+        state = states[level]
+        return lambda frequency: adapter_transfer(frequency, resistance, cf, cn[level],
+                                                  state["node_conductance"])
 
-    sigma_sink = current_sigma(sink, parts["sink"])
-    if design.degeneration > 0:
-        resistor = parts["sink_resistor"]
-        sigma_sink = math.sqrt(sigma_sink ** 2 + (gm_rs * models.bar_sigma(
-            resistor.width, resistor.length, res_section(corner), corner.temp)) ** 2) / (1 + gm_rs)
+    # Gain and UGB over the grid, with the adapter on inp
+    gains, ugbs = {}, {}
+    for level in GRID:
+        gains[level] = core["gain"] / (1 + resistance * states[level]["node_conductance"])
+        found = crossing(lambda frequency: open_loop(core, frequency, bar(level)))
+        if found is None:
+            raise SizingError(f"at {corner.name} and {level} V the open-loop gain never falls through 1")
+        ugbs[level] = found
+
+    # Phase margin: 90 deg less the output pole, the pole of Rz into the first
+    # stage, the folding pole and the bar's pole, plus the nulling zero and the bar's zero
+    margins, terms = {}, {}
+    for level in LOOP_INPUTS:
+        found = crossing(lambda frequency: open_loop(core, frequency, bar(level)))
+        zero_hz, pole_hz = adapter_corners(resistance, cf, cn[level], states[level]["node_conductance"])
+        adapter_lag = phase(found / pole_hz) - phase(found / zero_hz)
+        zero_lead = phase(found / core["zero"])
+        margins[level] = 90 - phase(found / core["p2"]) - phase(found / core["p3"]) \
+            - phase(found / core["fold"]) - adapter_lag + zero_lead
+        terms[level] = {"crossing_hz": found, "output_deg": phase(found / core["p2"]),
+                        "rz_pole_deg": phase(found / core["p3"]), "fold_deg": phase(found / core["fold"]),
+                        "adapter_deg": adapter_lag, "zero_deg": zero_lead,
+                        "adapter_zero_hz": zero_hz, "adapter_pole_hz": pole_hz}
+    worst_loop = min(margins, key=margins.get)
+
+    # Small-step settling with the bars and with them shorted
+    step_state = states[STEP_INPUT]
+    zero_hz, pole_hz = adapter_corners(resistance, cf, cn[STEP_INPUT], step_state["node_conductance"])
+    passed = 1 / (1 + resistance * step_state["node_conductance"])
+    with_bars = closed_loop_settling(core, zero_hz, pole_hz, passed)
+    shorted = closed_loop_settling(core, None, None, 1.0)
+
+    # Slew
+    peak_p = tables.by_vgs("pmos", corner, parts["output_p"].length, SLEW_VDS, 0.0, GATE_DRIVE).id_per_w \
+        * parts["output_p"].width
+    peak_n = tables.by_vgs("nmos", corner, parts["output_n"].length, SLEW_VDS, 0.0, GATE_DRIVE).id_per_w \
+        * parts["output_n"].width
+    slew_cap = LOAD + cc + c_out
+    internal = tail / cc
+    rising = peak_p / slew_cap
+    falling = peak_n / slew_cap
+
+    # Common-mode loop
+    cm = {level: cm_margin(values, states[level], cn[level]) for level in CM_INPUTS}
+    cm_crossings = {level: cm_margin(values, states[level], cn[level])[0]
+                    for level in {jump[1] for jump in CM_JUMPS}}
+    settles = [cm_settling(values, states[before], states[after], cm_crossings[after], cn[after],
+                           after - before) for before, after in CM_JUMPS]
+    cm_phases = [margin if margin is not None else -math.inf for _, margin in cm.values()]
+
+    # Offset: the adapter's two I x R products, the pair, and the folding stage referred to the input
+    sigma_r = models.bar_sigma(parts["shift"].width, parts["shift"].length, res_section(corner), corner.temp)
+    sigma_rs = models.bar_sigma(parts["sink_degeneration"].width, parts["sink_degeneration"].length,
+                                res_section(corner), corner.temp)
+    sink_vt, sink_beta = models.mos_sigmas(DEVICE["nmos"], parts["sink"].width, parts["sink"].length)
+
+    def adapter_offset(level):
+        state = states[level]
+        sink = degenerated_sigma(state["sink"], state["sink_gm"], values["degeneration"], sink_vt,
+                                 sink_beta, sigma_rs)
+        up_sigma = 0.0
+        if state["up"] > 0:
+            up_sigma = models.current_sigma(DEVICE["pmos"], state["up_gm"] / state["up"],
+                                            parts["up_source"].width, parts["up_source"].length)
+        spread = math.sqrt((state["sink"] * sink) ** 2 + (state["up"] * up_sigma) ** 2
+                           + (state["bar"] * sigma_r) ** 2)
+        return 3 * math.sqrt(2) * resistance * spread / (1 + resistance * state["node_conductance"]), sink
+
     low_point, high_point = OFFSET_POINTS
-    source_low = operating(tables, corner, parts["source"], (vref - low_point) / resistance) \
-        if vref > low_point else source
-    sigma_source = current_sigma(source_low, parts["source"])
-    # Each shift is I R, with I = shift / R at that input
-    adapter_high = offset_3sigma((high_point - vref) / resistance, resistance, sigma_sink, sigma_r,
-                                 sink_gds)
-    low_shift = vref - low_point
-    adapter_low = offset_3sigma(low_shift / resistance, resistance, sigma_source, sigma_r,
-                                gds(source_low, parts["source"])) if low_shift > 0 else 0.0
+    adapter_high, sink_sigma = adapter_offset(high_point)
+    adapter_low, _ = adapter_offset(low_point)
 
-    def referred(found, device):
+    def referred(found, device, current):
         """3-sigma input-referred offset of a matched pair of devices."""
         coefficients = models.mismatch(DEVICE[device.kind])
         spread = math.hypot(coefficients.a_vt, coefficients.a_beta / found.gm_id)
         return 3 * math.sqrt(2) * spread / math.sqrt(device.width * device.length) \
-            * gm(found, device) / gm1
+            * found.gm_id * current / gm1
 
-    pair_offset = referred(pair, parts["pair"])
-
-    stage = math.hypot(referred(fold, parts["fold"]), referred(load, parts["load"]))
+    pair_offset = referred(pair, parts["pair"], tail / 2)
+    stage = math.hypot(referred(fold, parts["fold"], values["fold"]), referred(load, parts["load"], branch))
     offset = max(math.sqrt(adapter ** 2 + pair_offset ** 2 + stage ** 2)
                  for adapter in (adapter_high, adapter_low))
 
-    # Supply current at the top of the common-mode range
-    supply = 2 * shift_high + EA_QUIESCENT + design.tail + 2 * design.branch \
-        + point.quiescent + 2 * design.branch + BIAS_CURRENT + divider_current
-
-    # Noise at the output in unity gain at the noise bench's three inputs.
-    # Every device with a drain on vip or vin counts: the sinks above Vref,
-    # the sources below it, each through R squared, as do both bars.
-    band = math.pi / 2 * ugb
-    gamma = 2 / 3
-    stage_density = 2 * 4 * kt * gamma / gm1 * (1 + (gm(fold, parts["fold"]) + gm(load, parts["load"])) / gm1)
+    # Noise at the output in unity gain. Every device with a drain on vip or
+    # vin counts, the sink and the up source, as does each bar; all of them
+    # reach vip through R and are shaped by the pole of R (Cf + Cn).
+    ugb_mid = ugbs[min(GRID, key=lambda level: abs(level - 0.65))]
+    stage_density = 2 * 4 * kt * GAMMA / gm1 * (1 + (fold.gm_id * values["fold"] + load.gm_id * branch) / gm1)
     noise_at = {}
     for level in NOISE_INPUTS:
-        shift = level - vref
-        if shift >= 0:
-            device, source_resistance = parts["sink"], degeneration_resistance
-        else:
-            device, source_resistance = parts["source"], 0.0
-        current = abs(shift) / resistance
-        density = 4 * kt * resistance
-        if current > 0:
-            found = operating(tables, corner, device, current)
-            transconductance = found.gm_id * current
-            gm_rs = transconductance * source_resistance
-            # A degenerated source: its own noise and its resistor's, both divided by 1 + gm Rs
-            noise_current = 4 * kt * gamma * transconductance
-            if source_resistance:
-                noise_current += 4 * kt * gm_rs ** 2 / source_resistance
-            density += noise_current / (1 + gm_rs) ** 2 * resistance ** 2
-        noise_at[level] = math.sqrt((2 * density + stage_density) * band)
-    noise = max(noise_at.values())
+        state = states[level]
+        node = resistance / (1 + resistance * state["node_conductance"])
+        _, pole_hz = adapter_corners(resistance, cf, cn[level], state["node_conductance"])
+        noise_at[level] = math.sqrt(2 * node_noise(kt, state, values["degeneration"], resistance) * node ** 2
+                                    * shaped_band(pole_hz, ugb_mid) + stage_density * math.pi / 2 * ugb_mid)
 
+    # Sink saturation at the top input, pair window above Vref
+    top = states[SATURATION_INPUT]
+    tail_device = at_current(tables, corner, parts["tail"], tail, VDD - values["tail_node"])
+    pair_top = VDD - pair.vgs - tail_device.vdsat - PAIR_HEADROOM
+
+    supplies = {level: sum(supply_branches(values, states[level]).values()) for level in GRID}
     return {
-        "gain_db": 20 * math.log10(gain),
-        "ugb_hz": ugb,
-        "phase_margin_deg": margin,
-        "slew_rise": rise,
-        "slew_fall": fall,
-        "supply_a": supply,
+        # Binding rows
+        "gain_db": 20 * math.log10(min(gains.values())),
+        "ugb_hz": min(ugbs.values()),
+        "phase_margin_deg": margins[worst_loop],
+        "slew_rise": min(internal, rising),
+        "slew_fall": min(internal, falling),
+        "supply_a": max(supplies.values()),
         "offset_v": offset,
-        "internal_slew": internal,
-        "adapter_pole_hz": f_adapter,
-        "output_pole_hz": f_out,
-        "fold_pole_hz": f_fold,
-        "zero_hz": zero,
-        "sink_vdsat": sink.vdsat,
-        "sink_drain": sink_drain,
-        "vref": vref,
-        "pair_top": VDD - pair.vgs - tail_bias.vdsat - PAIR_HEADROOM,
-        "adapter_need_a": adapter_need,
+        # Plan's rules
         "adapter_offset_v": adapter_high,
-        "pair_offset_v": pair_offset,
-        "noise_v": noise,
-        "noise_low_v": noise_at[NOISE_INPUTS[0]],
-        "noise_mid_v": noise_at[NOISE_INPUTS[1]],
+        "adapter_offset_up_v": adapter_low,
+        "sink_headroom_v": vref - top["source_node"] - top["sink_vdsat"],
+        "cm_settle_s": max(settles),
+        "cm_phase_deg": min(cm_phases),
+        "rising_slew": rising,
+        "internal_slew": internal,
+        "step_ratio": with_bars / shorted,
+        "noise_v": max(noise_at.values()),
+        "pair_window_v": pair_top - vref,
+        "up_reserve_a": states[CM_LOW]["up_most"] + states[CM_LOW]["bar"],
+        # Quantities behind them
+        "resistance": resistance, "vref": vref, "cc": cc, "cf": cf, "rz": values["rz"],
+        "degeneration": values["degeneration"], "divider": values["divider"],
+        "amplifier_zero": values["amplifier_zero"], "amplifier_integrator": values["amplifier_integrator"],
+        "quiescent": quiescent, "tail": tail, "fold": values["fold"], "branch": branch,
+        "amplifier": values["amplifier"], "up_unit": values["up_unit"],
+        "stack_p": values["stack_p"], "stack_n": values["stack_n"],
+        "gm1": gm1, "gm2": gm2, "r1": r1, "r2": r2, "c_first": c_first, "c_out": c_out,
+        "c_node": cn[STEP_INPUT], "bar_cap": values["bar_cap"],
+        "p2_hz": core["p2"], "p3_hz": core["p3"], "fold_pole_hz": core["fold"], "zero_hz": core["zero"],
+        "adapter_zero_hz": zero_hz, "adapter_pole_hz": pole_hz,
+        "loop_terms": terms[worst_loop], "loop_worst_input": worst_loop,
+        "settle_bars_s": with_bars, "settle_shorted_s": shorted,
+        "peak_p": peak_p, "peak_n": peak_n, "falling_slew": falling,
+        "cm_crossing_hz": {str(level): cm[level][0] for level in CM_INPUTS},
+        "cm_phase_by_input": {str(level): cm[level][1] for level in CM_INPUTS},
+        "cm_settle_by_jump": {f"{before}-{after}": value for (before, after), value in zip(CM_JUMPS, settles)},
+        "sink_sigma": sink_sigma, "pair_offset_v": pair_offset, "stage_offset_v": stage,
+        "noise_low_v": noise_at[NOISE_INPUTS[0]], "noise_mid_v": noise_at[NOISE_INPUTS[1]],
         "noise_high_v": noise_at[NOISE_INPUTS[2]],
-        "gm1": gm1,
-        "gm2": gm2,
-        "c_out": c_out,
-        "c_node": c_node,
-        "shift_resistance": resistance,
+        "supply_by_input": {str(level): supplies[level] for level in GRID},
+        "branches": supply_branches(values, states[CM_HIGH]),
+        "noise_band_hz": ugb_mid, "stage_density": stage_density,
+        "sink_current": {str(level): states[level]["sink"] for level in levels},
+        "up_current": {str(level): states[level]["up"] for level in levels},
+        "sink_vdsat": top["sink_vdsat"], "sink_source_v": top["source_node"],
+        "pair_top": pair_top,
     }
 
 
@@ -568,7 +937,9 @@ class Rule:
     binding: bool = False
 
     def margin(self, value):
-        """Distance inside the limit in the rule's unit; negative outside it."""
+        """Distance inside the limit in the rule's unit; negative outside it. A missing or garbled value fails."""
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise SizingError(f"rule {self.name}: figure '{self.figure}' is {value!r}, not a number")
         if self.sense == "min":
             return (value - self.limit) / self.scale
         return (self.limit - value) / self.scale
@@ -601,40 +972,24 @@ ROWS = [spec_rule(SPECS[name], figure) for name, figure in (
     ("offset", "offset_v"))]
 OFFSET_POINTS = tuple(SPECS["offset"]["at"]["vcm"])
 
-# The plan's budget rules; the adapter pole and slew compare two figures
+# The plan's budget rules, then two that keep the model's operating point valid
 RULES = [
     Rule("adapter_offset", "adapter_offset_v", ADAPTER_OFFSET, "max", "mV", 1e-3),
+    Rule("adapter_offset_up", "adapter_offset_up_v", ADAPTER_OFFSET, "max", "mV", 1e-3),
+    Rule("sink_saturation", "sink_headroom_v", SINK_HEADROOM, "min", "mV", 1e-3),
+    Rule("adapter_settling", "cm_settle_s", CM_SETTLE, "max", "ns", 1e-9),
+    Rule("adapter_phase", "cm_phase_deg", CM_MARGIN, "min", "deg", 1.0),
+    Rule("adapter_step", "step_ratio", STEP_RATIO, "max", "x", 1.0),
+    Rule("rising_slew", "rising_slew", RISING_SLEW, "min", "V/us", 1e6),
     Rule("internal_slew", "internal_slew", INTERNAL_SLEW, "min", "V/us", 1e6),
     spec_rule(SPECS["noise"], "noise_v", binding=False),
+    Rule("pair_range", "pair_window_v", 0.0, "min", "mV", 1e-3),
+    Rule("up_range", "up_reserve_a", 0.0, "min", "uA", 1e-6),
 ]
 
-
-def rule_margins(figures):
-    """Margins of the rules that compare two figures of one corner.
-
-    The plan holds the sinks' vdsat at 0.25 V or less with their drains at
-    0.35 V; with degeneration the drain sits lower, so the rule keeps the
-    same 0.1 V between vdsat and the drain.
-    """
-    return {
-        "adapter_pole": (figures["adapter_pole_hz"] - 4 * figures["ugb_hz"]) / 1e6,
-        "adapter_slew": (EA_PEAK - figures["adapter_need_a"]) / 1e-6,
-        "sink_saturation": (figures["sink_drain"] - SINK_HEADROOM - figures["sink_vdsat"]) / 1e-3,
-        "pair_range": (figures["pair_top"] - figures["vref"]) / 1e-3,
-    }
-
-
-# Compare rules: name, unit, text, and whether only hot corners count
-COMPARED = [
-    ("adapter_pole", "MHz", "adapter pole less 4 x UGB", False),
-    ("adapter_slew", "uA", "error amplifier's 10 uA peak less the sinks' need", False),
-    ("sink_saturation", "mV", "sinks' drain less 0.1 V less vdsat, at 125 C", True),
-    ("pair_range", "mV", "pair's highest input less Vref", False),
-]
-
-# Compare rules that a point must meet to count as feasible: outside them the
-# sinks or the pair leave saturation, which the hand model does not follow
-STRUCTURAL = ("sink_saturation", "pair_range")
+# Rules that a map point must meet to count as feasible: outside them the
+# sinks, the pair or the up path leave the region that the model follows
+STRUCTURAL = ("sink_saturation", "pair_range", "up_range")
 
 
 def worst(margins):
@@ -645,18 +1000,23 @@ def worst(margins):
     return name, margins[name]
 
 
-def evaluate(design, tables, models):
-    """Figures at every corner, and the worst-corner margin of every row and rule."""
-    by_corner = {corner.name: predict(design, tables, corner, models)
-                 for corner in tables.corners}
+def judge(by_corner):
+    """The worst-corner margin of every row and rule; a corner without a rule's figure fails."""
     margins = {}
     for rule in ROWS + RULES:
-        margins[rule.name] = worst({name: rule.margin(figures[rule.figure])
-                                    for name, figures in by_corner.items()})
-    for name, _, _, hot_only in COMPARED:
-        margins[name] = worst({corner.name: rule_margins(by_corner[corner.name])[name]
-                               for corner in tables.corners if not hot_only or corner.temp >= 125})
-    return by_corner, margins
+        found = {}
+        for name, figures in by_corner.items():
+            if rule.figure not in figures:
+                raise SizingError(f"rule {rule.name}: corner {name} has no figure '{rule.figure}'")
+            found[name] = rule.margin(figures[rule.figure])
+        margins[rule.name] = worst(found)
+    return margins
+
+
+def evaluate(design, tables, models):
+    """Figures at every corner, and the worst-corner margin of every row and rule."""
+    by_corner = {corner.name: predict(design, tables, corner, models) for corner in tables.corners}
+    return by_corner, judge(by_corner)
 
 
 def binding_score(margins):
@@ -665,5 +1025,118 @@ def binding_score(margins):
 
 
 def structural(margins):
-    """Whether a point keeps the sinks and the pair in saturation at every corner."""
+    """Whether a point keeps the sinks, the pair and the up path in range at every corner."""
     return all(margins[name][1] >= 0 for name in STRUCTURAL)
+
+
+def point_of(figures):
+    """The map's four quantities of a design, from its figures at one corner."""
+    return Point(figures["resistance"], figures["vref"], figures["cc"], figures["quiescent"])
+
+
+# Map sizing
+_REFERENCE = {}
+
+
+def reference(tables, models):
+    """The drawn design's figures at tt, computed once for each set of tables."""
+    key = (str(tables.folder), id(models))
+    if key not in _REFERENCE:
+        _REFERENCE[key] = predict(chosen_design(), tables, typical(tables.corners), models)
+    return _REFERENCE[key]
+
+
+def bar_length(models, resistance, width):
+    """Length in um of an rppd bar of this resistance at res_typ and 27 C."""
+    first = models.bar(width, 10.0).resistance
+    second = models.bar(width, 20.0).resistance
+    per_um = (second - first) / 10.0
+    length = 10.0 + (resistance - first) / per_um
+    if length <= 0:
+        raise SizingError(f"a {width} um rppd bar cannot be as low as {resistance:.3g} Ohm")
+    return round(length, 2)
+
+
+def square_plate(models, capacitance, role):
+    """A square cap_cmim plate of this capacitance at cap_typ."""
+    unit = models.plate(10.0, 10.0).capacitance / 100.0
+    side = math.sqrt(capacitance / unit)
+    for _ in range(3):
+        side *= math.sqrt(capacitance / models.plate(side, side).capacitance)
+    return Plate(round(side, 3), round(side, 3), role)
+
+
+def size(point, tables, models):
+    """The drawn circuit scaled to one map point; raise SizingError where it cannot be.
+
+    The bars are 2 um rppd for R, their feedforward plates keep R Cf, the
+    sinks keep their current density at the top of the range and take as
+    much degeneration as the saturation rule allows at 125 C, the up path has
+    its reserve at 0.05 V, the Miller plates give Cc and their nulling
+    resistors keep Rz Cc, the tail keeps I_tail / Cc and the folding sinks
+    their branch current, and the output devices scale with the quiescent
+    current.
+    """
+    for name, value, low, high in (("shift resistor", point.resistance, 0, math.inf),
+                                   ("Vref", point.vref, CM_LOW, CM_HIGH),
+                                   ("Cc", point.cc, 0, math.inf),
+                                   ("output quiescent current", point.quiescent, 0, math.inf)):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and low < value < high):
+            raise SizingError(f"{name} of {value!r} is outside {low:g} to {high:g}")
+    drawn = reference(tables, models)
+    base = chosen_design().devices
+    parts = dict(base)
+
+    # Bars and feedforward plates
+    parts["shift"] = Bar(SHIFT_WIDTH, bar_length(models, point.resistance, SHIFT_WIDTH), base["shift"].role)
+    parts["feedforward"] = square_plate(models, drawn["cf"] * drawn["resistance"] / point.resistance,
+                                        base["feedforward"].role)
+
+    # Vref divider at the drawn total
+    total = VDD / drawn["divider"]
+    width = base["vref_lower"].width
+    for name, resistance in (("vref_lower", total * point.vref / VDD),
+                             ("vref_upper", total * (1 - point.vref / VDD))):
+        parts[name] = Bar(width, bar_length(models, resistance, width), base[name].role)
+
+    # Sinks and replica at the drawn density, degeneration from the saturation rule
+    top = (SATURATION_INPUT - point.vref) / point.resistance
+    drawn_top = (SATURATION_INPUT - drawn["vref"]) / drawn["resistance"]
+    scale = top / drawn_top
+    for name in ("sink", "sink_replica"):
+        parts[name] = replace(base[name], finger=round(base[name].finger * scale, 3))
+    hot = [corner for corner in tables.corners if corner.temp >= 125] or list(tables.corners)
+    source = min(drawn["sink_source_v"], point.vref / 2)
+    for _ in range(3):
+        vdsat = max(at_current(tables, corner, parts["sink"], top, point.vref - source, source).vdsat
+                    for corner in hot)
+        source = point.vref - SINK_HEADROOM - SATURATION_RESERVE - vdsat
+        if source < LEAST_DEGENERATION:
+            raise SizingError(f"Vref {point.vref:g} V leaves {source * 1e3:.0f} mV for the sinks' "
+                              f"degeneration, under {LEAST_DEGENERATION * 1e3:.0f} mV")
+    degeneration = source / top
+    parts["sink_degeneration"] = Bar(SHIFT_WIDTH, bar_length(models, degeneration, SHIFT_WIDTH),
+                                     base["sink_degeneration"].role)
+    parts["sink_replica_degeneration"] = Bar(SHIFT_WIDTH, bar_length(models, 4 * degeneration, SHIFT_WIDTH),
+                                             base["sink_replica_degeneration"].role)
+
+    # Up path units
+    bottom = (point.vref - CM_LOW) / point.resistance
+    up_units = max(1, math.ceil(UP_RESERVE * bottom / (4 * IBIAS)))
+
+    # Miller plates and nulling resistors
+    parts["miller"] = square_plate(models, point.cc / 2, base["miller"].role)
+    nulling = 2 * drawn["rz"] * drawn["cc"] / point.cc
+    parts["nulling"] = Bar(NULLING_WIDTH, bar_length(models, nulling, NULLING_WIDTH), base["nulling"].role)
+
+    # Tail and folding sinks
+    tail = max(2, round(base["tail"].fingers * point.cc / drawn["cc"]))
+    parts["tail"] = replace(base["tail"], fingers=tail)
+    parts["fold"] = replace(base["fold"], fingers=math.ceil(tail / 2) + base["fold"].fingers
+                            - base["tail"].fingers // 2)
+
+    # Output devices for the quiescent current
+    ratio = point.quiescent / drawn["quiescent"]
+    for name in ("output_p", "output_n"):
+        parts[name] = replace(base[name], finger=round(base[name].finger * ratio, 3))
+    return Design(parts, up_units, source="map")

@@ -19,6 +19,8 @@ MOS_MISMATCH = "sg13g2_moslv_mod_mismatch.lib"
 RES_CORNERS = "cornerRES.lib"
 RES_MODEL = "resistors_mod.lib"
 RES_MISMATCH = "resistors_mod_mismatch.lib"
+CAP_CORNERS = "cornerCAP.lib"
+CAP_MODEL = "capacitors_mod.lib"
 
 # r3_cmc parameters that this model takes as zero; a kit that sets one fails
 ZERO_ASSUMED = ("xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc2l", "tc1w", "tc2w",
@@ -67,6 +69,16 @@ class Bar:
     @property
     def resistance(self):
         return self.body + self.ends
+
+
+@dataclass(frozen=True)
+class Plate:
+    """One cap_cmim plate at one corner and temperature."""
+    width: float        # um, drawn
+    length: float       # um, drawn
+    corner: str
+    temperature: float  # degC
+    capacitance: float  # F, between the plates
 
 
 # Model file reading
@@ -216,6 +228,17 @@ def section_params(path, name):
     return found
 
 
+def section_values(path, name):
+    """.param values of one .LIB section, each an expression of numbers."""
+    found = {}
+    for line_number, text in block(path, (".lib", name), (".endl",))[1:]:
+        if text.lower().startswith(".param"):
+            where = f"{path} line {line_number}"
+            for key, value in pairs(text, 1, where).items():
+                found[key] = evaluate(value, found, where)
+    return found
+
+
 def sections(path):
     """Names of the .LIB sections of a corner file."""
     return [text.split()[1].lower() for _, text in statements(path)
@@ -228,6 +251,13 @@ class Models:
     def __init__(self, folder=None):
         self.folder = Path(folder) if folder is not None else Kit().models
         self._mismatch = {}
+        self._found = {}
+
+    def _cached(self, key, reading):
+        """A value read once for each set of arguments."""
+        if key not in self._found:
+            self._found[key] = reading()
+        return self._found[key]
 
     def path(self, name):
         return self.folder / name
@@ -354,6 +384,10 @@ class Models:
 
     def bar(self, width, length, corner="res_typ", temperature=27.0):
         """Resistance and capacitance of a straight rppd bar, from the kit's r3_cmc values."""
+        return self._cached(("bar", width, length, corner, temperature),
+                            lambda: self._bar(width, length, corner, temperature))
+
+    def _bar(self, width, length, corner, temperature):
         _, instance, model, _ = self._rppd(RES_MODEL, width, length, corner)
         # Same steps as r3_cmc's initializeInstance
         width_model = instance["w"] * 1e6
@@ -386,6 +420,10 @@ class Models:
         The kit's draws gauss(1, 1, 1) also move the mean by one sigma of each
         term, which matched bars share and this sigma leaves out.
         """
+        return self._cached(("bar_sigma", width, length, corner, temperature),
+                            lambda: self._bar_sigma(width, length, corner, temperature))
+
+    def _bar_sigma(self, width, length, corner, temperature):
         raw, instance, model, where = self._rppd(RES_MISMATCH, width, length, corner)
         if instance.get("sw_mman", 0.0) != 1.0:
             raise ModelError(f"{where}: the rppd mismatch model does not set sw_mman=1")
@@ -407,7 +445,81 @@ class Models:
         return math.sqrt(sheet ** 2 + across ** 2 + along ** 2) * bar.body / bar.resistance
 
 
+    # cap_cmim
+    def plate(self, width, length, corner="cap_typ", temperature=27.0):
+        """Capacitance of a cap_cmim plate from the kit's cmim_core model.
+
+        The subcircuit hands cmim_core its sizes in um, so the model's CJ is
+        per um2 and CJSW per um of the perimeter.
+        """
+        if not (width > 0 and length > 0):
+            raise ValueError(f"plate width and length must be positive, got {width} x {length} um")
+        return self._cached(("plate", width, length, corner, temperature),
+                            lambda: self._plate(width, length, corner, temperature))
+
+    def _plate(self, width, length, corner, temperature):
+        corners_path = self.path(CAP_CORNERS)
+        known = [name for name in sections(corners_path)
+                 if "cap_carea" in section_values(corners_path, name)]
+        if corner not in known:
+            raise ModelError(f"unknown cap_cmim corner '{corner}': {corners_path} has {', '.join(known)}")
+        names = section_values(corners_path, corner)
+        path = self.path(CAP_MODEL)
+        body = block(path, (".subckt", "cap_cmim"), (".ends",))
+        if not any(len(text.split()) > 3 and text.split()[3].lower() == "cmim_core"
+                   for _, text in body[1:]):
+            raise ModelError(f"{path}: cap_cmim holds no cmim_core capacitor")
+        model = None
+        for line_number, text in statements(path):
+            words = text.lower().split()
+            if words[:2] == [".model", "cmim_core"]:
+                where = f"{path} line {line_number}"
+                if "(" not in text or not text.rstrip().endswith(")"):
+                    raise ModelError(f"garbled parameter line in {where}: '{text}'")
+                inner = text[text.index("(") + 1:text.rindex(")")]
+                model = {key: evaluate(value, names, where) for key, value in pairs(inner, 0, where).items()}
+        if model is None:
+            raise ModelError(f"{path} has no '.model cmim_core'")
+        missing = [key for key in ("cj", "cjsw") if key not in model]
+        if missing:
+            raise ModelError(f"{path}: cmim_core sets no {', '.join(missing)}")
+        delta = temperature - model.get("tnom", 27.0)
+        factor = 1.0 + delta * (model.get("tc1", 0.0) + delta * model.get("tc2", 0.0))
+        capacitance = (model["cj"] * width * length + model["cjsw"] * 2 * (width + length)) * factor
+        return Plate(width, length, corner, temperature, capacitance)
+
+    # MOS sigmas of one instance
+    def mos_sigmas(self, device, width, length, count=1):
+        """Sigma of VT in V and relative sigma of beta, W and L edges included, of one instance."""
+        for name, value in (("width", width), ("length", length), ("count", count)):
+            if not value > 0:
+                raise ValueError(f"{name} must be positive, got {value}")
+        coefficients = self.mismatch(device)
+        area = math.sqrt(count * width * length)
+        beta = math.sqrt((coefficients.a_beta / area) ** 2 + (coefficients.sigma_width / width) ** 2
+                         + (coefficients.sigma_length / length) ** 2)
+        return coefficients.a_vt / area, beta
+
+
 # Adapter estimates
+def degenerated_sigma(current, gm, resistance, sigma_vt, sigma_beta, resistor_sigma):
+    """Relative sigma of the current of a sink on an rppd source resistor, its gate held.
+
+    The threshold term is sigma(VT) / (I Rs + I / gm). The beta term falls by
+    1 + gm Rs, and the resistor's own sigma passes with gm Rs / (1 + gm Rs).
+    With no resistor this is the plain current source's sigma.
+    """
+    for name, value in (("current", current), ("gm", gm)):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, got {value}")
+    for name, value in (("resistance", resistance), ("sigma_vt", sigma_vt), ("sigma_beta", sigma_beta),
+                        ("resistor_sigma", resistor_sigma)):
+        if not value >= 0:
+            raise ValueError(f"{name} must not be negative, got {value}")
+    loop = gm * resistance
+    threshold = sigma_vt / (current * resistance + current / gm)
+    return math.sqrt(threshold ** 2 + (sigma_beta / (1 + loop)) ** 2
+                     + (resistor_sigma * loop / (1 + loop)) ** 2)
 def offset_3sigma(current, resistance, current_sigma, resistor_sigma, sink_conductance=0.0):
     """3-sigma offset in V of two matched I x R shifts.
 

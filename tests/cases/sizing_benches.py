@@ -1,0 +1,106 @@
+"""Benches for the buffer model"""
+
+# The adapter branch of the drawn design
+BAR_WIDTH = 2.0
+BAR_LENGTH = 850.0
+SINK_WIDTH = 40.0
+SINK_LENGTH = 4.0
+SINK_FINGERS = 8
+DEGENERATION_LENGTH = 215.0
+PLATE_SIDE = 16.0
+
+
+def buffer_op(models, cell):
+    """The drawn buffer in unity gain at tt: bias currents at a 0.6 V input, the sinks and supply at 1.0 V."""
+    return "\n".join([
+        "buffer operating point",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".include {cell}",
+        "Vdd vdd 0 {vdd}",
+        "Ib vdd ibias 1u",
+        "Vin inp 0 0.6",
+        "X1 inp out out ibias vdd 0 buffer",
+        "Cl out 0 5p",
+        ".control",
+        "op",
+        "let tail_current = @n.x1.xfold.xt.nsg13_lv_pmos[ids]",
+        "let fold_current = @n.x1.xfold.xfo.nsg13_lv_nmos[ids]",
+        "let amplifier_current = @n.x1.xamplifier.xt.nsg13_lv_pmos[ids]",
+        "let output_p_current = @n.x1.xoutput.xop.nsg13_lv_pmos[ids]",
+        "let output_n_current = @n.x1.xoutput.xon.nsg13_lv_nmos[ids]",
+        "let vref_node = v(x1.vref)",
+        "print tail_current fold_current amplifier_current output_p_current output_n_current vref_node",
+        "alter Vin dc = 1.0",
+        "op",
+        "let sink_current = @n.x1.xadapter.xsp.nsg13_lv_nmos[ids]",
+        "let supply_current = -i(Vdd)",
+        "print sink_current supply_current",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def adapter_ac(models, plate, capacitance, frequencies):
+    """One shift bar with its feedforward plate into a node capacitance, printing gain and phase."""
+    lines = [
+        "adapter bar transfer",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        "VIN in 0 dc 0.6 ac 1",
+        f"XR in out 0 rppd w={BAR_WIDTH:g}u l={BAR_LENGTH:g}u",
+        f"XC out in cap_cmim w={plate:g}u l={plate:g}u",
+        f"CN out 0 {capacitance:g}",
+        ".control",
+        "set units = degrees",
+        "ac dec 200 1e4 1e8",
+    ]
+    for number, frequency in enumerate(frequencies):
+        lines += [f"meas ac gain_{number} find vm(out) at={frequency:g}",
+                  f"meas ac phase_{number} find vp(out) at={frequency:g}",
+                  f"print gain_{number} phase_{number}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def plate_ac(models, section, side=PLATE_SIDE):
+    """One cap_cmim plate on an AC source, printing its capacitance from the current at 1 MHz."""
+    return "\n".join([
+        "cap_cmim plate capacitance",
+        f".lib {models}/cornerCAP.lib {section}",
+        "VA a 0 dc 0 ac 1",
+        f"XC a 0 cap_cmim w={side:g}u l={side:g}u",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let plate_farad = -imag(i(VA)) / (2 * pi * 1e6)",
+        "print plate_farad",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def degenerated_noise(models, level, shifted, frequency):
+    """One drawn adapter branch, its sink on its source resistor biased for vip at shifted, printing vip's noise."""
+    return "\n".join([
+        "degenerated adapter branch noise",
+        f".lib {models}/cornerRES.lib res_typ",
+        f"VIN in 0 dc {level:g} ac 0",
+        "VG g 0 0",
+        f"XR in s 0 rppd w={BAR_WIDTH:g}u l={BAR_LENGTH:g}u",
+        f"XM s g src 0 sg13_lv_nmos w={SINK_WIDTH:g}u l={SINK_LENGTH:g}u ng={SINK_FINGERS}",
+        f"XS src 0 0 rppd w={BAR_WIDTH:g}u l={DEGENERATION_LENGTH:g}u",
+        ".control",
+        "dc VG 0 1.0 0.0005",
+        f"meas dc vgate when v(s)={shifted:.6g}",
+        "alter VG dc = vgate",
+        "op",
+        "let shifted = v(s)",
+        "let sink_id = @n.xm.nsg13_lv_nmos[ids]",
+        "let sink_gm = @n.xm.nsg13_lv_nmos[gm]",
+        "print shifted sink_id sink_gm",
+        f"noise v(s) VIN dec 10 {frequency:g} {frequency * 10:g}",
+        "setplot noise1",
+        "let node_density = onoise_spectrum[0] * onoise_spectrum[0]",
+        "print node_density",
+        ".endc",
+        ".end",
+    ]) + "\n"
