@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, a script that measures two kit rules on every signed-off layout, and the buffer's sizing from equations and the kit's own devices.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, a script that measures two kit rules on every signed-off layout, the buffer's sizing from equations and the kit's own devices, and the rail-to-rail buffer's transistor netlist with its first benches.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ On a fresh machine, from the repository's root, you need two commands.
 
 | Job | Command |
 |---|---|
-| Build every layout and netlist and sign off the primitives | `make signoff` |
+| Build every layout and netlist and sign off the primitives and the buffer | `make signoff` |
 | Run the tests | `make test` |
 
 Both install what they use first (`.ci/setup`): the Debian packages `make`, `patch` and `python3-venv`, and the PyPI packages numpy, scipy, sympy, spicelib, pytest and klayout in `.venv`. Every package that the project names is served by its registry, so none is replaced. The sizing runs ngspice through spicelib with two changes. spicelib starts ngspice with `-D ngbehavior=kiltpsa`, which reads the kit's `.lib` sections as plain includes, so the project's runner turns that mode off. Each sizing worker also sets `PDK=ihp-sg13g2` itself, since spicelib hands ngspice the caller's environment, where `PDK` may name another kit.
@@ -38,22 +38,28 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `resarray_s`, `resarray_m`, `resarray_l` | rppd array, two ratioed resistors | `a1 a2 b1 b2 sub` |
 | `caparray_s`, `caparray_m`, `caparray_l` | cap_cmim array, two ratioed capacitors on one bottom plate | `a b bot sub` |
 | `route_demo` | a mirror, a pair and a mirror joined by the router, `inp` shielded | `vdd gnd ibias bias_out inp inn out sink` |
+| `buffer` | the rail-to-rail unity-gain buffer, a schematic until its layout is drawn | `inp inn out ibias vdd vss` |
 
-The primitives and their benches are described in `doc/primitives.md`, and the router and `route_demo` in `doc/router.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group. `make check-rules` runs `python3 -m wrasse.check.rules` on every signed-off cell, which measures the kit's latch-up rule `LU.b` and its wide-line spacing rules beside the kit's DRC deck.
+The primitives and their benches are described in `doc/primitives.md`, the router and `route_demo` in `doc/router.md`, and the buffer, its benches and its results in `doc/buffer.md`. `make check-layout` runs the layout check, `python3 -m wrasse.check.layout`, on every built primitive: a closed guard ring around every device group, a dummy at both ends of every row and coincident centroids of every matched group. `make check-rules` runs `python3 -m wrasse.check.rules` on every signed-off cell, which measures the kit's latch-up rule `LU.b` and its wide-line spacing rules beside the kit's DRC deck.
 
 ## Sizing
 
-`make sizing` sizes the buffer. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, sizes every device of the buffer over a map of shift resistance, Vref, Cc and output current, and writes the chosen design to `build/sizing/buffer.json` and the report to `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. No point of the map closes every binding row yet, which `doc/sizing.md` and the row `miss:sizing_closure` of `signoff/pending` record.
+`make sizing` predicts the drawn buffer from equations. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, predicts every binding row and budget rule of the design in `wrasse/sizing/chosen.py`, maps the same circuit scaled over shift resistance, Vref, Cc and output current, and writes `build/sizing/buffer.json` and the report `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. The model predicts the `offset` row missed, which `doc/sizing.md` and the row `miss:sizing_closure` of `signoff/pending` record. The buffer's benches measure the design.
+
+## Buffer
+
+`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs three studies that `doc/buffer.md` quotes: the feedforward capacitor's small-step settling, the branch currents at the ff corners and the output noise.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `sizing/`, `spice.py` |
+| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `sizing/`, `study/`, `spice.py` |
 | `layout/primitives.py` | draws every primitive, run as `klayout -zz -r layout/primitives.py` |
 | `layout/route_demo.py` | routes `route_demo`, run as `klayout -zz -r layout/route_demo.py` |
 | `cells/` | generated schematics (`make cells` rewrites them) |
 | `benches/primitives/` | ngspice benches that `signoff` runs on the extracted cells |
+| `benches/buffer/` | the buffer's benches, and in `study/` the decks of its studies |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | the primitives' and the router's description, the generated sizing report and the design-review table |
+| `doc/` | the primitives', the router's and the buffer's description, the generated sizing report and the design-review table |
