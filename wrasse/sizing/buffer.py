@@ -11,7 +11,7 @@ from . import chosen
 from .chosen import Bar, Plate, Transistor
 from .corners import specs
 from .devices import degenerated_sigma
-from .gmid import AXES, Table, TableError, _weights
+from .gmid import Table, TableError
 
 BOLTZMANN = 1.380649e-23
 VDD = 1.2
@@ -197,22 +197,7 @@ def blend(table, length, vds, vsb):
                 "vdsat": raw["vdsat"][first, second, third],
                 "cgg_per_w": raw["cgg"][first, second, third] / table.width}
 
-    def mix(parts, geometric):
-        total = {}
-        for weight, record in parts:
-            for key, value in record.items():
-                total[key] = total.get(key, 0.0) + weight * (np.log(value) if key in geometric else value)
-        return {key: np.exp(value) if key in geometric else value for key, value in total.items()}
-
-    lengths = []
-    for first, share_length in _weights(table.length, length, "length", logarithmic=True):
-        drains = []
-        for second, share_drain in _weights(table.vds, vds, "Vds"):
-            bodies = [(share_body, node(first, second, third))
-                      for third, share_body in _weights(table.vsb, vsb, "Vsb")]
-            drains.append((share_drain, mix(bodies, AXES["vsb"])))
-        lengths.append((share_length, mix(drains, AXES["vds"])))
-    return Curve(table.vgs, mix(lengths, AXES["length"]))
+    return Curve(table.vgs, table.mixed(length, vds, vsb, node))
 
 
 def res_section(corner):

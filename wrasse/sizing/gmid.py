@@ -390,12 +390,12 @@ def _weights(grid, value, what, logarithmic=False):
 
 
 def _mix(parts, geometric):
-    """Weighted mean of node records, geometric for the keys named."""
+    """Weighted mean of node records, geometric for the keys named; values may be arrays."""
     total = {}
     for weight, record in parts:
         for key, value in record.items():
-            total[key] = total.get(key, 0.0) + weight * (math.log(value) if key in geometric else value)
-    return {key: math.exp(value) if key in geometric else value for key, value in total.items()}
+            total[key] = total.get(key, 0.0) + weight * (np.log(value) if key in geometric else value)
+    return {key: np.exp(value) if key in geometric else value for key, value in total.items()}
 
 
 # Figures interpolated geometrically along each axis. Current and gds follow
@@ -491,8 +491,8 @@ class Table:
             raise TableError(f"gm/ID = {gm_id:g} /V is outside {branch[-1]:.3g} to {branch[0]:.3g} /V at {node}")
         return float(np.interp(gm_id, branch[::-1], self.vgs[start:][::-1]))
 
-    def _blend(self, length, vds, vsb, evaluate):
-        """Interpolate one node function over the Vsb, Vds and length grid, in that order."""
+    def mixed(self, length, vds, vsb, evaluate):
+        """Interpolate one node function's record over the Vsb, Vds and length grid, in that order."""
         lengths = []
         for first, share_length in _weights(self.length, length, "length", logarithmic=True):
             drains = []
@@ -501,7 +501,11 @@ class Table:
                           for third, share_body in _weights(self.vsb, vsb, "Vsb")]
                 drains.append((share_drain, _mix(bodies, AXES["vsb"])))
             lengths.append((share_length, _mix(drains, AXES["vds"])))
-        total = _mix(lengths, AXES["length"])
+        return _mix(lengths, AXES["length"])
+
+    def _blend(self, length, vds, vsb, evaluate):
+        """The Point of one node function, interpolated over the grid."""
+        total = self.mixed(length, vds, vsb, evaluate)
         total["gm_gds"] = total["gm_id"] * total["id_per_w"] / total["gds_per_w"]
         return Point(**{key: float(total[key]) for key in Point.__dataclass_fields__})
 
