@@ -130,30 +130,3 @@ def spread_mc(models, kind, seed, runs, copies, vgate=0.0):
         lines += [f"  let current = abs(i(VC{copy}))", "  print current"]
     lines += ["  let run = run + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def branch_noise(models, bar_length, sink_width, sink_length, sink_fingers, level, shifted, frequency):
-    """One adapter branch with its sink biased for the shifted node, printing the node's noise density."""
-    return "\n".join([
-        "adapter branch noise",
-        f".lib {models}/cornerRES.lib res_typ",
-        f"VIN in 0 dc {level:g} ac 0",
-        "VG g 0 0",
-        f"XR in s 0 rppd w=1u l={bar_length:g}u",
-        f"XM s g 0 0 sg13_lv_nmos w={sink_width:g}u l={sink_length:g}u ng={sink_fingers}",
-        ".control",
-        "dc VG 0 0.8 0.0005",
-        f"meas dc vgate when v(s)={shifted:g}",
-        "alter VG dc = vgate",
-        "op",
-        "let shifted = v(s)",
-        "let sink_gm = @n.xm.nsg13_lv_nmos[gm]",
-        "let sink_id = @n.xm.nsg13_lv_nmos[ids]",
-        "print shifted sink_gm sink_id",
-        f"noise v(s) VIN dec 10 {frequency:g} {frequency * 10:g}",
-        "setplot noise1",
-        "let node_density = onoise_spectrum[0] * onoise_spectrum[0]",
-        "print node_density",
-        ".endc",
-        ".end",
-    ]) + "\n"
