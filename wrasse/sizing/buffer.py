@@ -308,11 +308,16 @@ def biasing(design, tables, corner, values):
     vcp = VDD - vsg_vcp
     found.update(vcn=vcn, vcp=vcp, into_vcn=into_vcn, into_vcp=into_vcp)
 
+    # A PMOS tail whose Vsd follows the input device it feeds at Vref, half the tail a side
+    def tail_over(tail_part, input_part, vds):
+        tail = p_copy(parts[tail_part], 0.3)
+        for _ in range(2):
+            side = at_current(tables, corner, parts[input_part], tail / 2, vds)
+            tail = p_copy(parts[tail_part], VDD - vref - side.vgs)
+        return tail, side
+
     # Input pair tail
-    tail = p_copy(parts["tail"], 0.3)
-    for _ in range(2):
-        pair = at_current(tables, corner, parts["pair"], tail / 2, 0.5)
-        tail = p_copy(parts["tail"], VDD - vref - pair.vgs)
+    tail, pair = tail_over("tail", "pair", 0.5)
     found["tail"] = tail
     found["tail_node"] = vref + pair.vgs
 
@@ -333,10 +338,7 @@ def biasing(design, tables, corner, values):
     found.update(fold=fold, branch=branch, fold_node=fold_node)
 
     # Error amplifier: balanced, half the tail in each side
-    amplifier = p_copy(parts["amplifier_tail"], 0.3)
-    for _ in range(2):
-        reference = at_current(tables, corner, parts["amplifier_reference"], amplifier / 2, 0.3)
-        amplifier = p_copy(parts["amplifier_tail"], VDD - vref - reference.vgs)
+    amplifier, reference = tail_over("amplifier_tail", "amplifier_reference", 0.3)
     found["amplifier"] = amplifier
     found["amplifier_tail_node"] = vref + reference.vgs
     found["vgs_sense"] = diode(tables, corner, parts["amplifier_load"], amplifier / 2).vgs
