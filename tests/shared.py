@@ -1,10 +1,22 @@
 """Helpers shared by the tests"""
 
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from wrasse import netlist
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# Run folders
+def run_folder(name):
+    """A new run folder of this session under build/NAME."""
+    folder = ROOT / "build" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run_", dir=folder))
 
 
 # Layouts

@@ -2,18 +2,18 @@
 
 import math
 import re
-import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from shared import run_folder
 from wrasse import spice
 from wrasse.netlist import buffer
 
 from cases import buffer_standins as standins
-from cases.buffer_standins import CommonLoop, Line, Loop, Shift
+from cases.buffer_standins import CommonLoop, Line, Loop, Shift, Slew
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "buffer"
@@ -29,6 +29,12 @@ JUMP_TIMES_US = [2.0, 4.0, 6.0, 8.0]
 HOLD_US = 1.99
 BAND = 0.01
 IBIAS = 1e-6
+# Slew deck's step, its 20% and 80% points and its 10 mV band
+SLEW_LOW, SLEW_HIGH = 0.1, 1.1
+SLEW_POINTS = (0.3, 0.9)
+SLEW_BAND = 0.01
+# Offset deck's own input level
+OFFSET_LEVEL = 0.6
 
 # Stand-in cases
 OPENLOOP = {
@@ -44,20 +50,27 @@ SUPPLY = {
     "current_falling": Line(50e-6, -30e-6),
 }
 COMMON = CommonLoop(c2=Line(0.4e-12, 1.6e-12))
+SLEW = {
+    "rise_faster": Slew(rise=12e-6, fall=5e-6),
+    "fall_faster": Slew(rise=4e-6, fall=11e-6),
+}
+OFFSET = {
+    "series_inp": ("inp", 1),
+    "series_inn": ("inn", -1),
+}
+OFFSET_SHIFT = 0.005
 
 
 @pytest.fixture(scope="module")
 def runs():
     """This session's own run folder under build/."""
-    folder = ROOT / "build" / "buffer_benches"
-    folder.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix="run_", dir=folder))
+    return run_folder("buffer_benches")
 
 
-def simulate(bench, folder, name, *texts):
+def simulate(bench, folder, name, *texts, params=None):
     path = standins.write(folder, name, *texts)
-    print(f"ngspice {bench}.sp on stand-in {name}")
-    return spice.run(BENCHES / f"{bench}.sp", [path], folder / name)
+    print(f"ngspice {bench}.sp on stand-in {name}" + (f" with {params}" if params else ""))
+    return spice.run(BENCHES / f"{bench}.sp", [path], folder / name, params=params)
 
 
 # Hand calculations
@@ -226,6 +239,120 @@ def test_adapter_settling_and_common_mode_margin(runs):
     assert found["cm_pm_deg"] == pytest.approx(margins, abs=0.5)
 
 
+# Slew
+def slew_rates(values):
+    """Rise and fall slopes in V/us from 0.3 V to 0.9 V of a clamped current into the load, own C and leak."""
+    low, high = SLEW_POINTS
+    capacitance = LOAD + values.own
+    # Integrate C dv/dt = I - v / R across the span
+    rise = values.leak * capacitance * math.log((values.rise * values.leak - low)
+                                                / (values.rise * values.leak - high))
+    fall = values.leak * capacitance * math.log((values.fall * values.leak + high)
+                                                / (values.fall * values.leak + low))
+    return (high - low) / rise / 1e6, (high - low) / fall / 1e6
+
+
+@pytest.mark.parametrize("case", list(SLEW))
+def test_slew_rates_of_each_edge(runs, case):
+    values = SLEW[case]
+    found = simulate("slew", runs, f"slew_{case}", standins.slew(values))
+    rise, fall = slew_rates(values)
+    capacitance = LOAD + values.own
+    print(f"hand: rise {rise:.4f} V/us ({values.rise * 1e6:g} uA into {capacitance * 1e12:g} pF), fall "
+          f"{fall:.4f} V/us ({values.fall * 1e6:g} uA); deck: sr_rise_vus {found['sr_rise_vus']}, "
+          f"sr_fall_vus {found['sr_fall_vus']}")
+    # Keep the transconductor saturated from 20% to 80%, and the leak below 0.1% of each slope
+    low, high = SLEW_POINTS
+    assert max(values.rise, values.fall) / values.gm < min(low - SLEW_LOW, SLEW_HIGH - high) / 10
+    assert rise == pytest.approx(values.rise / capacitance / 1e6, rel=1e-3)
+    assert fall == pytest.approx(values.fall / capacitance / 1e6, rel=1e-3)
+    # Keep the faster edge on opposite sides in the two cases, by more than a factor of 2
+    assert (rise > fall) == (case == "rise_faster")
+    assert max(rise, fall) / min(rise, fall) > 2.2
+    assert found["sr_rise_vus"] == pytest.approx([rise], rel=0.01)
+    assert found["sr_fall_vus"] == pytest.approx([fall], rel=0.01)
+
+
+# Offsets and ceilings just inside and outside 10 mV of a level, and the deck's message
+INSIDE = {
+    "offset_8mv": Slew(rise=12e-6, fall=5e-6, offset=0.008),
+    "offset_minus_8mv": Slew(rise=12e-6, fall=5e-6, offset=-0.008),
+    "ceiling_1v092": Slew(rise=12e-6, fall=5e-6, ceiling=1.092),
+}
+RISING = "before the rising edge, not within 10 mV of 0.1 V"
+FALLING = "before the falling edge, not within 10 mV of 1.1 V"
+OUTSIDE = {
+    "offset_50mv": (Slew(rise=12e-6, fall=5e-6, offset=0.05), RISING),
+    "offset_12mv": (Slew(rise=12e-6, fall=5e-6, offset=0.012), RISING),
+    "offset_minus_12mv": (Slew(rise=12e-6, fall=5e-6, offset=-0.012), RISING),
+    "ceiling_1v088": (Slew(rise=12e-6, fall=5e-6, ceiling=1.088), FALLING),
+    "ceiling_0v8": (Slew(rise=12e-6, fall=5e-6, ceiling=0.8), FALLING),
+}
+
+
+def settled(values):
+    """The stand-in's output before each edge: min(input, ceiling) + offset."""
+    return (min(SLEW_LOW, values.ceiling) + values.offset, min(SLEW_HIGH, values.ceiling) + values.offset)
+
+
+@pytest.mark.parametrize("case", list(INSIDE))
+def test_slew_inside_the_band_passes(runs, case):
+    values = INSIDE[case]
+    start, top = settled(values)
+    assert abs(start - SLEW_LOW) < SLEW_BAND and abs(top - SLEW_HIGH) < SLEW_BAND
+    found = simulate("slew", runs, f"slew_{case}", standins.slew(values))
+    rise, fall = slew_rates(values)
+    print(f"hand: {start:.3f} V and {top:.3f} V before the edges, rise {rise:.4f}, fall {fall:.4f} V/us; "
+          f"deck: start_v {found['start_v']}, top_v {found['top_v']}, sr_rise_vus {found['sr_rise_vus']}, "
+          f"sr_fall_vus {found['sr_fall_vus']}")
+    assert found["sr_rise_vus"] == pytest.approx([rise], rel=0.01)
+    assert found["sr_fall_vus"] == pytest.approx([fall], rel=0.01)
+
+
+@pytest.mark.parametrize("case", list(OUTSIDE))
+def test_slew_outside_the_band_voids_the_run(runs, case):
+    values, message = OUTSIDE[case]
+    start, top = settled(values)
+    print(f"hand: {start:.3f} V before the rising edge, {top:.3f} V before the falling edge")
+    assert abs(start - SLEW_LOW) > SLEW_BAND or abs(top - SLEW_HIGH) > SLEW_BAND
+    with pytest.raises(spice.SimulationError):
+        simulate("slew", runs, f"slew_{case}", standins.slew(values))
+    # Void it for the expected edge, not for a failed measure
+    log = (runs / f"slew_{case}" / "bench.out").read_text()
+    print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("slew:")))
+    assert message in log
+
+
+# Offset
+@pytest.mark.parametrize("case", list(OFFSET))
+def test_offset_sign(runs, case):
+    side, sign = OFFSET[case]
+    gain = 1e6
+    found = simulate("offset", runs, f"offset_{case}", standins.offset(Line(OFFSET_SHIFT, 0.0), side, gain))
+    # Settle the follower: out = gain / (1 + gain) (in +- shift)
+    hand = (gain / (1 + gain) * (OFFSET_LEVEL + sign * OFFSET_SHIFT) - OFFSET_LEVEL) * 1e3
+    print(f"hand: {hand:+.4f} mV; deck: vos_mv {found['vos_mv']}")
+    assert found["vos_mv"] == pytest.approx([hand], abs=0.05)
+    assert found["vos_mv"][0] * sign > 0
+
+
+def test_offset_follows_the_level_parameter(runs):
+    gain, shift = 1e6, Line(0.002, 0.01)
+    # Leave the bench's own level in the first run, set the others through params
+    settings = {"bench": None, "0.2": {"vcm": 0.2}, "1": {"vcm": 1.0}}
+    found, hands = [], []
+    for name, params in settings.items():
+        found += simulate("offset", runs, f"offset_level_{name}", standins.offset(shift, "inp", gain),
+                          params=params)["vos_mv"]
+        level = params["vcm"] if params else OFFSET_LEVEL
+        hands.append((gain / (1 + gain) * (level + shift.at(level)) - level) * 1e3)
+    print("hand: " + ", ".join(f"{hand:+.3f}" for hand in hands) + " mV; deck: vos_mv "
+          + ", ".join(f"{value:+.4f}" for value in found))
+    # Keep each level's offset apart from the others by more than the tolerance
+    assert min(abs(first - second) for first in hands for second in hands if first != second) > 1
+    assert found == pytest.approx(hands, abs=0.05)
+
+
 # Failed measures
 def test_openloop_without_unity_crossing_fails(runs):
     # Put the pole far above the sweep's 1 GHz
@@ -278,6 +405,8 @@ STANDINS = {
     "supply": lambda: [standins.supply(SUPPLY["current_rising"])],
     "adapter": lambda: standins.adapter(COMMON),
     "startup": lambda: [standins.startup()],
+    "slew": lambda: [standins.slew(SLEW["rise_faster"])],
+    "offset": lambda: [standins.offset()],
 }
 
 

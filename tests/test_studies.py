@@ -2,11 +2,11 @@
 
 import math
 import re
-import tempfile
 from pathlib import Path
 
 import pytest
 
+from shared import run_folder
 from wrasse import spice
 from wrasse.netlist import buffer
 from wrasse.study import branches, feedforward
@@ -29,9 +29,7 @@ VDD = 1.2
 @pytest.fixture(scope="module")
 def runs():
     """This session's own run folder under build/."""
-    folder = ROOT / "build" / "study_tests"
-    folder.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix="run_", dir=folder))
+    return run_folder("study_tests")
 
 
 def parts(text):

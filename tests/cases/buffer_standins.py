@@ -224,3 +224,47 @@ def adapter(loop_values, shift=Shift()):
         "Eout out vss inp vss 1",
     ] + shifted))
     return texts
+
+
+# Slew
+@dataclass(frozen=True)
+class Slew:
+    """A transconductor into out that saturates at +rise and -fall amperes.
+
+    out takes gm (min(inp, ceiling) + offset - inn), held between -fall and
+    rise, into its own capacitance and a leak resistance. While the error is
+    larger than the current over gm, the output slews at current / (load +
+    own capacitance).
+    """
+    rise: float
+    fall: float
+    gm: float = 1e-3
+    own: float = 0.5e-12
+    leak: float = 1e9
+    offset: float = 0.0
+    ceiling: float = 10.0
+
+
+def slew(values):
+    drive = f"{values.gm:.12g}*(min(v(inp),{values.ceiling:g})+{values.offset:.12g}-v(inn))"
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Bdrive vss out I=min(max({drive},{-values.fall:.12g}),{values.rise:.12g})",
+        f"Cown out vss {values.own:.12g}",
+        f"Rleak out vss {values.leak:.12g}",
+    ])
+
+
+# Offset
+def offset(shift=Line(0.005, 0.0), side="inp", gain=1e6):
+    """A follower of high gain with shift(v(inp)) in series with one input.
+
+    The shift raises the amplifier's pin on that side, so on inp it pulls the
+    output up by shift and on inn it pulls it down.
+    """
+    pins = {"inp": "shifted inn", "inn": "inp shifted"}[side]
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Bshift shifted {side} V={shift.spice('v(inp)')}",
+        f"Eout out vss {pins} {gain:.12g}",
+    ])
