@@ -38,7 +38,8 @@ def bias():
         device("NP", "bias_n_unit", "vbp", "ibias", "vss", "vss"),
         device("DP", "bias_p_unit", "vbp", "vbp", "vdd", "vdd"),
         device("PC", "bias_p_unit", "vcn", "vbp", "vdd", "vdd"),
-        device("DC", "cascode_n_bias", "vcn", "vcn", "vss", "vss"),
+        device("DC", "cascode_n_bias", "vcn", "vcn", "cascode_n_source", "vss"),
+        device("RC", "cascode_n_bias_degeneration", "cascode_n_source", "vss"),
         device("NC", "bias_n_unit", "vcp", "ibias", "vss", "vss"),
         device("DK", "cascode_p_bias", "vcp", "vcp", "vdd", "vdd"),
     ]
@@ -90,10 +91,14 @@ def adapter():
         device("IN", "input_source", "inn", "source_gate", "vdd", "vdd"),
         device("US", "input_source_diode", "up_gate", "source_gate", "vdd", "vdd"),
         device("UC", "bias_n_unit", "up_gate", "vbn", "vss", "vss"),
-        device("DU", "up_diode", "up_gate", "up_gate", "vdd", "vdd"),
-        device("UP", "up_source", "vip", "up_gate", "vdd", "vdd"),
-        device("UN", "up_source", "vin", "up_gate", "vdd", "vdd"),
-        device("UR", "up_replica", "sink_gate", "up_gate", "vdd", "vdd"),
+        device("DU", "up_diode", "up_gate", "up_gate", "up_d", "vdd"),
+        device("RDU", "up_diode_degeneration", "vdd", "up_d"),
+        device("UP", "up_source", "vip", "up_gate", "up_p", "vdd"),
+        device("RUP", "up_degeneration", "vdd", "up_p"),
+        device("UN", "up_source", "vin", "up_gate", "up_n", "vdd"),
+        device("RUN", "up_degeneration", "vdd", "up_n"),
+        device("UR", "up_replica", "sink_gate", "up_gate", "up_r", "vdd"),
+        device("RUR", "up_diode_degeneration", "vdd", "up_r"),
         device("DJ", "input_sink_diode", "sink_gate", "sink_gate", "vss", "vss"),
         device("JP", "input_sink", "inp", "sink_gate", "vss", "vss"),
         device("JN", "input_sink", "inn", "sink_gate", "vss", "vss"),
@@ -102,12 +107,19 @@ def adapter():
 
 def folded_cascode():
     # vip drives the side that pulls gn, so out follows inp
-    return "vip vin gp gn vbp vbn vcn vcp vdd vss", [
+    # The folding sinks and their diode are degenerated, so their match is
+    # set by the rppd bars. vcn rises by the same drop.
+    return "vip vin gp gn vbp vcn vcp vdd vss", [
         device("T", "tail", "tail", "vbp", "vdd", "vdd"),
         device("A", "pair", "fold_out", "vip", "tail", "tail"),
         device("B", "pair", "fold_diode", "vin", "tail", "tail"),
-        device("FD", "fold", "fold_diode", "vbn", "vss", "vss"),
-        device("FO", "fold", "fold_out", "vbn", "vss", "vss"),
+        device("FB", "bias_p_unit", "fold_gate", "vbp", "vdd", "vdd"),
+        device("FG", "fold_diode", "fold_gate", "fold_gate", "fold_g", "vss"),
+        device("RFG", "fold_diode_degeneration", "fold_g", "vss"),
+        device("FD", "fold", "fold_diode", "fold_gate", "fold_d", "vss"),
+        device("RFD", "fold_degeneration", "fold_d", "vss"),
+        device("FO", "fold", "fold_out", "fold_gate", "fold_o", "vss"),
+        device("RFO", "fold_degeneration", "fold_o", "vss"),
         device("CD", "cascode_n", "mirror", "vcn", "fold_diode", "vss"),
         device("CO", "cascode_n", "gn", "vcn", "fold_out", "vss"),
         device("LD", "load", "load_diode", "mirror", "vdd", "vdd"),
@@ -153,10 +165,18 @@ TOP = (
     ("Xvref", "vref vdd vss", "vref_divider"),
     ("Xamplifier", "vip vin vref gx vbp vdd vss", "error_amplifier"),
     ("Xadapter", "inp inn vip vin gx ibias vdd vss", "adapter"),
-    ("Xfold", "vip vin gp gn vbp ibias vcn vcp vdd vss", "folded_cascode"),
+    ("Xfold", "vip vin gp gn vbp vcn vcp vdd vss", "folded_cascode"),
     ("Xoutput", "gp gn out vbp ibias vdd vss", "class_ab_output"),
     ("Xcompensation", "gp gn out vss", "compensation"),
 )
+
+
+def device_lines():
+    """Each device line of the top cell's parts, split into fields, with its top instance."""
+    parts = {part.__name__: part for part in PARTS}
+    for instance, _, part in TOP:
+        for line in parts[part]()[1]:
+            yield instance, line.split()
 
 
 def subckt():
