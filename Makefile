@@ -52,7 +52,7 @@ check-rules: .venv/installed | build/gds/route_demo.gds
 sizing: build/sizing/buffer.json
 
 # A new venv alone does not redo the sizing
-build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) signoff/buffer.limits.toml | .venv/installed
+build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) wrasse/study/offset.py doc/sizing_offset_bench.toml signoff/buffer.limits.toml | .venv/installed
 	$(PYTHON) -m wrasse.sizing.gmid build/sizing --workers 2
 	$(PYTHON) -m wrasse.sizing.report build/sizing
 
@@ -62,9 +62,11 @@ cells: .venv/installed
 
 # The buffer's feedforward capacitor, branch currents at ff and output noise
 studies: .venv/installed
-	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
 	$(PYTHON) -m wrasse.study.branches build/study/branches
 	$(PYTHON) -m wrasse.study.noise build/study/noise
+	$(PYTHON) -m wrasse.study.offset build/study/offset
+	$(PYTHON) -m wrasse.study.slew_plot build/study/slew_plot doc/buffer_slew.svg
+	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
 
 # Tests; pytest's exit 5 (nothing collected) fails too
 test: setup sizing

@@ -14,14 +14,8 @@ IBIAS = 1e-6
 
 def supplied():
     """Each MOS device with its drain or source on vdd: part instance, device instance, model."""
-    parts = {part.__name__: part for part in buffer.PARTS}
-    found = []
-    for instance, _, part in buffer.TOP:
-        for line in parts[part]()[1]:
-            fields = line.split()
-            if fields[5] in buffer.MODEL.values() and "vdd" in (fields[1], fields[3]):
-                found.append((instance, fields[0], fields[5]))
-    return found
+    return [(instance, fields[0], fields[5]) for instance, fields in buffer.device_lines()
+            if fields[5] in buffer.MODEL.values() and "vdd" in (fields[1], fields[3])]
 
 
 def deck(devices):
