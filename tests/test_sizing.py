@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -264,8 +265,18 @@ def test_drawn_values_by_formula(tables, models):
     assert values["vref"] == pytest.approx(1.2 * 370 / (370 + 815), rel=0.01)
     side = chosen.DEVICES["feedforward"].width
     assert values["cf"] == pytest.approx(1.5e-15 * side ** 2 + 40e-18 * 4 * side, rel=1e-6)
-    assert values["cc"] == pytest.approx(2 * (1.5e-15 * 18 ** 2 + 40e-18 * 72), rel=1e-6)
-    assert values["rz"] == pytest.approx(260 * 300 / 1.012 / 2, rel=0.01)
+    miller = chosen.DEVICES["miller"].width
+    assert values["cc"] == pytest.approx(2 * (1.5e-15 * miller ** 2 + 40e-18 * 4 * miller), rel=1e-6)
+    assert values["rz"] == pytest.approx(260 * chosen.DEVICES["nulling"].length / 1.012 / 2, rel=0.01)
+    # The source resistors of the up path, the folding sinks and the NMOS cascode diode
+    for figure, name in (("up_degeneration", "up_degeneration"), ("up_diode_degeneration", "up_diode_degeneration"),
+                         ("fold_degeneration", "fold_degeneration"),
+                         ("fold_diode_degeneration", "fold_diode_degeneration"),
+                         ("cascode_n_degeneration", "cascode_n_bias_degeneration")):
+        bar = chosen.DEVICES[name]
+        print(f"{name}: {values[figure] / 1e3:.2f} kOhm")
+        # The contact heads add most to the short folding bar
+        assert values[figure] == pytest.approx(260 * bar.length / (bar.width + 0.012), rel=0.01)
     print(f"R {values['resistance'] / 1e3:.1f} kOhm, Rs {values['degeneration'] / 1e3:.1f} kOhm, "
           f"Vref {values['vref']:.4f} V, Cf {values['cf'] * 1e12:.3f} pF, Cc {values['cc'] * 1e12:.3f} pF")
 
@@ -284,12 +295,36 @@ def test_bias_against_ngspice(tables, models, tmp_path):
               (found["output_p_current"] + found["output_n_current"]) / 2, 0.15),
              ("Vref", figures["vref"], found["vref_node"], 0.01),
              ("sink at 1.0 V", figures["sink_current"]["1.0"], found["sink_current"], 0.10),
+             ("up source at 0.6 V", figures["up_current"]["0.6"], found["up_current"], 0.10),
+             ("up source at 0.2 V", figures["up_current"]["0.2"], found["up_low_current"], 0.10),
              # The grid holds 0.95 and 1.05 V
              ("supply at 1.0 V", (figures["supply_by_input"]["0.95"] + figures["supply_by_input"]["1.05"]) / 2,
               found["supply_current"], 0.10)]
     for name, model, simulated, window in pairs:
         print(f"{name}: model {model:.4g}, ngspice {simulated:.4g} ({model / simulated - 1:+.1%})")
         assert model == pytest.approx(simulated, rel=window)
+    # The folding sinks' drop on their source resistors, their Vds and its headroom over vdsat, in V
+    voltages = [("folding sinks' source", figures["fold_source_v"], found["fold_source_node"], 0.01),
+                ("folding sinks' Vds", figures["fold_node"] - figures["fold_source_v"], found["fold_vds"], 0.01),
+                ("folding sinks' Vds less vdsat", figures["fold_headroom_v"],
+                 found["fold_vds"] - found["fold_vdsat"], 0.01),
+                ("up sources' source at 0.2 V", buffer.VDD - figures["up_source_v_by_input"]["0.2"],
+                 found["up_source_node"], 0.02)]
+    for name, model, simulated, window in voltages:
+        print(f"{name}: model {model * 1e3:.1f} mV, ngspice {simulated * 1e3:.1f} mV")
+        assert model == pytest.approx(simulated, abs=window)
+
+
+@pytest.mark.xfail(strict=True, reason="the gm/ID tables are per um of a 10 um wide device, and ngspice puts "
+                                       "the 0.5 um wide cascode_n_bias diode's Vgs about 40 mV above them")
+def test_vcn_against_ngspice(tables, models, tmp_path):
+    print("vcn at tt, the degenerated NMOS cascode diode, against an ngspice .op of cells/buffer.spice")
+    deck = tmp_path / "op.sp"
+    deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
+    found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
+    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    print(f"vcn: model {figures['vcn']:.4f} V, ngspice {found['vcn_node']:.4f} V")
+    assert figures["vcn"] == pytest.approx(found["vcn_node"], abs=0.01)
 
 
 def test_adapter_pole_of_chosen_bar(tables, models, tmp_path):
@@ -368,8 +403,72 @@ def test_offset_rules_by_formula(drawn, tables, models):
     predicted = drawn[0]["tt"]["adapter_offset_v"]
     print(f"sink sigma {current:.4%}, formula {formula * 1e3:.3f} mV, rule {predicted * 1e3:.3f} mV")
     assert predicted == pytest.approx(formula, rel=1e-6)
-    # The up-shift at 0.2 V adds the up sources' spread
-    assert drawn[0]["tt"]["adapter_offset_up_v"] > 0
+
+
+def degenerated_formula(current, gm, resistance, sigma_vt, sigma_beta, sigma_resistor):
+    """Relative current sigma of a source on its resistor, written out apart from the model."""
+    loop = gm * resistance
+    return math.sqrt((sigma_vt / (current * resistance + current / gm)) ** 2 + (sigma_beta / (1 + loop)) ** 2
+                     + (sigma_resistor * loop / (1 + loop)) ** 2)
+
+
+def test_up_offset_rule_by_formula(drawn, tables, models):
+    print("the adapter offset at 0.2 V from the sink, the degenerated up source and the bar")
+    design = buffer.chosen_design()
+    corner, values = typical_values(design, tables, models)
+    values["up_unit"] = buffer.copy(tables, corner, design.devices["bias_n_unit"], values["vgs_n"], 0.6)
+    state = buffer.adapter_state(design, tables, corner, values, 0.2)
+    assert state["up"] > 0 and state["sink"] > 0
+    sink, up = design.devices["sink"], design.devices["up_source"]
+    sink_current = degenerated_formula(
+        state["sink"], state["sink_gm"], values["degeneration"], 3.9e-3 / math.sqrt(sink.width * sink.length),
+        math.sqrt(0.005 ** 2 / (sink.width * sink.length) + (0.004 / sink.width) ** 2 + (0.002 / sink.length) ** 2),
+        models.bar_sigma(2, 215))
+    bar = chosen.DEVICES["up_degeneration"]
+    up_current = degenerated_formula(
+        state["up"], state["up_gm"], values["up_degeneration"], 2.2e-3 / math.sqrt(up.width * up.length),
+        math.sqrt(0.0033 ** 2 / (up.width * up.length) + (0.004 / up.width) ** 2 + (0.002 / up.length) ** 2),
+        models.bar_sigma(bar.width, bar.length))
+    spread = math.sqrt((state["sink"] * sink_current) ** 2 + (state["up"] * up_current) ** 2
+                       + ((0.2 - values["vref"]) / values["resistance"] * models.bar_sigma(2, 850)) ** 2)
+    formula = 3 * math.sqrt(2) * values["resistance"] * spread / (1 + values["resistance"] * state["node_conductance"])
+    predicted = drawn[0]["tt"]["adapter_offset_up_v"]
+    print(f"up {state['up'] * 1e6:.3f} uA at {up_current:.3%}, sink {state['sink'] * 1e6:.3f} uA at "
+          f"{sink_current:.3%}, formula {formula * 1e3:.3f} mV, rule {predicted * 1e3:.3f} mV")
+    assert predicted == pytest.approx(formula, rel=1e-6)
+
+
+def test_folding_offset_by_formula(drawn, tables, models):
+    print("the folding sinks' offset on their source resistors, referred to the input by gm1")
+    design = buffer.chosen_design()
+    figures = drawn[0]["tt"]
+    corner = buffer.typical(tables.corners)
+    fold = design.devices["fold"]
+    current, source = figures["fold"], figures["fold_source_v"]
+    bias = buffer.at_current(tables, corner, fold, current, figures["fold_node"] - source, source)
+    bar = chosen.DEVICES["fold_degeneration"]
+    resistance = figures["fold_degeneration"]
+    assert source == pytest.approx(current * resistance, rel=1e-9)
+    sigma_vt = 3.9e-3 / math.sqrt(fold.width * fold.length)
+    beta = math.sqrt(0.005 ** 2 / (fold.width * fold.length) + (0.004 / fold.width) ** 2 + (0.002 / fold.length) ** 2)
+    gm = bias.gm_id * current
+    device = degenerated_formula(current, gm, resistance, sigma_vt, beta, 0.0)
+    resistor = degenerated_formula(current, gm, resistance, 0.0, 0.0, models.bar_sigma(bar.width, bar.length))
+    parts = figures["offset_sigma_by_part"]["1.0"]
+    print(f"I {current * 1e6:.2f} uA, gm Rs {gm * resistance:.2f}, device {device:.3%}, resistor {resistor:.3%}; "
+          f"model {parts['folding sinks'] * 1e3:.3f} and {parts['folding sink resistors'] * 1e3:.3f} mV")
+    assert parts["folding sinks"] == pytest.approx(math.sqrt(2) * current * device / figures["gm1"], rel=1e-6)
+    assert parts["folding sink resistors"] == pytest.approx(math.sqrt(2) * current * resistor / figures["gm1"],
+                                                           rel=1e-6)
+    # The folding stage's 3 sigma adds the sinks, their resistors and the load
+    assert figures["stage_offset_v"] == pytest.approx(3 * math.sqrt(
+        parts["folding sinks"] ** 2 + parts["folding sink resistors"] ** 2 + parts["load"] ** 2), rel=1e-9)
+    # Each level's whole offset adds every part, and the row takes the larger
+    for level, found in figures["offset_sigma_by_part"].items():
+        assert found["whole"] == pytest.approx(math.sqrt(sum(found[name] ** 2 for name in
+                                                             buffer.ADAPTER_PARTS + buffer.STAGE_PARTS)))
+    assert figures["offset_v"] == pytest.approx(3 * max(found["whole"] for found in
+                                                        figures["offset_sigma_by_part"].values()))
 
 
 def test_adapter_offset_is_largest_cold(drawn):
@@ -404,9 +503,14 @@ def test_noise_rule_counts_every_device_on_the_shifted_nodes(drawn, tables, mode
     high = buffer.adapter_state(design, tables, corner, values, 1.15)
     assert low["up_gm"] > 0 and high["up_gm"] == 0
     for state in (low, high):
+        # The up source sits on its own source resistor, as the sink does
+        up_loop = state["up_gm"] + state["up_gmb"]
+        up_noise = (4 * kt * (2 / 3) * state["up_gm"] + 4 * kt * up_loop ** 2 * values["up_degeneration"]) \
+            / (1 + up_loop * values["up_degeneration"]) ** 2
         formula = buffer.sink_noise(kt, state["sink_gm"], state["sink_gmb"], values["degeneration"]) \
-            + 4 * kt * (2 / 3) * state["up_gm"] + 4 * kt / values["resistance"]
-        assert buffer.node_noise(kt, state, values["degeneration"], values["resistance"]) == pytest.approx(formula)
+            + up_noise + 4 * kt / values["resistance"]
+        assert buffer.node_noise(kt, state, values["degeneration"], values["resistance"],
+                                 values["up_degeneration"]) == pytest.approx(formula)
     figures = drawn[0]["tt"]
     stage = figures["stage_density"] * math.pi / 2 * figures["noise_band_hz"]
     # Each input's noise lies above the stage's own share
@@ -426,7 +530,8 @@ def test_branch_noise_against_ngspice(tables, models, tmp_path):
     simulated = found["node_density"][-1]
     kt = BOLTZMANN * (corner.temp + 273.15)
     node = values["resistance"] / (1 + values["resistance"] * state["node_conductance"])
-    rule = buffer.node_noise(kt, state, values["degeneration"], values["resistance"]) * node ** 2
+    rule = buffer.node_noise(kt, state, values["degeneration"], values["resistance"],
+                             values["up_degeneration"]) * node ** 2
     print(f"sink: ngspice {found['sink_id'][-1] * 1e6:.2f} uA, gm {found['sink_gm'][-1] * 1e6:.1f} uS, "
           f"model {state['sink'] * 1e6:.2f} uA, gm {state['sink_gm'] * 1e6:.1f} uS")
     print(f"density at 1 MHz: ngspice {simulated:.3e} V^2/Hz, rule {rule:.3e}, ratio {simulated / rule:.3f}")
@@ -466,11 +571,37 @@ def test_map_point_at_the_drawn_values_is_the_drawn_circuit(drawn, tables, model
     assert design.devices["shift"].width == 2.0
     assert design.devices["tail"].fingers == chosen.DEVICES["tail"].fingers
     assert design.devices["fold"].fingers == chosen.DEVICES["fold"].fingers
+    # The source resistors keep the drawn I x R, so at the drawn point they are the drawn bars
+    assert design.up_units == 1
+    for name in ("fold_degeneration", "up_degeneration", "up_diode_degeneration"):
+        print(f"{name}: drawn {chosen.DEVICES[name]}, map {design.devices[name]}")
+        assert design.devices[name].width == chosen.DEVICES[name].width
+        assert design.devices[name].length == pytest.approx(chosen.DEVICES[name].length, rel=0.01)
+    for name in ("fold_source_v", "fold_headroom_v", "up_source_v"):
+        print(f"{name}: drawn {figures[name] * 1e3:.1f} mV, map {again[name] * 1e3:.1f} mV")
+        assert again[name] == pytest.approx(figures[name], abs=2e-3)
     # The map's sinks take what the saturation rule allows, with its reserve
     _, margins = buffer.evaluate(design, tables, models)
     print(f"map point's sink saturation margin {margins['sink_saturation']}")
     assert margins["sink_saturation"][1] >= 0
     assert buffer.structural(margins)
+
+
+def test_map_keeps_the_drawn_drops_at_other_points(drawn, tables, models):
+    print("a map point with twice the drawn Cc and a low R: more folding fingers and up units, the same I x R")
+    figures = drawn[0]["tt"]
+    point = buffer.Point(55e3, figures["vref"], 2 * figures["cc"], figures["quiescent"])
+    design = buffer.size(point, tables, models)
+    again = buffer.predict(design, tables, buffer.typical(tables.corners), models)
+    print(f"fold {design.devices['fold'].fingers} fingers on {design.devices['fold_degeneration'].length} um, "
+          f"{design.up_units} up units on {design.devices['up_degeneration'].length} um")
+    assert design.devices["fold"].fingers > chosen.DEVICES["fold"].fingers
+    assert design.devices["fold_degeneration"].length < chosen.DEVICES["fold_degeneration"].length
+    assert design.up_units > 1
+    assert design.devices["up_degeneration"].length < chosen.DEVICES["up_degeneration"].length
+    for name in ("fold_source_v", "up_source_v"):
+        print(f"{name}: drawn {figures[name] * 1e3:.1f} mV, map {again[name] * 1e3:.1f} mV")
+        assert again[name] == pytest.approx(figures[name], rel=0.15)
 
 
 def margins_with(score):
@@ -535,10 +666,236 @@ def test_sizing_names_every_row(sized):
     assert len(sized["corners"]) == 7
 
 
-@pytest.mark.xfail(strict=True, reason="miss:sizing_closure in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="miss:sizing_closure in signoff/pending: the model predicts that "
+                                       "slew_rise and slew_fall miss at ss_cold, where the tail over Cc "
+                                       "gives 7.44 V/us against 8 V/us")
 def test_chosen_point_closes_every_binding_row(sized):
     print("the drawn design against every binding row at its worst corner")
     failing = {name: entry for name, entry in sized["margins"].items()
                if name in {rule.name for rule in ROWS} and entry["margin"] < 0}
     print(f"rows past their limit: {failing}")
     assert not failing
+
+
+# The offset model against the offset bench
+@pytest.fixture(scope="session")
+def measured():
+    """The offset study's figures at tt_cold; a missing, garbled or stale file fails."""
+    print(f"reading {report.MEASURED}")
+    return report.read_measured()
+
+
+def test_offset_model_against_the_bench(drawn, measured):
+    print(f"the model's offset sigma at {report.BENCH_CORNER} against {measured['samples']} bench samples")
+    rows = report.offset_comparison(drawn[0][report.BENCH_CORNER], measured)
+    for label, level, model, bench, first in rows:
+        print(f"{label} at {level:g} V: model {model * 1e3:.3f} mV, bench {bench * 1e3:.3f} mV "
+              f"({model / bench:.2f} times), first {measured['first']} samples {first * 1e3:.3f} mV")
+    assert [(label, level) for label, level, *_ in rows] == [
+        ("Whole offset", 1.0), ("Adapter, shift sinks and bars", 1.0), ("Whole offset", 0.2),
+        ("Adapter, up sources", 0.2)]
+    assert report.offset_misses(rows) == []
+
+
+def scaled_model(figures, factor):
+    """The figures with every offset part scaled by factor."""
+    return dict(figures, offset_sigma_by_part={level: {name: value * factor for name, value in parts.items()}
+                                               for level, parts in figures["offset_sigma_by_part"].items()})
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_offset_comparison_fails_a_model_off_by_two(drawn, measured, factor):
+    print(f"every offset part of the model times {factor:g} against the bench")
+    rows = report.offset_comparison(scaled_model(drawn[0][report.BENCH_CORNER], factor), measured)
+    missed = report.offset_misses(rows)
+    print(f"missed: {missed}")
+    assert len(missed) == len(rows)
+
+
+def test_offset_comparison_fails_swapped_levels(drawn, measured):
+    print("the bench's figures at 0.2 V and 1.0 V swapped")
+    low, high = buffer.OFFSET_POINTS
+    other = {low: high, high: low}
+    swapped = dict(measured, **{key: {(group, other[level]): value for (group, level), value in measured[key].items()}
+                                for key in ("sigma", "first_sigma")})
+    missed = report.offset_misses(report.offset_comparison(drawn[0][report.BENCH_CORNER], swapped))
+    print(f"missed: {missed}")
+    assert {(label, level) for label, level, _ in missed} >= {("Adapter, shift sinks and bars", 1.0),
+                                                               ("Adapter, up sources", 0.2)}
+
+
+def test_offset_agreement_just_inside_and_just_past():
+    print(f"model over bench just inside and just past {report.AGREEMENT:.0%}, above and below")
+    step = 1e-4
+    for ratio, expected in ((1 + report.AGREEMENT - step, 0), (1 + report.AGREEMENT + step, 1),
+                            (1 - report.AGREEMENT + step, 0), (1 - report.AGREEMENT - step, 1)):
+        rows = [("Whole offset", 1.0, ratio * 1e-3, 1e-3, 1e-3)]
+        assert len(report.offset_misses(rows)) == expected, ratio
+    with pytest.raises(SizingError, match="no ratio"):
+        report.offset_misses([("Whole offset", 1.0, 1e-3, 0.0, 1e-3)])
+
+
+def study_values(samples):
+    """Made-up study samples of every group at both inputs, of unequal spreads."""
+    found = {}
+    for number, group in enumerate(report.STUDY_GROUPS, start=1):
+        found[group] = {level: [number * level * (index % 5 - 2) for index in range(samples)]
+                        for level in buffer.OFFSET_POINTS}
+    return found
+
+
+def test_measured_file_round_trip(tmp_path):
+    print("a measured file written from made-up study samples, read back")
+    found = study_values(40)
+    path = tmp_path / "offset.toml"
+    path.write_text(report.measured_text(found, 40, report.BENCH_CORNER, "0" * 64))
+    assert path.read_text().splitlines()[0].startswith(f"# Generated by '{report.MEASURE_COMMAND} 40'")
+    figures = report.read_measured(path, digest="0" * 64)
+    assert figures["samples"] == 40 and figures["first"] == report.FIRST_SAMPLES
+    for group in report.STUDY_GROUPS:
+        for level in buffer.OFFSET_POINTS:
+            values = found[group][level]
+            assert figures["sigma"][(group, level)] == pytest.approx(report.sigma(values) * 1e-3, rel=1e-3)
+            assert figures["first_sigma"][(group, level)] == pytest.approx(
+                report.sigma(values[:report.FIRST_SAMPLES]) * 1e-3, rel=1e-3)
+    with pytest.raises(SizingError, match="not 50"):
+        report.measured_text(found, 50, report.BENCH_CORNER, "0" * 64)
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "no measured offset figures"),
+    (lambda text: text.replace("[[figure]]", "[[figure]", 1), "cannot read"),
+    (lambda text: text.replace('corner = "tt_cold"', 'corner = "tt"'), "corner is 'tt'"),
+    (lambda text: text.replace("0" * 64, "1" * 64), "another netlist"),
+    (lambda text: text.replace("samples = 40", "samples = 4"), "first 30 samples are more"),
+    (lambda text: text.replace("samples = 40", 'samples = "40"'), "'samples' must be a whole number"),
+    (lambda text: text.replace('group = "pair"', 'group = "nogroup"'), "'nogroup'"),
+    (lambda text: text.replace('group = "pair"', 'group = "all"'), "given twice"),
+    (lambda text: text.replace("level = 0.2", "level = 0.6", 1), "at 0.6"),
+    (lambda text: text.split("\n[[figure]]")[0] + "\n", "no \\[\\[figure\\]\\]"),
+    (lambda text: text.replace("sigma_mv = ", "sigma_mv = -", 1), "not a number of at least 0"),
+    (lambda text: re.sub(r"first_sigma_mv = (\S+)", r'first_sigma_mv = "\1"', text, count=1), "not a number"),
+], ids=["missing", "garbled", "corner", "stale", "first_over_samples", "samples_text", "unknown_group",
+        "twice", "unknown_level", "no_figures", "negative", "text"])
+def test_garbled_measured_file_fails(tmp_path, change, message):
+    path = tmp_path / "offset.toml"
+    if change is not None:
+        path.write_text(change(report.measured_text(study_values(40), 40, report.BENCH_CORNER, "0" * 64)))
+    print(f"reading a measured file that should fail with: {message}")
+    with pytest.raises(SizingError, match=message):
+        report.read_measured(path, digest="0" * 64)
+
+
+def test_measured_file_without_a_group_fails(tmp_path):
+    print("a measured file that lacks the pair at 1.0 V")
+    text = report.measured_text(study_values(40), 40, report.BENCH_CORNER, "0" * 64)
+    entries = text.split("\n\n")
+    kept = [entry for entry in entries if not ('group = "pair"' in entry and "level = 1.0" in entry)]
+    assert len(kept) == len(entries) - 1
+    path = tmp_path / "offset.toml"
+    path.write_text("\n\n".join(kept))
+    with pytest.raises(SizingError, match="no figure of pair at 1 V"):
+        report.read_measured(path, digest="0" * 64)
+
+
+@pytest.mark.parametrize("samples", [29, "30", 2.5])
+def test_offset_bench_needs_thirty_samples(tmp_path, samples):
+    print(f"measuring the offset bench with {samples!r} samples")
+    with pytest.raises(SizingError, match="at least 30 samples"):
+        report.measure_offset(samples, path=tmp_path / "offset.toml", folder=tmp_path / "runs")
+    assert not (tmp_path / "offset.toml").exists()
+
+
+# Bench figures of the binding rows
+BENCH_UNITS = {rule.name: rule.unit for rule in ROWS}
+
+
+def values_csv(path, rows):
+    """A signoff spec/values.csv of (row, where, value) records on the schematic."""
+    lines = ["row,where,value,unit,netlist"]
+    for name, where, value in rows:
+        lines.append(f'{name},"{where}",{value},{BENCH_UNITS.get(name, "dB")},schematic')
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def every_row(extra=()):
+    """One figure of every binding row, and any extra records."""
+    rows = [(rule.name, "tt", 10.0) for rule in ROWS if rule.name != "offset"]
+    rows += [("offset", "tt vcm=0.2, 3sigma of 30 samples", -1.0), ("offset", "tt vcm=0.2, 3sigma of 30 samples", 1.0)]
+    return rows + list(extra)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_take_bench_keeps_each_rows_worst(tmp_path, order):
+    extra = [("dc_gain", "ff_hot", 70.0), ("dc_gain", "ss_cold", 85.0),
+             ("supply_current", "ff_hot", 76.0), ("supply_current", "ss_cold", 63.0),
+             ("offset", "ff_hot vcm=1.0, 3sigma of 30 samples", -5.5),
+             ("offset", "ss_cold vcm=0.2, 3sigma of 30 samples", 4.0)]
+    rows = every_row(extra)
+    if order == "reversed":
+        rows = list(reversed(rows))
+    print(f"taking the bench figures from {len(rows)} records, {order}")
+    path = tmp_path / "bench.toml"
+    report.take_bench(values_csv(tmp_path / "values.csv", rows), path, out=print)
+    found = report.read_bench(path)
+    # The least gain, the greatest supply, the largest offset magnitude
+    assert found["dc_gain"] == (10.0, "tt")
+    assert found["supply_current"] == (76.0, "ff_hot")
+    assert found["offset"] == (5.5, "ff_hot vcm=1.0")
+
+
+def test_take_bench_keeps_a_positive_offset(tmp_path):
+    rows = every_row([("offset", "ff_hot vcm=1.0, 3sigma of 30 samples", 5.9),
+                      ("offset", "ss_cold vcm=0.2, 3sigma of 30 samples", -5.8)])
+    path = tmp_path / "bench.toml"
+    report.take_bench(values_csv(tmp_path / "values.csv", rows), path, out=print)
+    assert report.read_bench(path)["offset"] == (5.9, "ff_hot vcm=1.0")
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled_value", "wrong_unit", "row_absent", "no_corner"])
+def test_take_bench_fails_on_a_bad_input(tmp_path, damage):
+    rows = every_row()
+    path = tmp_path / "values.csv"
+    if damage == "missing":
+        path = tmp_path / "absent.csv"
+    elif damage == "garbled_value":
+        values_csv(path, rows)
+        path.write_text(path.read_text().replace(",10.0,", ",ten,", 1))
+    elif damage == "wrong_unit":
+        values_csv(path, rows)
+        path.write_text(path.read_text().replace(",V/us,", ",V/ms,", 1))
+    elif damage == "row_absent":
+        values_csv(path, [row for row in rows if row[0] != "slew_fall"])
+    else:
+        values_csv(path, rows)
+        path.write_text(path.read_text().replace('"tt"', '""', 1))
+    print(f"taking the bench figures from a {damage} file")
+    with pytest.raises(SizingError):
+        report.take_bench(path, tmp_path / "bench.toml", out=print)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "stale", "row_dropped", "value_text"])
+def test_read_bench_fails_on_a_bad_file(tmp_path, damage):
+    path = tmp_path / "bench.toml"
+    report.take_bench(values_csv(tmp_path / "values.csv", every_row()), path, out=print)
+    text = path.read_text()
+    if damage == "missing":
+        path = tmp_path / "absent.toml"
+    elif damage == "garbled":
+        path.write_text(text.replace("[[row]]", "[[row", 1))
+    elif damage == "stale":
+        path.write_text(re.sub(r'netlist_sha256 = "\w+"', 'netlist_sha256 = "0"', text))
+    elif damage == "row_dropped":
+        path.write_text(text.split("[[row]]\nname = \"offset\"")[0])
+    else:
+        path.write_text(text.replace("value = 10", 'value = "10"', 1))
+    print(f"reading a {damage} bench file")
+    with pytest.raises(SizingError):
+        report.read_bench(path)
+
+
+def test_committed_bench_figures_are_of_the_drawn_netlist():
+    print(f"reading {report.BENCHES}")
+    found = report.read_bench()
+    assert set(found) == {rule.name for rule in ROWS}

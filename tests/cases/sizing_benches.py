@@ -11,7 +11,7 @@ PLATE_SIDE = 16.0
 
 
 def buffer_op(models, cell):
-    """The drawn buffer in unity gain at tt: bias currents at a 0.6 V input, the sinks and supply at 1.0 V."""
+    """The drawn buffer in unity gain at tt: bias at a 0.6 V input, sinks and supply at 1.0 V, up path at 0.2 V."""
     return "\n".join([
         "buffer operating point",
         f".lib {models}/cornerRES.lib res_typ",
@@ -31,11 +31,23 @@ def buffer_op(models, cell):
         "let output_n_current = @n.x1.xoutput.xon.nsg13_lv_nmos[ids]",
         "let vref_node = v(x1.vref)",
         "print tail_current fold_current amplifier_current output_p_current output_n_current vref_node",
+        "let vcn_node = v(x1.vcn)",
+        "let fold_source_node = v(x1.xfold.fold_o)",
+        "let fold_vds = @n.x1.xfold.xfo.nsg13_lv_nmos[vds]",
+        "let fold_vdsat = @n.x1.xfold.xfo.nsg13_lv_nmos[vdss]",
+        "let up_current = @n.x1.xadapter.xup.nsg13_lv_pmos[ids]",
+        "print vcn_node fold_source_node fold_vds fold_vdsat up_current",
         "alter Vin dc = 1.0",
         "op",
         "let sink_current = @n.x1.xadapter.xsp.nsg13_lv_nmos[ids]",
         "let supply_current = -i(Vdd)",
         "print sink_current supply_current",
+        "alter Vin dc = 0.2",
+        "op",
+        "let up_low_current = @n.x1.xadapter.xup.nsg13_lv_pmos[ids]",
+        "let sink_low_current = @n.x1.xadapter.xsp.nsg13_lv_nmos[ids]",
+        "let up_source_node = v(x1.xadapter.up_p)",
+        "print up_low_current sink_low_current up_source_node",
         ".endc",
         ".end",
     ]) + "\n"

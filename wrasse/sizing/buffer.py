@@ -10,7 +10,7 @@ from scipy import optimize
 from . import chosen
 from .chosen import Bar, Plate, Transistor
 from .corners import specs
-from .devices import degenerated_sigma
+from .devices import degenerated_terms
 from .gmid import Table, TableError
 
 BOLTZMANN = 1.380649e-23
@@ -56,6 +56,10 @@ NULLING_WIDTH = 1.0        # um of rppd
 UP_RESERVE = 1.3           # up current at 0.05 V over the bar current there
 LEAST_DEGENERATION = 0.05  # V of I Rs at 1.2 V, below which a point is not sized
 SATURATION_RESERVE = 0.01  # V kept above the sink saturation rule, for the corners' spread of Vref and Rs
+
+# Parts of the offset, each of one group of devices, named as the offset study names them
+ADAPTER_PARTS = ("shift bars", "shift sinks", "up sources", "up resistors")
+STAGE_PARTS = ("pair", "folding sinks", "folding sink resistors", "load")
 
 
 class SizingError(RuntimeError):
@@ -241,6 +245,36 @@ def copy(tables, corner, device, vgs, vds, vsb=0.0):
     return tables.by_vgs(device.kind, corner, device.length, vds, vsb, vgs).id_per_w * device.width
 
 
+def degenerated_diode(tables, corner, device, current, resistance):
+    """A diode-connected device on a source resistor: its bias, and its gate's distance from its rail."""
+    source = current * resistance
+    found = diode(tables, corner, device, current, source)
+    return found, found.vgs + source
+
+
+def degenerated_copy(tables, corner, device, gate, drain, resistance):
+    """Current and bias of a device on a source resistor, its gate and drain at these distances from its rail.
+
+    The source sits I Rs from the rail, which the device's Vgs, Vds and Vsb
+    follow. A device that is all but off is taken at SMALLEST_CURRENT.
+    """
+    def current(vgs):
+        source = gate - vgs
+        return tables.by_vgs(device.kind, corner, device.length, drain - source, source, vgs).id_per_w \
+            * device.width
+
+    if not gate > 0:
+        raise SizingError(f"at {corner.name} a degenerated {device.kind} has its gate {gate:.3g} V from its rail")
+    vgs = optimize.brentq(lambda vgs: current(vgs) * resistance - (gate - vgs), 0.0, gate, xtol=1e-7)
+    found = max(current(vgs), SMALLEST_CURRENT)
+    return found, at_current(tables, corner, device, found, drain - (gate - vgs), gate - vgs)
+
+
+def degenerated_conductance(bias, current, resistance):
+    """Output conductance of a device on a source resistor, which the loop (gm + gmb) Rs divides."""
+    return bias.gds_per_w / (1 + (bias.gm_id + bias.gmb_id) * current * resistance)
+
+
 # Passives
 def passives(design, models, corner):
     """Every rppd and cap_cmim value of the design at one corner."""
@@ -260,6 +294,11 @@ def passives(design, models, corner):
         "bar_cap": shift.capacitance,
         "degeneration": bar("sink_degeneration").resistance,
         "replica_degeneration": bar("sink_replica_degeneration").resistance,
+        "up_degeneration": bar("up_degeneration").resistance,
+        "up_diode_degeneration": bar("up_diode_degeneration").resistance,
+        "fold_degeneration": bar("fold_degeneration").resistance,
+        "fold_diode_degeneration": bar("fold_diode_degeneration").resistance,
+        "cascode_n_degeneration": bar("cascode_n_bias_degeneration").resistance,
         # Vref is the divider's ratio, so it keeps its value at every resistor corner
         "vref": VDD * lower / (lower + upper),
         "divider": VDD / (lower + upper),
@@ -296,10 +335,11 @@ def biasing(design, tables, corner, values):
     found["vgs_n"], found["vsg_p"] = vgs_n, vsg_p
     found["n_to_p"] = p_reference
 
-    # Cascode gates
+    # Cascode gates, vcn raised by its diode's source resistor
     into_vcn = p_copy(p_unit, 0.5)
     for _ in range(2):
-        vcn = diode(tables, corner, parts["cascode_n_bias"], into_vcn).vgs
+        _, vcn = degenerated_diode(tables, corner, parts["cascode_n_bias"], into_vcn,
+                                   values["cascode_n_degeneration"])
         into_vcn = p_copy(p_unit, VDD - vcn)
     into_vcp = n_copy(n_unit, 0.5)
     for _ in range(2):
@@ -321,8 +361,16 @@ def biasing(design, tables, corner, values):
     found["tail"] = tail
     found["tail_node"] = vref + pair.vgs
 
-    # Folding sinks under the NMOS cascodes
-    fold = n_copy(parts["fold"], 0.2)
+    # Folding diode from its own PMOS unit
+    into_fold = p_copy(p_unit, 0.5)
+    for _ in range(2):
+        _, fold_gate = degenerated_diode(tables, corner, parts["fold_diode"], into_fold,
+                                         values["fold_diode_degeneration"])
+        into_fold = p_copy(p_unit, VDD - fold_gate)
+
+    # Folding sinks on their source resistors, under the NMOS cascodes
+    fold_resistance = values["fold_degeneration"]
+    fold, _ = degenerated_copy(tables, corner, parts["fold"], fold_gate, 0.3, fold_resistance)
     for _ in range(3):
         branch = fold - tail / 2
         if branch <= 0:
@@ -330,12 +378,15 @@ def biasing(design, tables, corner, values):
                               f"not more than half the tail's {tail * 1e6:.3g} uA")
         fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, 0.2).vgs
         fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, fold_node).vgs
-        fold = n_copy(parts["fold"], fold_node)
+        fold, fold_bias = degenerated_copy(tables, corner, parts["fold"], fold_gate, fold_node, fold_resistance)
     branch = fold - tail / 2
     if branch <= 0:
         raise SizingError(f"at {corner.name} the folding sinks carry {fold * 1e6:.3g} uA, "
                           f"not more than half the tail's {tail * 1e6:.3g} uA")
-    found.update(fold=fold, branch=branch, fold_node=fold_node)
+    fold_source = fold * fold_resistance
+    found.update(fold=fold, branch=branch, fold_node=fold_node, fold_gate=fold_gate, into_fold=into_fold,
+                 fold_source=fold_source, fold_vdsat=fold_bias.vdsat,
+                 fold_headroom=fold_node - fold_source - fold_bias.vdsat)
 
     # Error amplifier: balanced, half the tail in each side
     amplifier, reference = tail_over("amplifier_tail", "amplifier_reference", 0.3)
@@ -403,13 +454,21 @@ def adapter_state(design, tables, corner, values, level):
     bar = (level - vref) / resistance
     up_unit = design.up_units * copy(tables, corner, n_unit, values["vgs_n"], 0.6)
 
+    up_resistance, up_diode_resistance = values["up_degeneration"], values["up_diode_degeneration"]
+
     def up_path(sink):
         # The replica carries a quarter of the sink current, by its width and source resistor
-        left = up_unit - sink / 4
-        if left <= SMALLEST_CURRENT:
-            return 0.0, 0.0, None
-        found = diode(tables, corner, parts["up_diode"], left)
-        return copy(tables, corner, parts["up_source"], found.vgs, VDD - vref), left, found
+        unit = up_unit
+        for _ in range(3):
+            left = unit - sink / 4
+            if left <= SMALLEST_CURRENT:
+                return 0.0, 0.0, None, None
+            # The up diode and the sources sit on source resistors in the inverse ratio of their widths
+            found, gate = degenerated_diode(tables, corner, parts["up_diode"], left, up_diode_resistance)
+            # The unit's drain is the up gate, which the diode's source resistor pulls down
+            unit = design.up_units * copy(tables, corner, n_unit, values["vgs_n"], VDD - gate)
+        up, _ = degenerated_copy(tables, corner, parts["up_source"], gate, VDD - vref, up_resistance)
+        return up, left, found, gate
 
     most = up_path(0.0)[0]
     state = {"level": level, "bar": bar, "up_most": most, "in_range": most + bar >= 0}
@@ -419,7 +478,7 @@ def adapter_state(design, tables, corner, values, level):
     else:
         sink = 0.0
     sink = max(sink, SMALLEST_CURRENT)
-    up, left, up_diode = up_path(sink)
+    up, left, up_diode, up_gate = up_path(sink)
 
     # Sink on its source resistor, its drain at Vref
     source = sink * degeneration
@@ -434,16 +493,24 @@ def adapter_state(design, tables, corner, values, level):
     replica = at_current(tables, corner, parts["sink_replica"], sink / 4, 0.6, source)
     state["replica_cgg"] = replica.cgg_per_w * parts["sink_replica"].width
 
-    # Up source and its path
+    # Up source on its source resistor, and its path
     if up > 0:
-        bias = at_current(tables, corner, parts["up_source"], up, VDD - vref)
-        state.update(up_gm=bias.gm_id * up, up_gds=bias.gds_per_w * parts["up_source"].width)
-        state["up_gate_gm"] = up_diode.gm_id * left
+        up_source = up * up_resistance
+        bias = at_current(tables, corner, parts["up_source"], up, VDD - vref - up_source, up_source)
+        state.update(up_gm=bias.gm_id * up, up_gmb=bias.gmb_id * up, up_source_node=up_source,
+                     up_gds=degenerated_conductance(bias, up, up_resistance) * parts["up_source"].width)
+        # The degenerated diode loads the up gate with gm / (1 + (gm + gmb) Rs)
+        state["up_gate_gm"] = up_diode.gm_id * left / (1 + (up_diode.gm_id + up_diode.gmb_id) * left
+                                                       * up_diode_resistance)
         state["up_gate_cap"] = up_diode.cgg_per_w * (parts["up_diode"].width + 2 * parts["up_source"].width
                                                      + parts["up_replica"].width)
-        state["up_replica"] = copy(tables, corner, parts["up_replica"], up_diode.vgs, 0.6)
+        # The replica's drain sits on the input sinks' diode
+        drain = VDD - diode(tables, corner, parts["input_sink_diode"], left).vgs
+        state["up_replica"], _ = degenerated_copy(tables, corner, parts["up_replica"], up_gate, drain,
+                                                  up_diode_resistance)
     else:
-        state.update(up_gm=0.0, up_gds=0.0, up_gate_gm=0.0, up_gate_cap=0.0, up_replica=0.0)
+        state.update(up_gm=0.0, up_gmb=0.0, up_gds=0.0, up_source_node=0.0, up_gate_gm=0.0, up_gate_cap=0.0,
+                     up_replica=0.0)
     source_diode = diode(tables, corner, parts["input_source_diode"], sink / 4)
     state["source_gate_gm"] = source_diode.gm_id * sink / 4
     state["source_gate_cap"] = source_diode.cgg_per_w * (2 * parts["input_source_diode"].width
@@ -480,7 +547,7 @@ BRANCHES = ("ibias and its copies", "Vref divider", "error amplifier and followe
 def supply_branches(values, state):
     """Supply current of each branch with both inputs at the state's level, ibias drawn from the same supply."""
     return dict(zip(BRANCHES, (
-        IBIAS + values["n_to_p"] + values["into_vcn"] + values["into_vcp"],
+        IBIAS + values["n_to_p"] + values["into_vcn"] + values["into_vcp"] + values["into_fold"],
         values["divider"],
         values["amplifier"] + state["follower"],
         state["sink"] / 4,
@@ -504,10 +571,10 @@ def sink_noise(kt, gm, gmb, degeneration):
     return (4 * kt * GAMMA * gm + 4 * kt * loop ** 2 * degeneration) / (1 + loop * degeneration) ** 2
 
 
-def node_noise(kt, state, degeneration, resistance):
-    """Noise current density into vip: the sink, the up source and the bar."""
+def node_noise(kt, state, degeneration, resistance, up_degeneration):
+    """Noise current density into vip: the sink and the up source, each with its source resistor, and the bar."""
     return (sink_noise(kt, state["sink_gm"], state["sink_gmb"], degeneration)
-            + 4 * kt * GAMMA * state["up_gm"] + 4 * kt / resistance)
+            + sink_noise(kt, state["up_gm"], state["up_gmb"], up_degeneration) + 4 * kt / resistance)
 
 
 def shaped_band(pole_hz, ugb):
@@ -691,13 +758,15 @@ def predict(design, tables, corner, models):
     pair = at_current(tables, corner, parts["pair"], tail / 2, values["tail_node"] - values["fold_node"])
     gm1 = pair.gm_id * tail / 2
     values["pair_cgg"] = pair.cgg_per_w * parts["pair"].width
-    fold = at_current(tables, corner, parts["fold"], values["fold"], values["fold_node"])
+    fold = at_current(tables, corner, parts["fold"], values["fold"], values["fold_node"] - values["fold_source"],
+                      values["fold_source"])
+    fold_gds = degenerated_conductance(fold, values["fold"], values["fold_degeneration"]) * parts["fold"].width
     cascode_n = at_current(tables, corner, parts["cascode_n"], branch, 0.3, values["fold_node"])
     load_node = values["vcp"] + at_current(tables, corner, parts["cascode_p"], branch, 0.3).vgs
     load = at_current(tables, corner, parts["load"], branch, VDD - load_node)
     cascode_p = at_current(tables, corner, parts["cascode_p"], branch, 0.3)
     down = cascode_n.gm_id * branch / (cascode_n.gds_per_w * parts["cascode_n"].width) \
-        / (fold.gds_per_w * parts["fold"].width + pair.gds_per_w * parts["pair"].width)
+        / (fold_gds + pair.gds_per_w * parts["pair"].width)
     up = cascode_p.gm_id * branch / (cascode_p.gds_per_w * parts["cascode_p"].width) \
         / (load.gds_per_w * parts["load"].width)
     r1 = 1 / (1 / down + 1 / up)
@@ -808,50 +877,75 @@ def predict(design, tables, corner, models):
     cm_phases = [margin if margin is not None else -math.inf for _, margin in cm.values()]
 
     # Offset: the adapter's two I x R products, the pair, and the folding stage referred to the input
-    sigma_r = models.bar_sigma(parts["shift"].width, parts["shift"].length, res_section(corner), corner.temp)
-    sigma_rs = models.bar_sigma(parts["sink_degeneration"].width, parts["sink_degeneration"].length,
-                                res_section(corner), corner.temp)
+    section = res_section(corner)
+
+    def bar_sigma(name):
+        return models.bar_sigma(parts[name].width, parts[name].length, section, corner.temp)
+
+    sigma_r = bar_sigma("shift")
     sink_vt, sink_beta = models.mos_sigmas(DEVICE["nmos"], parts["sink"].width, parts["sink"].length)
+    up_vt, up_beta = models.mos_sigmas(DEVICE["pmos"], parts["up_source"].width, parts["up_source"].length)
 
-    def adapter_offset(level):
+    def adapter_parts(level):
+        """1-sigma offset of each adapter part at one input, and the sink current's relative sigma."""
         state = states[level]
-        sink = degenerated_sigma(state["sink"], state["sink_gm"], values["degeneration"], sink_vt,
-                                 sink_beta, sigma_rs)
-        up_sigma = 0.0
+        sink = math.hypot(*degenerated_terms(state["sink"], state["sink_gm"], values["degeneration"], sink_vt,
+                                             sink_beta, bar_sigma("sink_degeneration")))
+        up_device = up_resistor = 0.0
         if state["up"] > 0:
-            up_sigma = models.current_sigma(DEVICE["pmos"], state["up_gm"] / state["up"],
-                                            parts["up_source"].width, parts["up_source"].length)
-        spread = math.sqrt((state["sink"] * sink) ** 2 + (state["up"] * up_sigma) ** 2
-                           + (state["bar"] * sigma_r) ** 2)
-        return 3 * math.sqrt(2) * resistance * spread / (1 + resistance * state["node_conductance"]), sink
-
-    low_point, high_point = OFFSET_POINTS
-    adapter_high, sink_sigma = adapter_offset(high_point)
-    adapter_low, _ = adapter_offset(low_point)
+            threshold, beta, resistor = degenerated_terms(state["up"], state["up_gm"], values["up_degeneration"],
+                                                          up_vt, up_beta, bar_sigma("up_degeneration"))
+            up_device, up_resistor = math.hypot(threshold, beta), resistor
+        scale = math.sqrt(2) * resistance / (1 + resistance * state["node_conductance"])
+        return {"shift bars": scale * abs(state["bar"]) * sigma_r, "shift sinks": scale * state["sink"] * sink,
+                "up sources": scale * state["up"] * up_device,
+                "up resistors": scale * state["up"] * up_resistor}, sink
 
     def referred(found, device, current):
-        """3-sigma input-referred offset of a matched pair of devices."""
+        """1-sigma input-referred offset of a matched pair of devices."""
         coefficients = models.mismatch(DEVICE[device.kind])
         spread = math.hypot(coefficients.a_vt, coefficients.a_beta / found.gm_id)
-        return 3 * math.sqrt(2) * spread / math.sqrt(device.width * device.length) \
-            * found.gm_id * current / gm1
+        return math.sqrt(2) * spread / math.sqrt(device.width * device.length) * found.gm_id * current / gm1
 
-    pair_offset = referred(pair, parts["pair"], tail / 2)
-    stage = math.hypot(referred(fold, parts["fold"], values["fold"]), referred(load, parts["load"], branch))
-    offset = max(math.sqrt(adapter ** 2 + pair_offset ** 2 + stage ** 2)
-                 for adapter in (adapter_high, adapter_low))
+    # The folding sinks' current error on their source resistors, their diode's gate shared
+    fold_vt, fold_beta = models.mos_sigmas(DEVICE["nmos"], parts["fold"].width, parts["fold"].length)
+    threshold, beta, resistor = degenerated_terms(values["fold"], fold.gm_id * values["fold"],
+                                                  values["fold_degeneration"], fold_vt, fold_beta,
+                                                  bar_sigma("fold_degeneration"))
+    fold_scale = math.sqrt(2) * values["fold"] / gm1
+    stage_parts = {"pair": referred(pair, parts["pair"], tail / 2),
+                   "folding sinks": fold_scale * math.hypot(threshold, beta),
+                   "folding sink resistors": fold_scale * resistor,
+                   "load": referred(load, parts["load"], branch)}
+    offset_parts, sink_sigmas = {}, {}
+    for level in OFFSET_POINTS:
+        found, sink_sigmas[level] = adapter_parts(level)
+        found.update(stage_parts)
+        found["adapter"] = math.sqrt(sum(found[name] ** 2 for name in ADAPTER_PARTS))
+        found["whole"] = math.sqrt(sum(found[name] ** 2 for name in ADAPTER_PARTS + STAGE_PARTS))
+        offset_parts[level] = found
+    low_point, high_point = OFFSET_POINTS
+    sink_sigma = sink_sigmas[high_point]
+    adapter_high, adapter_low = (3 * offset_parts[level]["adapter"] for level in (high_point, low_point))
+    pair_offset = 3 * stage_parts["pair"]
+    stage = 3 * math.sqrt(sum(stage_parts[name] ** 2 for name in STAGE_PARTS if name != "pair"))
+    offset = max(3 * found["whole"] for found in offset_parts.values())
 
     # Noise at the output in unity gain. Every device with a drain on vip or
     # vin counts, the sink and the up source, as does each bar; all of them
     # reach vip through R and are shaped by the pole of R (Cf + Cn).
     ugb_mid = ugbs[min(GRID, key=lambda level: abs(level - 0.65))]
-    stage_density = 2 * 4 * kt * GAMMA / gm1 * (1 + (fold.gm_id * values["fold"] + load.gm_id * branch) / gm1)
+    # The folding sinks' noise, like the shift sinks', passes their source resistors divided
+    fold_noise = sink_noise(kt, fold.gm_id * values["fold"], fold.gmb_id * values["fold"],
+                            values["fold_degeneration"])
+    stage_density = 2 * (4 * kt * GAMMA * (gm1 + load.gm_id * branch) + fold_noise) / gm1 ** 2
     noise_at = {}
     for level in NOISE_INPUTS:
         state = states[level]
         node = resistance / (1 + resistance * state["node_conductance"])
         _, pole_hz = adapter_corners(resistance, cf, cn[level], state["node_conductance"])
-        noise_at[level] = math.sqrt(2 * node_noise(kt, state, values["degeneration"], resistance) * node ** 2
+        noise_at[level] = math.sqrt(2 * node_noise(kt, state, values["degeneration"], resistance,
+                                                      values["up_degeneration"]) * node ** 2
                                     * shaped_band(pole_hz, ugb_mid) + stage_density * math.pi / 2 * ugb_mid)
 
     # Sink saturation at the top input, pair window above Vref
@@ -884,6 +978,8 @@ def predict(design, tables, corner, models):
         # Quantities behind them
         "resistance": resistance, "vref": vref, "cc": cc, "cf": cf, "rz": values["rz"],
         "degeneration": values["degeneration"], "divider": values["divider"],
+        "up_degeneration": values["up_degeneration"], "up_diode_degeneration": values["up_diode_degeneration"],
+        "fold_degeneration": values["fold_degeneration"],
         "amplifier_zero": values["amplifier_zero"], "amplifier_integrator": values["amplifier_integrator"],
         "quiescent": quiescent, "tail": tail, "fold": values["fold"], "branch": branch,
         "amplifier": values["amplifier"], "up_unit": values["up_unit"],
@@ -899,6 +995,11 @@ def predict(design, tables, corner, models):
         "cm_phase_by_input": {str(level): cm[level][1] for level in CM_INPUTS},
         "cm_settle_by_jump": {f"{before}-{after}": value for (before, after), value in zip(CM_JUMPS, settles)},
         "sink_sigma": sink_sigma, "pair_offset_v": pair_offset, "stage_offset_v": stage,
+        "offset_sigma_by_part": {str(level): parts for level, parts in offset_parts.items()},
+        "vcn": values["vcn"], "fold_gate": values["fold_gate"], "fold_node": values["fold_node"],
+        "fold_source_v": values["fold_source"], "fold_headroom_v": values["fold_headroom"],
+        "up_source_v": states[CM_LOW]["up_source_node"],
+        "up_source_v_by_input": {str(level): states[level]["up_source_node"] for level in levels},
         "noise_low_v": noise_at[NOISE_INPUTS[0]], "noise_mid_v": noise_at[NOISE_INPUTS[1]],
         "noise_high_v": noise_at[NOISE_INPUTS[2]],
         "supply_by_input": {str(level): supplies[level] for level in GRID},
@@ -1059,10 +1160,11 @@ def size(point, tables, models):
     The bars are 2 um rppd for R, their feedforward plates keep R Cf, the
     sinks keep their current density at the top of the range and take as
     much degeneration as the saturation rule allows at 125 C, the up path has
-    its reserve at 0.05 V, the Miller plates give Cc and their nulling
-    resistors keep Rz Cc, the tail keeps I_tail / Cc and the folding sinks
-    their branch current, and the output devices scale with the quiescent
-    current.
+    its reserve at 0.05 V with its source resistors at the drawn I x R, the
+    Miller plates give Cc and their nulling resistors keep Rz Cc, the tail
+    keeps I_tail / Cc and the folding sinks their branch current on source
+    resistors of the drawn I x R, and the output devices scale with the
+    quiescent current.
     """
     for name, value, low, high in (("shift resistor", point.resistance, 0, math.inf),
                                    ("Vref", point.vref, CM_LOW, CM_HIGH),
@@ -1107,9 +1209,12 @@ def size(point, tables, models):
     parts["sink_replica_degeneration"] = Bar(SHIFT_WIDTH, bar_length(models, 4 * degeneration, SHIFT_WIDTH),
                                              base["sink_replica_degeneration"].role)
 
-    # Up path units
+    # Up path units, their source resistors at the drawn I x R
     bottom = (point.vref - CM_LOW) / point.resistance
     up_units = max(1, math.ceil(UP_RESERVE * bottom / (4 * IBIAS)))
+    for name in ("up_degeneration", "up_diode_degeneration"):
+        parts[name] = Bar(base[name].width, bar_length(models, drawn[name] / up_units, base[name].width),
+                          base[name].role)
 
     # Miller plates and nulling resistors
     parts["miller"] = square_plate(models, point.cc / 2, base["miller"].role)
@@ -1121,6 +1226,11 @@ def size(point, tables, models):
     parts["tail"] = replace(base["tail"], fingers=tail)
     parts["fold"] = replace(base["fold"], fingers=math.ceil(tail / 2) + base["fold"].fingers
                             - base["tail"].fingers // 2)
+    # Keep the folding sinks' I x R, so their resistors fall as their fingers rise
+    fold_resistance = drawn["fold_degeneration"] * base["fold"].fingers / parts["fold"].fingers
+    parts["fold_degeneration"] = Bar(base["fold_degeneration"].width,
+                                     bar_length(models, fold_resistance, base["fold_degeneration"].width),
+                                     base["fold_degeneration"].role)
 
     # Output devices for the quiescent current
     ratio = point.quiescent / drawn["quiescent"]

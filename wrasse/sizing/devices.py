@@ -502,12 +502,12 @@ class Models:
 
 
 # Adapter estimates
-def degenerated_sigma(current, gm, resistance, sigma_vt, sigma_beta, resistor_sigma):
-    """Relative sigma of the current of a sink on an rppd source resistor, its gate held.
+def degenerated_terms(current, gm, resistance, sigma_vt, sigma_beta, resistor_sigma):
+    """The threshold, beta and resistor terms of a degenerated source's relative current sigma.
 
     The threshold term is sigma(VT) / (I Rs + I / gm). The beta term falls by
     1 + gm Rs, and the resistor's own sigma passes with gm Rs / (1 + gm Rs).
-    With no resistor this is the plain current source's sigma.
+    Each term comes from one device's mismatch alone, so they add in power.
     """
     for name, value in (("current", current), ("gm", gm)):
         if not value > 0:
@@ -517,9 +517,20 @@ def degenerated_sigma(current, gm, resistance, sigma_vt, sigma_beta, resistor_si
         if not value >= 0:
             raise ValueError(f"{name} must not be negative, got {value}")
     loop = gm * resistance
-    threshold = sigma_vt / (current * resistance + current / gm)
-    return math.sqrt(threshold ** 2 + (sigma_beta / (1 + loop)) ** 2
-                     + (resistor_sigma * loop / (1 + loop)) ** 2)
+    return (sigma_vt / (current * resistance + current / gm), sigma_beta / (1 + loop),
+            resistor_sigma * loop / (1 + loop))
+
+
+def degenerated_sigma(current, gm, resistance, sigma_vt, sigma_beta, resistor_sigma):
+    """Relative sigma of the current of a sink on an rppd source resistor, its gate held.
+
+    The three terms of degenerated_terms add in power. With no resistor this
+    is the plain current source's sigma.
+    """
+    return math.sqrt(sum(term ** 2 for term in degenerated_terms(current, gm, resistance, sigma_vt,
+                                                                  sigma_beta, resistor_sigma)))
+
+
 def offset_3sigma(current, resistance, current_sigma, resistor_sigma, sink_conductance=0.0):
     """3-sigma offset in V of two matched I x R shifts.
 
