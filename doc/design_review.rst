@@ -23,13 +23,13 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - A 500 kOhm rppd bar into 60 fF has its -3 dB point at 1.65 MHz. With the pair's gate on that node the phase margin falls to 10 to 20 deg.
      - R is sized from the pole, at 4 times the highest UGB or more (about 50 to 60 kOhm). The shift current grows to about 15 uA a side, so the output stage is class AB.
-     - The sizing's ``adapter_pole`` rule. ``tests/test_devices.py::test_pole_matches_ac`` holds the pole formula within 10% of an ngspice ``.ac`` run of a 1 x 210 um bar into its node, and ``tests/test_sizing.py::test_adapter_pole_of_chosen_bar`` does the same for the chosen bar. The sizing now models the bar with its feedforward capacitor as a pole-zero pair (``doc/sizing.md``, Model). In the ``signoff run signoff/buffer.toml`` of this release the schematic meets ``ugb`` (least 5.89 MHz, ss_hot) and ``phase_margin`` (least 58.9 deg, ff_hot) at all seven corners with 110 kOhm bars and a 0.30 pF feedforward capacitor across each (``doc/buffer.md``, Results). The feedforward capacitor replaces the pole rule, see T1.
+     - The sizing's ``adapter_pole`` rule. ``tests/test_devices.py::test_pole_matches_ac`` holds the pole formula within 10% of an ngspice ``.ac`` run of a 1 x 210 um bar into its node, and ``tests/test_sizing.py::test_adapter_pole_of_chosen_bar`` does the same for the chosen bar. The sizing now models the bar with its feedforward capacitor as a pole-zero pair (``doc/sizing.md``, Model). In the ``signoff run signoff/buffer.toml`` of this release the schematic meets ``ugb`` (least 5.36 MHz, tt_hot) and ``phase_margin`` (least 57.8 deg, ff_hot) at all seven corners with 110 kOhm bars and a 0.30 pF feedforward capacitor across each (``doc/buffer.md``, Results). The feedforward capacitor replaces the pole rule, see T1.
    * - 2
      - The offset budget dropped a factor of sqrt(2).
      - serious
      - The offset at 1.0 V is 0.65 V times the difference of two independent I x R products. At 0.1% for the resistor and 0.2% for the sink the adapter alone reaches 6.2 mV at 3 sigma.
      - The budget is set on the difference, 0.17% for each product at most and 0.13% as the target.
-     - The sizing's ``adapter_offset`` rule takes the difference of the two products. ``tests/test_devices.py::test_offset_matches_monte_carlo`` holds it against a 30-sample Monte Carlo run of one bar and sink, in a window of 0.78 to 1.30 that a missing or an extra sqrt(2) falls outside. The ``offset`` bench comes with the buffer.
+     - The sizing's ``adapter_offset`` rule takes the difference of the two products. ``tests/test_devices.py::test_offset_matches_monte_carlo`` holds it against a 30-sample Monte Carlo run of one bar and sink, in a window of 0.78 to 1.30 that a missing or an extra sqrt(2) falls outside. The ``offset`` bench of the ``signoff run signoff/buffer.toml`` of this release meets the row at all seven corners on the schematic, worst -5.59 mV at ff_hot and 1.0 V, and ``python3 -m wrasse.study.offset`` splits it by part at tt (``doc/buffer.md``, Offset budget). The bars and sinks at 1.0 V take 3.6 mV of 3 sigma, within the plan's 4 mV for the adapter.
    * - 3
      - The input current is large at the ends of the common-mode range.
      - serious
@@ -41,19 +41,19 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - The output source charges 5.9 pF at ss with a current that falls at Vsd = 0.3 V, and 48 uA gives 8.0 to 8.1 V/us.
      - A class-AB output stage, and a budget rule on I(Vsd = 0.3 V) / (CL + Cc + C_par).
-     - The sizing predicts ``slew_rise`` and ``slew_fall`` from the output device's current at 0.3 V across it over the load, Cc and its drains (``doc/sizing.md``, Model). ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests each slew row at its limit. The ``slew`` bench at the ss corners comes with the buffer.
+     - The sizing predicts ``slew_rise`` and ``slew_fall`` from the output device's current at 0.3 V across it over the load, Cc and its drains (``doc/sizing.md``, Model). ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests each slew row at its limit. The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release gives 4.78 V/us rising at ss_hot and 5.43 V/us at ss_cold, and both slew rows miss at five or six corners. The class-AB output is not the limit. The first stage's 9 uA into both Miller capacitors gives about 6.5 V/us, and the adapter's common-mode loop loses more (``doc/buffer.md``, Slew). Rows ``miss:slew_rise`` and ``miss:slew_fall`` in ``signoff/pending``.
    * - 5
      - The adapter cannot follow a step across Vref.
      - serious
      - A full-scale step needs the sink gates to move at about 1.5 V/us, which a 2 uA error-amplifier output cannot do. The rising slew stalls at about 2 V/us at ss_cold.
      - A class-AB or follower output on the error amplifier, 10 uA peak or more.
-     - The buffer's error amplifier drives the sinks' gates through a follower, and review T2 takes the case further. The sizing's ``adapter_settling`` rule estimates each common-mode jump, ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests it at its limit, and the ``adapter`` bench measures it (T2). The ``slew`` and ``settle`` benches at ss_cold come in a later issue.
+     - The buffer's error amplifier drives the sinks' gates through a follower, and review T2 takes the case further. The sizing's ``adapter_settling`` rule estimates each common-mode jump, ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests it at its limit, and the ``adapter`` bench measures it (T2). The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release shows the case at ss_cold: ``python3 -m wrasse.study.slew_plot`` draws ``vip`` and ``vin`` moving by +643 and +239 mV on the rising edge and by -445 and -313 mV on the falling edge, well outside the pair's window, and the slew is 5.43 and 7.14 V/us (``doc/buffer.md``, Slew). The follower's pull-up and pull-down are not fast enough yet, so the case holds. The ``settle`` bench comes in a later issue.
    * - 6
      - The shift sinks leave saturation at 125 C.
      - serious
      - A 250 um2 sink at 1.6 uA and Vds = 0.35 V has a vdsat of 0.36 to 0.37 V at ss_hot and ff_hot, and the adapter passes only 0.71 of the signal.
      - Sinks sized for a vdsat of 0.25 V or less at 125 C, or degenerated with rppd, and Vref as high as the pair allows.
-     - The sizing's ``sink_saturation`` rule at 125 C, which every point of the sizing map must keep. ``tests/test_sizing.py::test_compared_rule_just_inside_and_just_past`` tests it at its limit. The buffer's sinks are degenerated by rppd, and the rule now reads as in T6. In the ``signoff run signoff/buffer.toml`` of this release the schematic's ``dc_gain`` is 77.0, 77.4 and 76.4 dB at tt_hot, ss_hot and ff_hot, and ``ugb_variation`` is at most 1.83% at any corner (``doc/buffer.md``, Results), so no sink leaves saturation enough to show in gain or UGB.
+     - The sizing's ``sink_saturation`` rule at 125 C, which every point of the sizing map must keep. ``tests/test_sizing.py::test_compared_rule_just_inside_and_just_past`` tests it at its limit. The buffer's sinks are degenerated by rppd, and the rule now reads as in T6. In the ``signoff run signoff/buffer.toml`` of this release the schematic's ``dc_gain`` is 77.1, 78.8 and 74.1 dB at tt_hot, ss_hot and ff_hot, and ``ugb_variation`` is at most 1.49% at any corner (``doc/buffer.md``, Results), so no sink leaves saturation enough to show in gain or UGB.
    * - 7
      - No PMOS mirror primitive.
      - minor
@@ -168,7 +168,7 @@ The rules that the second review's cases add to the plan were read by one fresh 
 Third review round
 ------------------
 
-The plan's design review carries a third round, T1 to T7, on the adapter as redrawn after the first sizing. Each finding is shown here by the buffer's netlist (``cells/buffer.spice``) and the run or test named. T3 comes with the offset bench.
+The plan's design review carries a third round, T1 to T7, on the adapter as redrawn after the first sizing. Each finding is shown here by the buffer's netlist (``cells/buffer.spice``) and the run or test named. T3 is covered by the offset bench.
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +185,25 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
      - serious
      - With 55 kOhm and 1 pF the pair lies at 2.4 and 2.9 MHz, and a behavioural follower settled a 10 mV step to 2^-11 in 307 ns against 125 ns with no bars.
      - Cf is chosen by the unity-gain small-step settling, at most 1.5 times that of the core with the bars shorted.
-     - ``python3 -m wrasse.study.feedforward`` (``make studies``) on the transistor netlist. At 110 kOhm the settling grows with Cf, from 1.05 to 1.33 times the shorted bars at 0.3 pF to 1.85 to 2.05 times at 1 pF over tt, ss_cold and ff_hot, which shows the case. The chosen 0.30 pF settles within 1.34 times at its worst corner, ff_hot (``doc/buffer.md``, Feedforward capacitor). ``tests/test_studies.py`` holds the study's deck against a one-pole follower.
+     - ``python3 -m wrasse.study.feedforward`` (``make studies``) on the transistor netlist. At 110 kOhm the settling grows with Cf, from 0.95 to 1.61 times the shorted bars at 0.3 pF to 1.75 to 1.96 times at 1 pF over tt, ss_cold and ff_hot, which shows the case. The chosen 0.30 pF settles within 1.02 times at tt and ss_cold, but 1.62 times at ff_hot, against 1.5, since the wider pair of this release adds to Cn (``doc/buffer.md``, Feedforward capacitor). Row ``miss:feedforward_settling`` in ``signoff/pending``. ``tests/test_studies.py`` holds the study's deck against a one-pole follower.
    * - T2
      - The common-mode loop cannot settle in 150 ns on a small class-A output.
      - serious
      - Cf moves the loop's pole to 1 / (2 pi R (Cf + Cn)), and a 3 uA class-A output takes about 130 ns to move the sinks' gates by 0.2 V.
      - A class-AB or follower output of at least 10 uA peak, and the loop budgeted with R (Cf + Cn).
-     - The ``adapter`` bench in ``signoff run signoff/buffer.toml``. The error amplifier drives the sinks' gates through an NMOS follower, whose pull-up is not limited, but whose mirrored pull-down is at most twice the amplifier's 3 uA tail, short of 10 uA. A series RC at the amplifier's output places the loop's zero near the shifted node's pole of about 2.5 MHz. The case holds: no jump settles in 150 ns at any corner (186 to 425 ns), and the loop's margin is 52 to 59 deg at 0.2 V at the cold corners. Rows ``buffer:spec:cm_settling/schematic`` and ``buffer:spec:cm_phase_margin/schematic`` in ``signoff/pending``.
+     - The ``adapter`` bench in ``signoff run signoff/buffer.toml``. The error amplifier drives the sinks' gates through an NMOS follower, whose pull-up is not limited, but whose mirrored pull-down is at most twice the amplifier's 3 uA tail, short of 10 uA. A series RC at the amplifier's output places the loop's zero near the shifted node's pole of about 2.5 MHz. The case holds for the settling. In the ``signoff run signoff/buffer.toml`` of this release the jumps take 111 to 658 ns, only the 0.1 to 0.6 V jump settles within 150 ns at tt_cold, ss_cold and ff_cold, and the run at tt_hot is void, because the common mode still drifts at the end of the 0.6 to 0.1 V hold. The loop's margin is at least 64.4 deg at the six corners where the run stands, since the degenerated up sources lower the loop gain below Vref. Rows ``buffer:spec:cm_settling/schematic`` and ``buffer:spec:cm_phase_margin/schematic`` in ``signoff/pending``.
+   * - T3
+     - The offset budget does not close at 1.0 V and -40 C.
+     - serious
+     - The kit's card gives sigma(Vt) = 0.31 mV for a 40/4 um sink. At 1.0 V the threshold term sigma(Vt) / (I x Rs + I / gm) is 0.14% a sink, and with the bars about 5.2 mV in all.
+     - The rule is written at 1.0 V and -40 C with sigma(Vt) / (I x Rs + I / gm), and for the up-shift through the sources at 0.2 V.
+     - The ``offset`` bench of the ``signoff run signoff/buffer.toml`` of this release meets the row at every corner. At tt_cold its 30 samples give a sigma of 1.30 mV at 1.0 V and 1.35 mV at 0.2 V, from the mean less and plus three sigma in ``doc/buffer.md``, Results. ``python3 -m wrasse.study.offset`` at tt puts 3.6 mV of 3 sigma in the sinks and bars at 1.0 V and 2.7 mV in the adapter at 0.2 V once the up sources are degenerated (``doc/buffer.md``, Offset budget). The sizing model, which uses the rule's threshold term for the sinks and the degenerated up sources, predicts a sigma at tt_cold of 1.84 mV at 1.0 V and 1.65 mV at 0.2 V for the whole buffer, 1.44 mV for the sinks and bars at 1.0 V and 0.70 mV for the up sources at 0.2 V. Against 300 bench samples of the offset study that is 1.09, 1.08, 0.94 and 0.97 times the bench, within the 13% of a 30-sample sigma. Against the row's own 30 seeds the whole offset reads 1.41 and 1.22 times the bench, because those seeds draw low (``doc/sizing.md``, Offset against the bench). ``tests/test_sizing.py::test_offset_model_against_the_bench`` holds the model to 13% of the measured figures, and a halved, doubled or swapped figure fails.
    * - T4
      - The supply margin is gone at the ff corners.
      - serious
      - The bcs resistors raise the shift current, and the budget had dropped the input-node replicas, about 80.3 uA before any rise of the class-AB current.
      - Every branch is tabulated at ff, bcs and a 1.15 V input before the rows are run.
-     - ``python3 -m wrasse.study.branches`` (``make studies``) tabulates every device fed from ``vdd`` at ff_cold and ff_hot, 67.6 uA in all at both (``doc/buffer.md``, Branch currents at ff). The 110 kOhm bars halve the shift current of the case, and ``supply_current`` is met at all seven corners, greatest 71.9 uA at ff_hot, over the whole input range. ``tests/test_studies.py`` holds the table's sum against the supply current.
+     - ``python3 -m wrasse.study.branches`` (``make studies``) tabulates every device fed from ``vdd`` at ff_cold and ff_hot, 70.9 and 71.9 uA in all (``doc/buffer.md``, Branch currents at ff). The 110 kOhm bars halve the shift current of the case, and ``supply_current`` is met at all seven corners, greatest 75.4 uA at ff_hot, over the whole input range. ``tests/test_studies.py`` holds the table's sum against the supply current.
    * - T5
      - The ``adapter`` bench's figures were ill-defined.
      - minor
@@ -209,13 +215,13 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
      - minor
      - I x Rs takes about 0.2 V of a 0.40 V Vref, and the rule allowed vdsat up to 0.25 V.
      - Vref less I x Rs less vdsat at least 0.1 V at 125 C and a 1.2 V input.
-     - The sizing's ``sink_saturation`` rule, which the drawn design misses: it predicts 1.1, 2.7 and -0.5 mV at tt_hot, ss_hot and ff_hot against 100 mV (``doc/sizing.md``), so the case holds on paper. On the schematic ``openloop`` at the hot corners gives ``dc_gain`` of 76.4 to 77.4 dB and ``ugb_variation`` of at most 1.83% (``doc/buffer.md``, Results), so the sinks' loss of margin does not yet show in a row. The offset bench will show its effect on matching. Part of row ``miss:sizing_closure``.
+     - The sizing's ``sink_saturation`` rule, which the drawn design misses: it predicts 1.1, 2.7 and -0.5 mV at tt_hot, ss_hot and ff_hot against 100 mV (``doc/sizing.md``), so the case holds on paper. On the schematic ``openloop`` at the hot corners gives ``dc_gain`` of 74.1 to 78.8 dB and ``ugb_variation`` of at most 1.49% (``doc/buffer.md``, Results), so the sinks' loss of margin does not yet show in a row. The offset bench will show its effect on matching. Part of row ``miss:sizing_closure``.
    * - T7
      - Vref 0.40 V narrows the pair's window.
      - minor
      - At ss and -40 C the window above Vref shrinks from about 120 mV to 85 mV.
      - Vref between 0.35 and 0.40 V, chosen by the ``openloop`` and ``adapter`` benches.
-     - Vref is about 0.375 V from the divider's ratio, so it keeps its value at every resistor corner. With it, ``openloop`` and ``adapter`` at ss_cold give 87.0 dB, 10.8 MHz and the four jumps' settling of 186 to 265 ns (``doc/buffer.md``, Results). The sizing's ``pair_range`` rule predicts 87.7 mV between the pair's highest input and Vref at ss_cold and 75 mV at ss_hot (``doc/sizing.md``). No sweep of Vref was run, so the choice is shown sufficient, not best.
+     - Vref is about 0.375 V from the divider's ratio, so it keeps its value at every resistor corner. With it, ``openloop`` and ``adapter`` at ss_cold give 84.1 dB, 10.0 MHz and the four jumps' settling of 145 to 432 ns (``doc/buffer.md``, Results). The sizing's ``pair_range`` rule predicts 136 mV between the pair's highest input and Vref at ss_cold and 144 mV at ss_hot (``doc/sizing.md``). No sweep of Vref was run, so the choice is shown sufficient, not best.
 
 Planted faults of the layout check
 ----------------------------------
@@ -247,7 +253,9 @@ A router that spaces its wires too closely passes extraction and lvs, so the kit
 Planted fault of the buffer
 ---------------------------
 
-``tests/faults/cc_quarter.patch`` cuts each Miller capacitor in ``wrasse/sizing/chosen.py`` from 18 x 18 um to 9 x 9 um, a quarter of the compensation capacitance, and its ``[[fault]]`` entry in ``signoff/buffer.toml`` rebuilds ``cells/buffer.spice`` and expects ``spec:phase_margin`` to fail. In the run of this release the planted copy's phase margin fell to 9.0 to 22.3 deg over the seven corners, against 58.9 deg or more on the clean schematic, and the fault was caught.
+``tests/faults/cc_quarter.patch`` cuts each Miller capacitor in ``wrasse/sizing/chosen.py`` from 21.5 x 21.5 um to 10.75 x 10.75 um, a quarter of the compensation capacitance, and its ``[[fault]]`` entry in ``signoff/buffer.toml`` rebuilds ``cells/buffer.spice`` and expects ``spec:phase_margin`` to fail. In the run of this release the planted copy's phase margin fell to 7.9 to 23.9 deg over the seven corners, against 57.8 deg or more on the clean schematic, and the fault was caught.
+
+``tests/faults/tail_w_quarter.patch`` cuts each finger of the input pair's tail from 4 um to 1 um wide, and its entry expects ``spec:slew_fall`` to fail. In the run of this release the planted copy's falling slew fell to 1.69 to 2.49 V/us. The row already misses on the clean schematic, 5.26 to 9.07 V/us, so signoff counts the fault as not caught, and it stands in ``signoff/pending`` as ``buffer:faults:tail_w_quarter`` until the row passes. It covers finding 10.
 
 Rules for parts not built yet
 -----------------------------

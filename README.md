@@ -1,6 +1,6 @@
 # wrasse
 
-wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, a script that measures two kit rules on every signed-off layout, the buffer's sizing from equations and the kit's own devices, and the rail-to-rail buffer's transistor netlist with its first benches.
+wrasse is a Python library of matched-layout primitives for IHP SG13G2 and of the microwatt front-end blocks that are built from them. The first block is a rail-to-rail buffer for a 10-bit, 1 MS/s sample-and-hold. This release holds the guard rings, the PMOS differential pairs, the mirror arrays and the rppd and cap_cmim arrays, the layout check that proves their matching structure, the grid router that joins them and a routed test cell, a script that measures two kit rules on every signed-off layout, the buffer's sizing from equations and the kit's own devices, and the rail-to-rail buffer's transistor netlist with its benches of the binding rows.
 
 ## Set-up
 
@@ -44,11 +44,11 @@ The primitives and their benches are described in `doc/primitives.md`, the route
 
 ## Sizing
 
-`make sizing` predicts the drawn buffer from equations. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, predicts every binding row and budget rule of the design in `wrasse/sizing/chosen.py`, maps the same circuit scaled over shift resistance, Vref, Cc and output current, and writes `build/sizing/buffer.json` and the report `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. The model predicts the `offset` row missed, which `doc/sizing.md` and the row `miss:sizing_closure` of `signoff/pending` record. The buffer's benches measure the design.
+`make sizing` predicts the drawn buffer from equations. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, predicts every binding row and budget rule of the design in `wrasse/sizing/chosen.py`, maps the same circuit scaled over shift resistance, Vref, Cc and output current, and writes `build/sizing/buffer.json` and the report `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. The buffer's benches measure the design, and `doc/sizing.md` compares the model's predictions with them. The row `miss:sizing_closure` of `signoff/pending` records the attempts at closing every binding row.
 
 ## Buffer
 
-`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs three studies that `doc/buffer.md` quotes: the feedforward capacitor's small-step settling, the branch currents at the ff corners and the output noise.
+`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs five studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the output noise, the offset split by part, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists.
 
 ## Layout
 

@@ -24,8 +24,8 @@ The buffer is a unity-gain amplifier for a 10-bit, 1 MS/s sample-and-hold on a 1
 | `bias` | `ibias` into an NMOS diode, mirrored into the PMOS bias `vbp` and into two diodes that set the cascode gates `vcn` and `vcp`, so every bias tracks the process corner |
 | `vref_divider` | Vref of about 0.375 V from two rppd bars 0.5 um wide, with a filter capacitor |
 | `error_amplifier` | PMOS inputs on `vip` and `vin` against Vref, an NMOS mirror load, a series rppd and cap_cmim at its output `e` that form the common-mode loop's integrator and zero, and an NMOS follower with a mirrored pull-down that drives the shift sinks' gates `gx` |
-| `adapter` | the two 110 kOhm shift bars with a feedforward capacitor across each, the degenerated shift sinks, the input-node sources and sinks, and the up path |
-| `folded_cascode` | PMOS pair with its n-well on its source, folding sinks, NMOS cascodes, and a low-voltage PMOS cascode mirror whose two output nodes are the output gates `gp` and `gn` |
+| `adapter` | the two 110 kOhm shift bars with a feedforward capacitor across each, the degenerated shift sinks, the input-node sources and sinks, and the up path, whose sources are degenerated too |
+| `folded_cascode` | PMOS pair with its n-well on its source, folding sinks on rppd source resistors with a diode of their own, NMOS cascodes, and a low-voltage PMOS cascode mirror whose two output nodes are the output gates `gp` and `gn` |
 | `class_ab_output` | output source and sink, a floating PMOS and NMOS between `gp` and `gn`, and two bias stacks that copy them, so that two translinear loops set the quiescent current |
 | `compensation` | a Miller cap_cmim in series with an rppd nulling resistor from `out` to each output gate |
 
@@ -48,25 +48,67 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | `supply` | unity gain, DC sweep over the grid, `ibias` from the same supply | `idd_max_ua` |
 | `adapter` | both inputs of one buffer jump together, 0.1 to 0.6, 0.6 to 1.1, 1.1 to 0.6 and 0.6 to 0.1 V; a copy built of the buffer's subcircuits with probes between `vip`, `vin` and the error amplifier, at 0.05, 0.2, 1.0 and 1.15 V | `cm_settle_ns` once for each jump, `cm_pm_deg` once for each input |
 | `startup` | unity gain, supply and `ibias` ramped from zero in 10 us, inputs at 0.05, 0.6 and 1.15 V, no initial conditions | `startup_err_mv` once for each input |
+| `slew` | unity gain, 5 pF, the input steps from 0.1 to 1.1 V at 2 us and back at 5 us with 1 ns edges; the run is void unless the output sits within 10 mV of its level before each edge | `sr_rise_vus`, `sr_fall_vus`, 0.3 to 0.9 V |
+| `offset` | unity gain at `{vcm}`, 0.2 and 1.0 V, an operating point for each of signoff's 30 mismatch samples | `vos_mv`, output less input |
 
-The adapter bench's loop copy repeats the top cell's wiring, and `tests/test_buffer_benches.py` fails when the two differ. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, and runs whose measure fails, which must void the run.
+The adapter bench's loop copy repeats the top cell's wiring, and `tests/test_buffer_benches.py` fails when the two differ. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, a current-limited stage of known slope on each edge for `slew`, a 5 mV source in series with either input for `offset`, and runs whose measure fails, which must void the run.
 
 ## Results
 
-This table is from the `signoff run signoff/buffer.toml` of this release, on the schematic. A row with several values prints one for each input or jump, in the order of the Benches table. The two adapter rows and `startup` are the project's own rows in `signoff/buffer.toml`.
+This table is from the `signoff run signoff/buffer.toml` of this release, on the schematic. A row with several values prints one for each input or jump, in the order of the Benches table. The `offset` row gives the mean less and plus three sigma of the 30 samples, and signoff judges the larger magnitude. The two adapter rows and `startup` are the project's own rows in `signoff/buffer.toml`. The adapter rows come from each corner's `adapter` log of that run.
 
 | Row | Limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| `dc_gain` (dB) | at least 66 | 81.5 | 85.2 | 77.0 | 87.0 | 77.4 | 84.3 | 76.4 |
-| `ugb` (MHz) | at least 5 | 7.87 | 10.2 | 5.90 | 10.8 | 5.89 | 9.59 | 6.02 |
-| `phase_margin` (deg) | at least 55 | 66.8 | 64.0 | 65.8 | 62.5 | 70.7 | 61.9 | 58.9 |
-| `supply_current` (uA) | at most 80 | 66.0 | 65.1 | 67.5 | 60.3 | 63.3 | 69.9 | 71.9 |
-| `ugb_variation` (%, stretch) | at most 5 | 1.52 | 1.38 | 1.83 | 1.19 | 1.81 | 1.47 | 1.75 |
-| `cm_settling` (ns) | at most 150 | 280, 288, 220, 225 | 243, 234, 194, 195 | 362, 367, 279, 207 | 265, 254, 186, 187 | 389, 425, 250, 202 | 225, 212, 195, 205 | 343, 320, 302, 226 |
-| `cm_phase_margin` (deg) | at least 60 | 63.3, 56.8, 84.4, 86.5 | 58.7, 53.6, 84.7, 89.3 | 74.7, 66.2, 84.4, 86.0 | 59.4, 54.8, 87.2, 93.5 | 72.8, 65.7, 80.5, 89.0 | 57.9, 52.0, 80.9, 84.8 | 96.6, 70.1, 82.5, 82.8 |
-| `startup` (mV) | at most 10 | 0.50, 1.20, 1.41 | 0.50, 0.84, 0.94 | 0.39, 1.87, 2.38 | 0.33, 0.58, 0.70 | 0.26, 1.45, 1.99 | 0.67, 1.06, 1.17 | 0.49, 2.24, 2.77 |
+| `dc_gain` (dB) | at least 66 | 81.1 | 82.5 | 77.1 | 84.1 | 78.8 | 80.9 | 74.1 |
+| `ugb` (MHz) | at least 5 | 7.16 | 9.24 | 5.36 | 10.0 | 5.45 | 8.54 | 5.38 |
+| `phase_margin` (deg) | at least 55 | 66.4 | 63.3 | 65.7 | 62.5 | 71.5 | 59.9 | 57.8 |
+| `slew_rise` (V/us) | at least 8 | 6.40 | 6.80 | 5.73 | 5.43 | 4.78 | 8.62 | 7.41 |
+| `slew_fall` (V/us) | at least 8 | 7.69 | 8.04 | 5.68 | 7.14 | 5.26 | 9.07 | 6.17 |
+| `supply_current` (uA) | at most 80 | 69.0 | 67.8 | 70.8 | 63.1 | 66.5 | 72.6 | 75.4 |
+| `offset` at 0.2 V (mV) | -6 to 6 | -4.83 to 3.42 | -4.63 to 3.50 | -5.26 to 3.24 | -4.44 to 3.68 | -4.95 to 3.51 | -4.82 to 3.32 | -5.59 to 2.96 |
+| `offset` at 1.0 V (mV) | -6 to 6 | -4.63 to 3.33 | -4.41 to 3.42 | -5.12 to 3.03 | -4.13 to 3.51 | -4.71 to 3.25 | -4.68 to 3.31 | -5.59 to 2.72 |
+| `ugb_variation` (%, stretch) | at most 5 | 1.27 | 1.19 | 1.49 | 1.11 | 1.49 | 1.14 | 1.39 |
+| `cm_settling` (ns) | at most 150 | 162, 257, 467, 507 | 126, 210, 410, 435 | void | 145, 232, 422, 432 | 366, 366, 587, 658 | 111, 193, 382, 442 | 221, 289, 553, 627 |
+| `cm_phase_margin` (deg) | at least 60 | 68.5, 67.3, 84.3, 86.2 | 67.4, 66.1, 84.5, 89.1 | void | 69.2, 67.5, 88.5, 93.4 | 73.1, 70.7, 85.7, 88.8 | 65.1, 64.4, 80.7, 84.5 | 123.6, 74.7, 82.7, 82.6 |
+| `startup` (mV) | at most 10 | 0.22, 0.61, 0.95 | 0.25, 0.46, 0.70 | 0.01, 0.96, 1.64 | 0.10, 0.27, 0.45 | 0.13, 0.64, 1.19 | 0.39, 0.66, 0.96 | 0.12, 1.31, 2.29 |
 
-Gain, UGB, phase margin and supply current are met at every corner on the schematic. Start-up finds no second operating point at any corner. The common-mode loop misses its own two rows. It settles each jump in 186 to 425 ns against 150 ns, and its margin at 0.2 V and at the cold corners falls to 52 to 59 deg against 60 deg, because below Vref the up path adds loop gain and the poles of its two mirrors. The slew, offset, settling and remaining stretch rows have no bench yet. Everything unmet stands in `signoff/pending`.
+Gain, UGB, phase margin, supply current and offset are met at every corner on the schematic. Start-up finds no second operating point. Both slew rows miss, see Slew. The common-mode loop now meets its margin at the six corners where its run stands, with at least 64.4 deg. Its settling misses 150 ns on every jump but three, and at tt_hot the whole `adapter` run is void, because the common mode still moves by 0.58 mV in the last 1 us of the 0.6 to 0.1 V hold. The jumps down, from 1.1 and from 0.6 V, are the slow ones. Everything unmet stands in `signoff/pending`.
+
+### Slew
+
+![Output, input and the pair's gates on both edges at tt and ss_cold](buffer_slew.svg)
+
+`python3 -m wrasse.study.slew_plot` (part of `make studies`) runs its own copy of `benches/buffer/slew.sp` at tt and ss_cold, saves the waveforms under `build/study/slew_plot/` and draws `buffer_slew.svg` from them. It prints the slew figures, which equal those of the signoff run, and how far each of the pair's gates moves from its level before the edge.
+
+| Corner | Edge | Slew (V/us) | `vip` moves by (mV) | `vin` moves by (mV) |
+|---|---|---|---|---|
+| tt | rising | 6.40 | +649 | +296 |
+| tt | falling | 7.69 | -413 | -322 |
+| ss_cold | rising | 5.43 | +643 | +239 |
+| ss_cold | falling | 7.14 | -445 | -313 |
+
+Both gates leave the pair's window of about 85 to 120 mV above Vref on every edge. The feedforward capacitors pass most of each 1 V step onto `vip` and `vin` at once, and the common-mode loop takes some hundreds of nanoseconds to bring them back. On a rising edge both gates rise by 0.24 to 0.65 V, so the tail node climbs towards `vdd` and the tail loses its current. On a falling edge `vip` falls to about 0 V and the conducting side of the pair runs out of drain voltage above the folding node. The first stage has a limit of its own. While it slews, the smaller of the tail and a folding sink, 9 uA at tt, charges both Miller capacitors, 2 x 0.70 pF, which gives about 6.5 V/us. That is short of 8 V/us before the adapter's loss, and short of the plan's Internal slew rule of 10 V/us. The hot corners are slowest, since the common-mode loop is slowest there.
+
+### Offset budget
+
+`python3 -m wrasse.study.offset` (part of `make studies`) runs `benches/buffer/offset.sp` at tt with the kit's mismatch models and signoff's seeds 1 to 30. It switches mismatch off with `mm_ok=0` on every device outside one part at a time. Its run on all devices gives the same figures as the signoff run at tt. The table is from its run of this release. The plan's column is the section Offset budget of the plan, at 3 sigma.
+
+| Part | Devices | 3 sigma at 0.2 V (mV) | 3 sigma at 1.0 V (mV) | Plan, 3 sigma (mV) |
+|---|---|---|---|---|
+| input pair | `XA`, `XB` | 1.26 | 1.29 | below 2.5 |
+| folding sinks | `XFD`, `XFO` and their bars | 2.40 | 2.49 | below 2 with the load |
+| load mirror and cascodes | `XLD`, `XLO`, `XCD`, `XCO`, `XKD`, `XKO` | 1.56 | 1.62 | as above |
+| shift bars | `XBP`, `XBN` | 0.33 | 1.11 | 4 for the adapter at 1.0 V |
+| shift sinks | `XSP`, `XSN` and their bars | 2.16 | 3.42 | as above |
+| up sources | `XUP`, `XUN` and their bars | 1.74 | 0.00 | 4 for the adapter at 0.2 V |
+| every other device | | 0.18 | 0.18 | |
+| whole buffer | | 4.11 | 3.99 | about 4.5 |
+
+The parts add in power to 4.20 mV at 0.2 V and 4.83 mV at 1.0 V, against 4.11 and 3.99 mV for the whole buffer. Each 30-sample sigma is uncertain by about 13%, and each part's run reuses the seeds of the others, so the sum is only a guide. The mean, about -0.7 mV at both inputs, comes on top. The adapter keeps to its share. The folding stage takes 2.97 mV at 1.0 V against the plan's 2 mV, and the shift sinks at 1.0 V remain the largest single part. Their area is held by the common-mode loop, whose settling already misses.
+
+The row's 30 seeds draw a low sigma. At tt_cold they give 1.30 mV at 1.0 V, while 300 samples give 1.69 mV (`doc/sizing.md`, Offset against the bench). Three sigma alone is then 5.07 mV of the 6 mV, so the margin is thinner than the 30-sample figures show.
+
+The netlist of the previous release had undegenerated up sources and folding sinks and a pair half as wide. On it the same bench gave -12.6 mV at tt, -13.6 mV at ss_cold and -11.9 mV at ff_hot, each at 0.2 V (`signoff sim signoff/buffer.toml offset --schematic` at commit 0d27a57's netlist). Its split put 8.6 mV of 3 sigma in the up sources at 0.2 V and 6.6 mV in the folding sinks.
 
 ### Branch currents at ff
 
@@ -74,22 +116,24 @@ Gain, UGB, phase margin and supply current are met at every corner on the schema
 
 | Part | Device | Branch | ff_cold (uA) | ff_hot (uA) |
 |---|---|---|---|---|
-| bias | `DP`, `PC`, `DK` | `vbp` diode and the two cascode bias diodes | 3.85 | 3.90 |
+| bias | `DP`, `PC`, `DK` | `vbp` diode and the two cascode bias diodes | 3.84 | 3.90 |
 | error amplifier | `T` | tail | 3.78 | 3.90 |
 | error amplifier | `F` | follower onto `gx` | 3.69 | 3.82 |
 | adapter | `DS` | sink replica's diode | 1.99 | 1.99 |
-| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.84 | 9.25 |
+| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.83 | 9.22 |
 | adapter | `US` | up path's share of the replica | 1.45 | 1.40 |
-| adapter | `DU`, `UP`, `UN`, `UR` | up path, off at this input | 0.00 | 0.04 |
-| folded cascode | `T` | pair tail | 12.76 | 13.14 |
-| folded cascode | `LD`, `LO` | cascode mirror load | 3.45 | 5.38 |
-| class-AB output | `OP` | output source | 20.25 | 19.14 |
+| folded cascode | `T` | pair tail | 12.82 | 13.19 |
+| folded cascode | `FB` | feed of the folding sinks' diode | 1.32 | 1.34 |
+| folded cascode | `LD`, `LO` | cascode mirror load | 9.44 | 10.65 |
+| class-AB output | `OP` | output source | 16.23 | 16.83 |
 | class-AB output | `RP`, `BN` | the two bias stacks | 2.29 | 2.44 |
-| | | Vref divider, the rest of the supply | 2.24 | 2.18 |
+| | | Vref divider and the up path, the rest of the supply | 2.24 | 2.20 |
 | | | `ibias` | 1.00 | 1.00 |
-| | | Supply | 67.58 | 67.59 |
+| | | Supply | 70.90 | 71.89 |
 
-At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks' 7 to 8 uA. The rest, 2.30 uA at ff_cold and 3.39 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The plan's Input current section expects this. The `inbias` bench and its stretch row of 250 nA come later, and replica servos of the input-node devices are the plan's remedy.
+The up path's devices now reach `vdd` through their source resistors, so the study counts them in the rest. At this input they are off.
+
+At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks' 7 to 8 uA. The rest, 2.30 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The plan's Input current section expects this. The `inbias` bench and its stretch row of 250 nA come later, and replica servos of the input-node devices are the plan's remedy.
 
 ### Feedforward capacitor
 
@@ -97,20 +141,20 @@ At 1.15 V the input-node sources have only 50 mV across them and fall short of t
 
 | Feedforward | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| shorted bars | 291 ns (1.00) | 334 ns (1.00) | 221 ns (1.00) |
-| chosen, 0.30 pF (14.2 x 14.2 um) | 309 ns (1.06) | 370 ns (1.11) | 295 ns (1.34) |
-| 0.3 pF | 307 ns (1.05) | 367 ns (1.10) | 294 ns (1.33) |
-| 0.5 pF | 394 ns (1.36) | 460 ns (1.38) | 303 ns (1.37) |
-| 0.75 pF | 481 ns (1.66) | 551 ns (1.65) | 388 ns (1.76) |
-| 1 pF | 550 ns (1.89) | 618 ns (1.85) | 453 ns (2.05) |
+| shorted bars | 334 ns (1.00) | 402 ns (1.00) | 237 ns (1.00) |
+| chosen, 0.30 pF (14.2 x 14.2 um) | 318 ns (0.95) | 410 ns (1.02) | 384 ns (1.62) |
+| 0.3 pF | 315 ns (0.95) | 407 ns (1.01) | 381 ns (1.61) |
+| 0.5 pF | 426 ns (1.28) | 513 ns (1.28) | 456 ns (1.93) |
+| 0.75 pF | 553 ns (1.66) | 620 ns (1.54) | 384 ns (1.62) |
+| 1 pF | 654 ns (1.96) | 705 ns (1.75) | 440 ns (1.86) |
 
-Settling slows as Cf grows, as review T1 predicts, since the pole-zero pair's slow tail grows with Cf. The chosen 0.30 pF, the smallest value that the plan allows, settles fastest. A smaller Cf also passes less of each input step onto `vip` and `vin`, which keeps the pair nearer its window during a large step.
+The chosen 0.30 pF, the smallest value that the plan allows, settles fastest at tt and ss_cold. At ff_hot it takes 1.62 times the shorted bars, against 1.5, so review T1's rule now misses there and stands in `signoff/pending`. The previous release, with a pair half as wide and 0.49 pF Miller capacitors, gave 1.34 at ff_hot. The wider pair adds gate capacitance to `vip` and `vin`, which pulls the pole of R (Cf + Cn) away from the zero of R Cf, and the slower core at ff_hot leaves the doublet's tail exposed. A smaller Cf also passes less of each input step onto `vip` and `vin`, which keeps the pair nearer its window during a large step.
 
 ### Cost of the shift resistance
 
 The bars are 110 kOhm, twice the plan's first cut, which halves the shift current to about 7 uA a side at 1.15 V and pays for the output stage's quiescent current. The cost is in noise and in the common-mode loop.
 
-- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times a 7.9 MHz UGB that is about 210 uV, and 150 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. `python3 -m wrasse.study.noise` (part of `make studies`) runs `benches/buffer/study/noise.sp` on the schematic at tt. In its run of this release it gives 348, 525 and 222 uV at inputs of 0.05, 0.6 and 1.15 V from 1 kHz to 100 MHz, against the 155 uV stretch row. At 0.6 V both adapter paths conduct. The noise bench and its hand check come later.
+- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times the 7.16 MHz UGB at tt that is about 200 uV, and 140 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. `python3 -m wrasse.study.noise` (part of `make studies`) runs `benches/buffer/study/noise.sp` on the schematic at tt. In its run of this release it gives 235, 463 and 212 uV at inputs of 0.05, 0.6 and 1.15 V from 1 kHz to 100 MHz, against the 155 uV stretch row. At 0.6 V both adapter paths conduct. The noise bench and its hand check come later.
 - The shifted node's pole, 1 / (2 pi R (Cf + Cn)), falls from about 5 MHz at 55 kOhm to about 2.5 MHz at 110 kOhm. The common-mode loop must cross below it or cancel it with the error amplifier's zero, which is why the loop's crossing lies at 1 to 3 MHz and its settling misses 150 ns.
 
 ## Open items
@@ -118,7 +162,9 @@ The bars are 110 kOhm, twice the plan's first cut, which halves the shift curren
 | Item | State |
 |---|---|
 | Layout, extraction and every row after extraction | not drawn yet |
-| `slew`, `offset`, `settle`, `inbias`, `cmrr`, `psrr`, `swing`, `noise` benches | not written yet |
-| `cm_settling`, `cm_phase_margin` | missed on the schematic, see Results |
+| `settle`, `inbias`, `cmrr`, `psrr`, `swing`, `noise` benches | not written yet |
+| `slew_rise`, `slew_fall` | missed on the schematic, see Slew |
+| `cm_settling`, `cm_phase_margin` | settling missed, and the run at tt_hot void, see Results |
+| Review T1 at ff_hot | 1.62 times the shorted bars against 1.5, see Feedforward capacitor |
+| `tail_w_quarter` | planted, but it can catch nothing while `slew_fall` misses on the clean design |
 | Input current at the ends of the range | 2 to 3 uA at ff and 1.15 V, see Branch currents at ff |
-| `offset` | the sizing model predicts 10.9 to 14.2 mV against 6 mV, mostly from the up sources at 0.2 V and the folding sinks (`doc/sizing.md`) |
