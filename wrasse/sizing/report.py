@@ -187,15 +187,25 @@ def measure_offset(samples=BENCH_SAMPLES, path=MEASURED, folder=ROOT / "build" /
     out(f"sizing: wrote {path}")
 
 
-def read_measured(path=MEASURED, digest=None):
-    """The measured offset sigmas in V by group and input; a missing, garbled or stale file fails."""
+def read_figures(path, what, command, digest=None):
+    """A measured-figures file of the drawn netlist; a missing, garbled or stale one fails."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"no measured offset figures at {path}: run {MEASURE_COMMAND}")
+        raise SizingError(f"no {what} at {path}: run {command}")
     try:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"cannot read {path}: {error}") from None
+    expected = netlist_hash() if digest is None else digest
+    if data.get("netlist_sha256") != expected:
+        raise SizingError(f"{path.name} holds figures of another netlist than the drawn buffer's: run {command}")
+    return data
+
+
+def read_measured(path=MEASURED, digest=None):
+    """The measured offset sigmas in V by group and input; a missing, garbled or stale file fails."""
+    path = Path(path)
+    data = read_figures(path, "measured offset figures", MEASURE_COMMAND, digest)
     where = f"{path.name}"
     if data.get("corner") != BENCH_CORNER:
         raise SizingError(f"{where}: corner is {data.get('corner')!r}, not {BENCH_CORNER}")
@@ -204,10 +214,6 @@ def read_measured(path=MEASURED, digest=None):
             raise SizingError(f"{where}: '{key}' must be a whole number of at least 2, not {data.get(key)!r}")
     if data["first"] > data["samples"]:
         raise SizingError(f"{where}: the first {data['first']} samples are more than all {data['samples']}")
-    expected = netlist_hash() if digest is None else digest
-    if data.get("netlist_sha256") != expected:
-        raise SizingError(f"{where} holds figures of another netlist than the drawn buffer's: run "
-                          f"{MEASURE_COMMAND}")
     figures = {"samples": data["samples"], "first": data["first"], "sigma": {}, "first_sigma": {}}
     entries = data.get("figure")
     if not isinstance(entries, list):
@@ -279,16 +285,7 @@ def take_bench(values=SIGNOFF_VALUES, path=BENCHES, out=print):
 def read_bench(path=BENCHES, digest=None):
     """Each binding row's worst bench figure in its unit and its corner; a missing, garbled or stale file fails."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no bench figures at {path}: run {TAKE_COMMAND}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"cannot read {path}: {error}") from None
-    expected = netlist_hash() if digest is None else digest
-    if data.get("netlist_sha256") != expected:
-        raise SizingError(f"{path.name} holds figures of another netlist than the drawn buffer's: run "
-                          f"{TAKE_COMMAND}")
+    data = read_figures(path, "bench figures", TAKE_COMMAND, digest)
     found = {}
     for entry in data.get("row", []) if isinstance(data.get("row"), list) else []:
         name, value, where = entry.get("name"), entry.get("value"), entry.get("where")
