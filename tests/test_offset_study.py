@@ -191,3 +191,13 @@ def test_measure_runs_each_seed_at_each_level(runs):
     assert found[low][0] == vos(runs, "pair_seed_1", cell, seed=1, params={"vcm": low})
     assert found[high][1] == vos(runs, "pair_seed_2", cell, seed=2, params={"vcm": high})
     assert abs(found[high][0] - found[high][1]) > 0.1
+
+
+def test_run_keeps_ngspice_to_one_thread(runs):
+    # ngspice takes two threads whatever OMP_NUM_THREADS says, unless num_threads is set
+    folder = runs / "one_thread"
+    spice.run(BENCH, [CELL], folder, res="typ", cap="typ", params={"vcm": 0.2})
+    lines = [line.strip() for line in (folder / ".spiceinit").read_text().splitlines()]
+    print(f"{folder / '.spiceinit'} ends with {lines[-1]!r}")
+    assert "set num_threads=1" in lines
+

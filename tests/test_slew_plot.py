@@ -147,14 +147,13 @@ def test_reader_checks_the_span(tmp_path, times, passes):
 
 # Deck
 
-def test_deck_writes_the_nodes_before_endc_on_one_thread():
+def test_deck_writes_the_nodes_before_endc():
     text = slew_plot.deck(slew_plot.BENCH.read_text())
     lines = [line.strip() for line in text.splitlines()]
     wrdata = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
     print(lines[wrdata])
     assert lines[wrdata].split()[1:] == [slew_plot.DATA] + list(slew_plot.COLUMNS[1:])
     assert lines[wrdata + 1] == ".endc"
-    assert lines[lines.index(".control") + 1] == "set num_threads=1"
     assert lines.index("set wr_singlescale") < wrdata and lines.index("set wr_vecnames") < wrdata
 
 

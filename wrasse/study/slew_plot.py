@@ -58,19 +58,15 @@ class PlotError(RuntimeError):
 
 
 def deck(text):
-    """The slew bench on one thread, with a wrdata of the plotted nodes before its .endc."""
+    """The slew bench with a wrdata of the plotted nodes before its .endc."""
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(starts) != 1 or len(ends) != 1 or starts[0] > ends[0]:
         raise PlotError(f"the slew bench has {len(starts)} .control and {len(ends)} .endc lines, not one of each")
-    # This ngspice runs the deck on two threads whatever OMP_NUM_THREADS says.
-    # Its num_threads, set before the tran, holds it to one.
-    threads = ["set num_threads=1"]
     # Write one time column and a header of names
     added = ["set wr_singlescale", "set wr_vecnames", f"wrdata {DATA} " + " ".join(COLUMNS[1:])]
-    return "\n".join(lines[:starts[0] + 1] + threads + lines[starts[0] + 1:ends[0]] + added
-                     + lines[ends[0]:]) + "\n"
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
 def read_waves(path, stop=STOP):
