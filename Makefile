@@ -60,10 +60,9 @@ build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) wrasse/study/offset.py 
 cells: .venv/installed
 	$(PYTHON) -m wrasse.netlist cells
 
-# The buffer's feedforward capacitor, branch currents at ff and output noise
+# The buffer's branch currents at ff, offset split, slew plot and feedforward capacitor
 studies: .venv/installed
 	$(PYTHON) -m wrasse.study.branches build/study/branches
-	$(PYTHON) -m wrasse.study.noise build/study/noise
 	$(PYTHON) -m wrasse.study.offset build/study/offset
 	$(PYTHON) -m wrasse.study.slew_plot build/study/slew_plot doc/buffer_slew.svg
 	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward

@@ -13,7 +13,7 @@ from wrasse import spice
 from wrasse.netlist import buffer
 
 from cases import buffer_standins as standins
-from cases.buffer_standins import CommonLoop, Line, Loop, Shift, Slew
+from cases.buffer_standins import CommonLoop, Line, Loop, Settle, Shift, Slew, Swing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "buffer"
@@ -35,6 +35,18 @@ SLEW_POINTS = (0.3, 0.9)
 SLEW_BAND = 0.01
 # Offset deck's own input level
 OFFSET_LEVEL = 0.6
+# Settling deck's edges, hold ends, ramp and band
+SETTLE_EDGES = (2e-6, 5e-6)
+SETTLE_HOLD = 2.99e-6
+SETTLE_EARLY = 2.49e-6
+SETTLE_RAMP = 1e-9
+SETTLE_BAND = 2 ** -11
+# Levels of the supply and noise decks, the swing deck's band
+PSRR_LEVELS = [0.2, 0.6, 1.0]
+NOISE_LEVELS = [0.05, 0.6, 1.15]
+SWING_BAND = 0.001
+BOLTZMANN = 1.380649e-23
+ROOM = 300.15
 
 # Stand-in cases
 OPENLOOP = {
@@ -59,6 +71,25 @@ OFFSET = {
     "series_inn": ("inn", -1),
 }
 OFFSET_SHIFT = 0.005
+SETTLE = {
+    "rise_slower": Settle(rise_gm=5.5e-12 / 40e-9, fall_gm=5.5e-12 / 25e-9),
+    "fall_slower": Settle(rise_gm=5.5e-12 / 30e-9, fall_gm=5.5e-12 / 45e-9),
+}
+CMRR = {
+    "least_low": (Line(12000.0, -1000.0), Line(1.0, -0.8)),
+    "least_high": (Line(10000.0, 2000.0), Line(-0.1, -0.6)),
+}
+INBIAS = {
+    "largest_negative_low": Line(-1.5e-6, 2e-6),
+    "largest_positive_high": Line(-0.5e-6, 1.9e-6),
+}
+SWING = {
+    "smooth": Swing(),
+    "bump_low_inside": Swing(bump=0.00095, bump_at=0.3),
+    "bump_low_outside": Swing(bump=0.00105, bump_at=0.3),
+    "bump_high_outside": Swing(bump=-0.00105, bump_at=0.9),
+    "flat": Swing(low=0.0, high=0.0, offset=0.0005),
+}
 
 
 @pytest.fixture(scope="module")
@@ -353,6 +384,192 @@ def test_offset_follows_the_level_parameter(runs):
     assert found == pytest.approx(hands, abs=0.05)
 
 
+# Settling
+def ramp_error(tau):
+    """Error of one pole at the end of the deck's 1 V, 1 ns input ramp."""
+    return 1.0 * tau / SETTLE_RAMP * (1 - math.exp(-SETTLE_RAMP / tau))
+
+
+def after_ramp(tau, time):
+    """Error of one pole at a time after its input edge began, once the ramp is over."""
+    return ramp_error(tau) * math.exp(-(time - SETTLE_RAMP) / tau)
+
+
+def settle_time(tau):
+    """Time in ns after the edge at which the output last leaves the band around its value at the end of the hold."""
+    held = after_ramp(tau, SETTLE_HOLD)
+    return (SETTLE_RAMP + tau * math.log(ramp_error(tau) / (SETTLE_BAND + held))) * 1e9
+
+
+def late_movement(tau):
+    """How far the output moves over the last 500 ns of a hold."""
+    return after_ramp(tau, SETTLE_EARLY) - after_ramp(tau, SETTLE_HOLD)
+
+
+def time_constants(values):
+    capacitance = LOAD + values.own
+    return capacitance / values.rise_gm, capacitance / values.fall_gm
+
+
+@pytest.mark.parametrize("case", list(SETTLE))
+def test_settling_takes_the_slower_edge(runs, case):
+    values = SETTLE[case]
+    found = simulate("settle", runs, f"settle_{case}", standins.settle(values))
+    rise_tau, fall_tau = time_constants(values)
+    rise, fall = settle_time(rise_tau), settle_time(fall_tau)
+    print(f"hand: rise {rise:.2f} ns (tau {rise_tau * 1e9:.1f} ns), fall {fall:.2f} ns (tau {fall_tau * 1e9:.1f} ns); "
+          f"deck: settle_rise_ns {found['settle_rise_ns']}, settle_fall_ns {found['settle_fall_ns']}, "
+          f"t_settle_ns {found['t_settle_ns']}")
+    # Keep the slower edge on opposite sides in the two cases, apart by more than the tolerance
+    assert (rise > fall) == (case == "rise_slower")
+    assert abs(rise - fall) > 50
+    # Settle to 2^-11 in about 7.6 time constants, not 3.8 or 15
+    assert rise == pytest.approx(rise_tau * 1e9 * math.log(2 ** 11), rel=0.01)
+    assert found["settle_rise_ns"] == pytest.approx([rise], rel=0.005)
+    assert found["settle_fall_ns"] == pytest.approx([fall], rel=0.005)
+    assert found["t_settle_ns"] == pytest.approx([max(rise, fall)], rel=0.005)
+
+
+def slow_time_constant(share):
+    """The time constant whose output moves by share of a quarter band over the last 500 ns of a hold."""
+    return brentq(lambda tau: late_movement(tau) - share * SETTLE_BAND / 4, 100e-9, 1e-6)
+
+
+def slow_settle(share, edge):
+    """A stand-in whose edge settles with slow_time_constant(share) and whose other edge takes 20 ns."""
+    slow = (LOAD + 0.5e-12) / slow_time_constant(share)
+    fast = (LOAD + 0.5e-12) / 20e-9
+    return Settle(rise_gm=slow, fall_gm=fast) if edge == "rise" else Settle(rise_gm=fast, fall_gm=slow)
+
+
+def test_settling_just_inside_the_hold_measures(runs):
+    values = slow_settle(0.8, "rise")
+    rise_tau, _ = time_constants(values)
+    rise = settle_time(rise_tau)
+    print(f"hand: tau {rise_tau * 1e9:.1f} ns, the output moves by {late_movement(rise_tau) * 1e6:.1f} uV "
+          f"over the last 500 ns, rise {rise:.1f} ns")
+    found = simulate("settle", runs, "settle_just_inside", standins.settle(values))
+    print(f"deck: settle_rise_ns {found['settle_rise_ns']}, t_settle_ns {found['t_settle_ns']}")
+    assert found["t_settle_ns"] == pytest.approx([rise], rel=0.005)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_settling_still_moving_at_end_of_hold_voids_the_run(runs, edge):
+    values = slow_settle(1.25, edge)
+    tau = time_constants(values)[0 if edge == "rise" else 1]
+    print(f"hand: {edge} tau {tau * 1e9:.1f} ns, the output moves by {late_movement(tau) * 1e6:.1f} uV "
+          f"over the last 500 ns, against {SETTLE_BAND / 4 * 1e6:.1f} uV")
+    with pytest.raises(spice.SimulationError):
+        simulate("settle", runs, f"settle_moving_{edge}", standins.settle(values))
+    log = (runs / f"settle_moving_{edge}" / "bench.out").read_text()
+    message = {"rise": "before the falling edge", "fall": "of the run"}[edge]
+    print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("settle:")))
+    assert message in log
+
+
+# Common-mode rejection
+@pytest.mark.parametrize("case", list(CMRR))
+def test_cmrr_is_the_least(runs, case):
+    differential, common = CMRR[case]
+    found = simulate("cmrr", runs, f"cmrr_{case}", standins.cmrr(differential, common))
+    # Drive inp alone for the differential gain, so it carries half the common-mode gain too
+    rejections = [20 * math.log10(abs(differential.at(level) + common.at(level) / 2) / abs(common.at(level)))
+                  for level in GRID]
+    print(f"hand: rejection {rejections[0]:.3f} to {rejections[-1]:.3f} dB, least {min(rejections):.3f} dB; "
+          f"deck: cmrr_min_db {found['cmrr_min_db']}")
+    assert rejections.index(min(rejections)) == {"least_low": 0, "least_high": 11}[case]
+    assert max(rejections) - min(rejections) > 6
+    assert found["cmrr_min_db"] == pytest.approx([min(rejections)], abs=0.01)
+
+
+# Supply rejection
+def test_psrr_at_each_level(runs):
+    for name, coupling in {"rising": Line(0.01, 0.02), "sign_change": Line(-0.003, 0.01)}.items():
+        found = simulate("psrr", runs, f"psrr_{name}", standins.psrr(coupling))
+        rejections = [-20 * math.log10(abs(coupling.at(level))) for level in PSRR_LEVELS]
+        print(f"hand: {name} " + ", ".join(f"{value:.3f}" for value in rejections)
+              + f" dB; deck: psrr_dc_db {found['psrr_dc_db']}")
+        # Keep every level apart from the others, so that a swapped order shows
+        assert min(abs(first - second) for first, second in zip(rejections, rejections[1:])) > 2
+        assert found["psrr_dc_db"] == pytest.approx(rejections, abs=0.01)
+
+
+# Swing
+def crossing_output(values, low, high):
+    """The output where the tracking error leaves the 1 mV band around mid-scale, between low and high."""
+    middle = values.error(0.6)
+    level = brentq(lambda level: abs(values.error(level) - middle) - SWING_BAND, low, high, xtol=1e-9)
+    return level + values.error(level)
+
+
+def swing_figures(values):
+    """vol_mv and voh_headroom_mv of the stand-in, found from the band's crossings nearest mid-scale."""
+    middle = values.error(0.6)
+    below = [level / 1000 for level in range(0, 600)]
+    above = [level / 1000 for level in range(601, 1201)]
+    # Bracket the crossings nearest mid-scale from the first level outside the band on each side
+    outside_below = [level for level in below if abs(values.error(level) - middle) > SWING_BAND]
+    outside_above = [level for level in above if abs(values.error(level) - middle) > SWING_BAND]
+    lowest = crossing_output(values, max(outside_below), 0.6) if outside_below else values.error(0.0)
+    highest = crossing_output(values, 0.6, min(outside_above)) if outside_above else 1.2 + values.error(1.2)
+    return lowest * 1e3, (1.2 - highest) * 1e3
+
+
+@pytest.mark.parametrize("case", list(SWING))
+def test_swing_ends_where_the_tracking_leaves_the_band(runs, case):
+    values = SWING[case]
+    found = simulate("swing", runs, f"swing_{case}", standins.swing(values))
+    low, headroom = swing_figures(values)
+    print(f"hand: vol {low:.3f} mV, headroom {headroom:.3f} mV; deck: vol_mv {found['vol_mv']}, "
+          f"voh_headroom_mv {found['voh_headroom_mv']}")
+    expected = {
+        "smooth": (60, 60),
+        "bump_low_inside": (60, 60),
+        "bump_low_outside": (300, 60),
+        "bump_high_outside": (60, 300),
+        "flat": (0.5, -0.5),
+    }[case]
+    # Stop at the first departure from mid-scale, not the last, and only past 1 mV
+    assert low == pytest.approx(expected[0], abs=25)
+    assert headroom == pytest.approx(expected[1], abs=25)
+    # Allow one 1 mV step near a bump's flat top, where the deck's interpolation is coarse
+    tolerance = 1.0 if values.bump else 0.05
+    assert found["vol_mv"] == pytest.approx([low], abs=tolerance)
+    assert found["voh_headroom_mv"] == pytest.approx([headroom], abs=tolerance)
+
+
+# Input current
+@pytest.mark.parametrize("case", list(INBIAS))
+def test_input_current_is_the_largest_magnitude(runs, case):
+    current = INBIAS[case]
+    found = simulate("inbias", runs, f"inbias_{case}", standins.inbias(current))
+    currents = [current.at(level) * 1e9 for level in GRID]
+    largest = max(currents, key=abs)
+    print(f"hand: {currents[0]:.1f} to {currents[-1]:.1f} nA, largest magnitude {largest:.1f} nA; "
+          f"deck: iin_max_na {found['iin_max_na']}")
+    assert (currents.index(largest), largest < 0) == {"largest_negative_low": (0, True),
+                                                       "largest_positive_high": (11, False)}[case]
+    assert found["iin_max_na"] == pytest.approx([abs(largest)], abs=0.01)
+
+
+# Noise
+def rc_noise_uv(resistance, capacitance):
+    """4kTR through the RC's pole, integrated from 1 kHz to 100 MHz, in uV rms."""
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    power = 4 * BOLTZMANN * ROOM * resistance * pole * (math.atan(100e6 / pole) - math.atan(1e3 / pole))
+    return math.sqrt(power) * 1e6
+
+
+def test_noise_at_each_input(runs):
+    resistance, capacitance, gain = 110e3, 1e-12, Line(1.0, 1.0)
+    found = simulate("noise", runs, "noise_rc", standins.noise(resistance, capacitance, gain))
+    hands = [abs(gain.at(level)) * rc_noise_uv(resistance, capacitance) for level in NOISE_LEVELS]
+    print("hand: " + ", ".join(f"{value:.2f}" for value in hands) + f" uV; deck: out_rms_uv {found['out_rms_uv']}")
+    # Keep the levels apart, so that a swapped order shows
+    assert min(abs(first - second) for first, second in zip(hands, hands[1:])) > 20
+    assert found["out_rms_uv"] == pytest.approx(hands, rel=0.01)
+
+
 # Failed measures
 def test_openloop_without_unity_crossing_fails(runs):
     # Put the pole far above the sweep's 1 GHz
@@ -407,6 +624,12 @@ STANDINS = {
     "startup": lambda: [standins.startup()],
     "slew": lambda: [standins.slew(SLEW["rise_faster"])],
     "offset": lambda: [standins.offset()],
+    "settle": lambda: [standins.settle(SETTLE["rise_slower"])],
+    "cmrr": lambda: [standins.cmrr(*CMRR["least_low"])],
+    "psrr": lambda: [standins.psrr(Line(0.01, 0.02))],
+    "swing": lambda: [standins.swing(SWING["smooth"])],
+    "inbias": lambda: [standins.inbias(INBIAS["largest_negative_low"])],
+    "noise": lambda: [standins.noise(110e3, 1e-12, Line(1.0, 1.0))],
 }
 
 

@@ -1,5 +1,6 @@
 """Stand-ins of the buffer for its benches"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -267,4 +268,108 @@ def offset(shift=Line(0.005, 0.0), side="inp", gain=1e6):
         "Rbias ibias vss 100k",
         f"Bshift shifted {side} V={shift.spice('v(inp)')}",
         f"Eout out vss {pins} {gain:.12g}",
+    ])
+
+
+# Settling
+@dataclass(frozen=True)
+class Settle:
+    """One pole whose time constant depends on the edge.
+
+    A transconductor drives out with rise_gm (inp - inn) while the error is
+    positive and fall_gm (inp - inn) while it is negative, into its own
+    capacitance and the bench's load. The output tracks the input exactly
+    at DC.
+    """
+    rise_gm: float
+    fall_gm: float
+    own: float = 0.5e-12
+
+
+def settle(values):
+    error = "(v(inp)-v(inn))"
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Bdrive vss out I={values.rise_gm:.12g}*max({error},0)+{values.fall_gm:.12g}*min({error},0)",
+        f"Cown out vss {values.own:.12g}",
+    ])
+
+
+# Common-mode rejection
+def cmrr(differential, common, offset=0.25):
+    """out = offset + differential (inp - inn) + common (inp + inn) / 2, both gains Lines in vcm."""
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Bmean mean vss V=(v(inp)+v(inn))/2",
+        f"Edifference difference vss inp inn {{{differential.spice()}}}",
+        f"Ecommon summed difference mean vss {{{common.spice()}}}",
+        f"Voffset out summed {offset:g}",
+    ])
+
+
+# Supply rejection
+def psrr(coupling):
+    """A follower whose output takes coupling times the supply, coupling a Line in vcm."""
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Efollow follow vss inp vss 1",
+        f"Esupply out follow vdd vss {{{coupling.spice()}}}",
+    ])
+
+
+# Swing
+@dataclass(frozen=True)
+class Swing:
+    """A follower whose tracking error is offset + low exp(-in / low_scale) - high exp((in - 1.2) / high_scale),
+    plus a Gaussian bump of bump volts at bump_at with a 10 mV width."""
+    low: float = 0.02
+    low_scale: float = 0.02
+    high: float = 0.0546
+    high_scale: float = 0.015
+    offset: float = -0.0005
+    bump: float = 0.0
+    bump_at: float = 0.3
+
+    def error(self, level):
+        return (self.offset + self.low * math.exp(-level / self.low_scale)
+                - self.high * math.exp((level - 1.2) / self.high_scale)
+                + self.bump * math.exp(-((level - self.bump_at) / 0.01) ** 2))
+
+    def spice(self, value):
+        return (f"{self.offset:.12g}+{self.low:.12g}*exp(-{value}/{self.low_scale:.12g})"
+                f"-{self.high:.12g}*exp(({value}-1.2)/{self.high_scale:.12g})"
+                f"+{self.bump:.12g}*exp(-pow(({value}-{self.bump_at:.12g})/0.01,2))")
+
+
+def swing(values):
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Bout out vss V=v(inp)+{values.spice('v(inp)')}",
+    ])
+
+
+# Input current
+def inbias(current):
+    """A follower that draws current(v(inp)) from inp to vss, a Line or any expression of v(inp)."""
+    expression = current.spice("v(inp)") if isinstance(current, Line) else current
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Eout out vss inp vss 1",
+        f"Binput inp vss I={expression}",
+    ])
+
+
+# Noise
+def noise(resistance, capacitance, gain):
+    """A follower plus gain times the noise of resistance across capacitance, gain a Line in vcm.
+
+    The E sources are noiseless, so the output noise is |gain| times the
+    resistor's 4kTR through the RC's pole.
+    """
+    return subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        f"Rnoise noisy vss {resistance:.12g}",
+        f"Cnoise noisy vss {capacitance:.12g}",
+        "Efollow follow vss inp vss 1",
+        f"Enoise out follow noisy vss {{{gain.spice()}}}",
     ])

@@ -1,5 +1,6 @@
 Buffer output noise in unity gain
-* Output noise from 1 kHz to 100 MHz at inputs of 0.05, 0.6 and 1.15 V.
+* Output noise from 1 kHz to 100 MHz at inputs of 0.05, 0.6 and 1.15 V, so
+* that both adapter modes and the largest shift current are covered.
 * ngspice's onoise_total is already the rms value in V.
 
 .param vcm=0.6
