@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
 
-.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules studies test signoff clean
+.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules studies proof test signoff clean
 
 all: setup layouts netlists sizing
 
@@ -66,6 +66,11 @@ studies: .venv/installed
 	$(PYTHON) -m wrasse.study.offset build/study/offset
 	$(PYTHON) -m wrasse.study.slew_plot build/study/slew_plot doc/buffer_slew.svg
 	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
+
+# The UGB from gm1 / (2 pi Cc) against .ac, written to doc/buffer_ugb_proof.md;
+# it exits 1 while a point misses, as signoff/pending lists
+proof: .venv/installed
+	$(PYTHON) -m wrasse.proof.ugb
 
 # Tests; pytest's exit 5 (nothing collected) fails too
 test: setup sizing

@@ -1,0 +1,17 @@
+Partial UGB deck
+* Prints every figure of the proof's deck but ugb_hz, so the proof must fail
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+echo "gm_input = 8.5e-05"
+echo "gm_output_p = 1.4e-04"
+echo "gm_output_n = 1.4e-04"
+echo "load_f = 5e-12"
+echo "adapter_ratio = 0.45"
+echo "gate_ratio = 1.8"
+echo "miller_f = 1.5e-12"
+echo "plate_p_f = 7e-13"
+echo "plate_n_f = 7e-13"
+.endc
+.end

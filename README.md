@@ -48,18 +48,18 @@ The primitives and their benches are described in `doc/primitives.md`, the route
 
 ## Buffer
 
-`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs five studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the output noise, the offset split by part, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists.
+`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs four studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the offset split by part, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists. `make proof` holds the UGB predicted from gm1 / (2 pi Cc) against the `.ac` of the netlist at every corner and writes the generated `doc/buffer_ugb_proof.md`. It too exits with an error while a point misses, and `tests/test_ugb_proof.py` fails when the committed report differs from a fresh run.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `sizing/`, `study/`, `spice.py` |
+| `wrasse/` | the package: `pdk.py`, `primitives/`, `route/`, `netlist/`, `check/`, `sizing/`, `study/`, `proof/`, `spice.py` |
 | `layout/primitives.py` | draws every primitive, run as `klayout -zz -r layout/primitives.py` |
 | `layout/route_demo.py` | routes `route_demo`, run as `klayout -zz -r layout/route_demo.py` |
 | `cells/` | generated schematics (`make cells` rewrites them) |
 | `benches/primitives/` | ngspice benches that `signoff` runs on the extracted cells |
-| `benches/buffer/` | the buffer's benches, and in `study/` the decks of its studies |
+| `benches/buffer/` | the buffer's benches, in `study/` the decks of its studies and in `proof/` that of the UGB proof |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
-| `doc/` | the primitives', the router's and the buffer's description, the generated sizing report and the design-review table |
+| `doc/` | the primitives', the router's and the buffer's description, the generated sizing report and UGB proof, and the design-review table |
