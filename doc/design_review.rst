@@ -23,7 +23,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - A 500 kOhm rppd bar into 60 fF has its -3 dB point at 1.65 MHz. With the pair's gate on that node the phase margin falls to 10 to 20 deg.
      - R is sized from the pole, at 4 times the highest UGB or more (about 50 to 60 kOhm). The shift current grows to about 15 uA a side, so the output stage is class AB.
-     - The sizing's ``adapter_pole`` rule. ``tests/test_devices.py::test_pole_matches_ac`` holds the pole formula within 10% of an ngspice ``.ac`` run of a 1 x 210 um bar into its node, and ``tests/test_sizing.py::test_adapter_pole_of_chosen_bar`` does the same for the chosen bar. The sizing now models the bar with its feedforward capacitor as a pole-zero pair (``doc/sizing.md``, Model). In the ``signoff run signoff/buffer.toml`` of this release the schematic meets ``ugb`` (least 5.36 MHz, tt_hot) and ``phase_margin`` (least 57.8 deg, ff_hot) at all seven corners with 110 kOhm bars and a 0.30 pF feedforward capacitor across each (``doc/buffer.md``, Results). The feedforward capacitor replaces the pole rule, see T1.
+     - The sizing's ``adapter_pole`` rule. ``tests/test_devices.py::test_pole_matches_ac`` holds the pole formula within 10% of an ngspice ``.ac`` run of a 1 x 210 um bar into its node, and ``tests/test_sizing.py::test_adapter_pole_of_chosen_bar`` does the same for the chosen bar. The sizing now models the bar with its feedforward capacitor as a pole-zero pair (``doc/sizing.md``, Model). In the ``signoff run signoff/buffer.toml`` of this release the schematic meets ``ugb`` (least 5.36 MHz, tt_hot) and ``phase_margin`` (least 57.8 deg, ff_hot) at all seven corners with 110 kOhm bars and a 0.30 pF feedforward capacitor across each (``doc/buffer.md``, Results). The feedforward capacitor replaces the pole rule, see T1. The UGB proof of ``make proof`` applies the adapter's attenuation at the crossing, 0.42 to 0.50, but misses 25% at 19 of 21 points, because the nulling zero that it leaves out lies below the crossing (``doc/buffer.md``, UGB prediction).
    * - 2
      - The offset budget dropped a factor of sqrt(2).
      - serious
@@ -35,7 +35,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - At 1.15 V the input node's PMOS source has 50 mV across it and loses 20 to 80% of its current, which flows out of the input.
      - Replica-servoed input-node devices where headroom allows, an ``inbias`` bench and a stretch row.
-     - Not built yet. The ``inbias`` and ``frontend`` benches come with the buffer and the front end.
+     - The case holds. The ``inbias`` bench of the ``signoff run signoff/buffer.toml`` of this release gives 1.77 to 3.38 uA against the 250 nA stretch row, worst at ff_hot and 1.15 V (``doc/buffer.md``, Input current). ``tests/test_buffer_benches.py`` holds the bench against a known current source on ``inp``, with its largest magnitude at either end and of either sign. The replica servos are not drawn yet. Row ``miss:input_current`` in ``signoff/pending``. The ``frontend`` bench comes with the front end.
    * - 4
      - The class-A rising slew had about 1% of margin.
      - serious
@@ -47,7 +47,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - A full-scale step needs the sink gates to move at about 1.5 V/us, which a 2 uA error-amplifier output cannot do. The rising slew stalls at about 2 V/us at ss_cold.
      - A class-AB or follower output on the error amplifier, 10 uA peak or more.
-     - The buffer's error amplifier drives the sinks' gates through a follower, and review T2 takes the case further. The sizing's ``adapter_settling`` rule estimates each common-mode jump, ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests it at its limit, and the ``adapter`` bench measures it (T2). The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release shows the case at ss_cold: ``python3 -m wrasse.study.slew_plot`` draws ``vip`` and ``vin`` moving by +643 and +239 mV on the rising edge and by -445 and -313 mV on the falling edge, well outside the pair's window, and the slew is 5.43 and 7.14 V/us (``doc/buffer.md``, Slew). The follower's pull-up and pull-down are not fast enough yet, so the case holds. The ``settle`` bench comes in a later issue.
+     - The buffer's error amplifier drives the sinks' gates through a follower, and review T2 takes the case further. The sizing's ``adapter_settling`` rule estimates each common-mode jump, ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests it at its limit, and the ``adapter`` bench measures it (T2). The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release shows the case at ss_cold: ``python3 -m wrasse.study.slew_plot`` draws ``vip`` and ``vin`` moving by +643 and +239 mV on the rising edge and by -445 and -313 mV on the falling edge, well outside the pair's window, and the slew is 5.43 and 7.14 V/us (``doc/buffer.md``, Slew). The follower's pull-up and pull-down are not fast enough yet, so the case holds. The ``settle`` bench of the same run takes 451 to 648 ns to settle a 1 V step to 2^-11, against the 500 ns stretch row, for the same reason (``doc/buffer.md``, Settling). Row ``miss:settling``.
    * - 6
      - The shift sinks leave saturation at 125 C.
      - serious
@@ -71,7 +71,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - minor
      - kT/C on each shifted node gives about 200 uV at the output, over the 155 uV stretch row.
      - A noise line in the sizing budget. The stretch row is measured and, if unmet, recorded with this analysis.
-     - The sizing's ``noise`` rule, tested against hand sums in ``tests/test_sizing.py``. For the drawn buffer it predicts 257 to 299 uV over the corners, so the stretch row stands unmet (``doc/sizing.md``). ``python3 -m wrasse.study.noise`` gives 348, 525 and 222 uV at 0.05, 0.6 and 1.15 V on the schematic at tt (``doc/buffer.md``, Cost of the shift resistance). The ``noise`` bench comes with the buffer. See also case 2 of the second review.
+     - The sizing's ``noise`` rule, tested against hand sums in ``tests/test_sizing.py``. For the drawn buffer it predicts 207 to 246 uV over the corners (``doc/sizing.md``). The ``noise`` bench of the ``signoff run signoff/buffer.toml`` of this release gives 202 to 502 uV, and every value misses the stretch row, which stands unmet with this analysis and that of R4 (``doc/buffer.md``, Noise). ``tests/test_buffer_benches.py`` holds the bench against a resistor's 4kTR through a known pole. At 0.6 V the bench gives about twice the model, row ``miss:sizing_noise``. See also case 2 of the second review.
    * - 10
      - Two planted faults could not fail as written.
      - minor
@@ -88,7 +88,7 @@ The eleven findings of the review of the architecture, made before any design wo
 Second review
 -------------
 
-Two cases found by reading the plan and the specification, without simulation. The benches that they concern are not built, so no simulation has shown them yet. The sizing's noise rule now counts the shift sinks of case S2, and its prediction confirms the size of that case. The rule of each case is written into the part's description below, and the case stands in ``signoff/pending`` as a ``miss:`` row.
+Two cases found by reading the plan and the specification, without simulation. The ``noise`` bench of case S2 is built and shows the case. The front end of case S1 is not built yet. The sizing's noise rule now counts the shift sinks of case S2. The rule of each case is written into the part's description below, and the case stands in ``signoff/pending`` as a ``miss:`` row.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Two cases found by reading the plan and the specification, without simulation. T
      - serious
      - At 1.15 V a sink carries 14.5 uA with a vdsat of 0.25 V, so gm is 116 uS. Two sinks through 55 kOhm give 2 x 4kT x 2/3 x gm x R^2 = 7.8e-15 V^2/Hz, about 275 uV over 9.7 MHz, against 133 uV from the resistors. The total of about 305 uV is twice the 155 uV row. The ``noise`` bench runs only at 0.6 V, where the shift current is 4.5 uA.
      - The sizing noise rule counts the sinks' noise. The ``noise`` bench prints ``out_rms_uv`` at 0.05, 0.6 and 1.15 V, each judged against the row, and the front end's SNDR budget takes the worst of the three.
-     - The case holds. An ngspice ``.noise`` of one chosen branch (55 kOhm bar and sink) at 1.15 V and tt gives 5.2e-15 V^2/Hz at 1 MHz, where the bar alone gives 0.91e-15 (``tests/test_sizing.py::test_branch_noise_against_ngspice``). The sizing's ``noise`` rule counts the sinks, tested by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
+     - The case holds. An ngspice ``.noise`` of one chosen branch (55 kOhm bar and sink) at 1.15 V and tt gives 5.2e-15 V^2/Hz at 1 MHz, where the bar alone gives 0.91e-15 (``tests/test_sizing.py::test_branch_noise_against_ngspice``). The sizing's ``noise`` rule counts the sinks, tested by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The ``noise`` bench now prints ``out_rms_uv`` at 0.05, 0.6 and 1.15 V, each judged, and every value misses 155 uV, 202 to 224 uV at 1.15 V and 433 to 502 uV at 0.6 V (``doc/buffer.md``, Noise). The front end's SNDR budget is not built yet. Row ``miss:noise_shift_sinks`` in ``signoff/pending``.
 
 Review of the added rules
 -------------------------
@@ -151,13 +151,13 @@ The rules that the second review's cases add to the plan were read by one fresh 
      - serious
      - With gm/ID of about 8 and R = 55 kOhm at 1.15 V and 27 C, the sinks give about 247 uV and the resistors 120 uV, 274 uV in all (316 uV at 125 C). Since gm x R^2 = (gm/ID) x V_shift x R, meeting 155 uV needs R of 17.5 kOhm or less and 2 x 46 uA of shift current, against the 80 uA ``supply_current`` row.
      - None in the plan. ``noise`` is a stretch row, so it is measured and printed. The sizing (issue 5) records this analysis as the first attempt on the row, and the front end's SNDR budget carries about 274 to 316 uV.
-     - For the drawn buffer with 110 kOhm bars the sizing predicts 257 to 299 uV over the corners (``doc/sizing.md``), and the noise study 222 to 525 uV at tt, highest at 0.6 V where both adapter paths conduct (``doc/buffer.md``). The bench is not built yet. Row ``miss:noise_shift_sinks``.
+     - For the drawn buffer with 110 kOhm bars the sizing predicts 207 to 246 uV over the corners (``doc/sizing.md``). The ``noise`` bench gives 202 to 502 uV, highest at 0.6 V where both adapter paths conduct, and the analysis stands beside the unmet row (``doc/buffer.md``, Noise). Rows ``miss:noise`` and ``miss:noise_shift_sinks``.
    * - R5
      - Below Vref the rule counts the wrong devices.
      - serious
      - Below Vref the extra path reverses the shift current, and the PMOS sources' drains sit on ``vip`` and ``vin``. At 0.05 V with 5.5 uA and a PMOS gm/ID of 10 the true figure is about 207 uV, where the rule predicts about 120 uV.
      - The rule counts every device with a drain on ``vip`` or ``vin`` in both adapter modes, standing current included, each adding 4kT x gamma x gm x R^2.
-     - The sizing's ``noise`` rule counts the PMOS sources below Vref, tested at 0.05 V by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The bench is not built yet. Row ``miss:noise_both_modes``.
+     - The sizing's ``noise`` rule counts the PMOS sources below Vref, tested at 0.05 V by ``tests/test_sizing.py::test_noise_rule_counts_every_device_on_the_shifted_nodes``. The ``noise`` bench runs the whole netlist at 0.05 V, below Vref, and gives 212 to 258 uV, against the 120 uV that the case's old rule predicted and near its 207 uV. Row ``miss:noise_both_modes``.
    * - R6
      - The noise formula needs its terms qualified.
      - minor
@@ -185,7 +185,7 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
      - serious
      - With 55 kOhm and 1 pF the pair lies at 2.4 and 2.9 MHz, and a behavioural follower settled a 10 mV step to 2^-11 in 307 ns against 125 ns with no bars.
      - Cf is chosen by the unity-gain small-step settling, at most 1.5 times that of the core with the bars shorted.
-     - ``python3 -m wrasse.study.feedforward`` (``make studies``) on the transistor netlist. At 110 kOhm the settling grows with Cf, from 0.95 to 1.61 times the shorted bars at 0.3 pF to 1.75 to 1.96 times at 1 pF over tt, ss_cold and ff_hot, which shows the case. The chosen 0.30 pF settles within 1.02 times at tt and ss_cold, but 1.62 times at ff_hot, against 1.5, since the wider pair of this release adds to Cn (``doc/buffer.md``, Feedforward capacitor). Row ``miss:feedforward_settling`` in ``signoff/pending``. ``tests/test_studies.py`` holds the study's deck against a one-pole follower.
+     - ``python3 -m wrasse.study.feedforward`` (``make studies``) on the transistor netlist. At 110 kOhm the settling grows with Cf, from 0.95 to 1.61 times the shorted bars at 0.3 pF to 1.75 to 1.96 times at 1 pF over tt, ss_cold and ff_hot, which shows the case. The chosen 0.30 pF settles within 1.02 times at tt and ss_cold, but 1.62 times at ff_hot, against 1.5, since the wider pair of this release adds to Cn (``doc/buffer.md``, Feedforward capacitor). Row ``miss:feedforward_settling`` in ``signoff/pending``. ``tests/test_studies.py`` holds the study's deck against a one-pole follower. The ``settle`` bench of the ``signoff run signoff/buffer.toml`` of this release measures the 1 V step, 451 to 648 ns, beside the study's small step (``doc/buffer.md``, Settling).
    * - T2
      - The common-mode loop cannot settle in 150 ns on a small class-A output.
      - serious

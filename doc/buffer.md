@@ -50,8 +50,14 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | `startup` | unity gain, supply and `ibias` ramped from zero in 10 us, inputs at 0.05, 0.6 and 1.15 V, no initial conditions | `startup_err_mv` once for each input |
 | `slew` | unity gain, 5 pF, the input steps from 0.1 to 1.1 V at 2 us and back at 5 us with 1 ns edges; the run is void unless the output sits within 10 mV of its level before each edge | `sr_rise_vus`, `sr_fall_vus`, 0.3 to 0.9 V |
 | `offset` | unity gain at `{vcm}`, 0.2 and 1.0 V, an operating point for each of signoff's 30 mismatch samples | `vos_mv`, output less input |
+| `settle` | the steps of `slew`; each edge's time runs from the start of its input edge to where the output last leaves 2^-11 of 1 V, 488 uV, around its value at the end of the hold; the run is void if the output still moves by a quarter of that band over the last 500 ns of a hold | `t_settle_ns`, the slower edge |
+| `cmrr` | the setup of `openloop`, at 100 Hz, AC on `inp` alone and then on both inputs, over the grid | `cmrr_min_db` |
+| `psrr` | unity gain, AC on `vdd` at 1 Hz, inputs at 0.2, 0.6 and 1.0 V | `psrr_dc_db` once for each input |
+| `swing` | unity gain, the input swept from 0 to 1.2 V in 1 mV steps; the swing ends on each side where out less in first leaves 1 mV around its value at 0.6 V, interpolated between sweep points | `vol_mv`, `voh_headroom_mv` |
+| `inbias` | unity gain, DC sweep over the grid | `iin_max_na`, the largest magnitude of the current into `inp` |
+| `noise` | unity gain at 0.05, 0.6 and 1.15 V, output noise from 1 kHz to 100 MHz | `out_rms_uv` once for each input |
 
-The adapter bench's loop copy repeats the top cell's wiring, and `tests/test_buffer_benches.py` fails when the two differ. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, a current-limited stage of known slope on each edge for `slew`, a 5 mV source in series with either input for `offset`, and runs whose measure fails, which must void the run.
+The adapter bench's loop copy repeats the top cell's wiring, and `tests/test_buffer_benches.py` fails when the two differ. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, a current-limited stage of known slope on each edge for `slew`, a 5 mV source in series with either input for `offset`, a pole whose time constant differs on the two edges for `settle`, known differential and common-mode gains for `cmrr`, a known coupling of the supply for `psrr`, a follower whose tracking error leaves the band at known levels for `swing`, a known current source on `inp` for `inbias`, a resistor's 4kTR through a known pole and gain for `noise`, and runs whose measure fails, which must void the run. Where a deck picks a least or greatest value, or the slower edge, two stand-ins put it at opposite ends.
 
 ## Results
 
@@ -68,11 +74,19 @@ This table is from the `signoff run signoff/buffer.toml` of this release, on the
 | `offset` at 0.2 V (mV) | -6 to 6 | -4.83 to 3.42 | -4.63 to 3.50 | -5.26 to 3.24 | -4.44 to 3.68 | -4.95 to 3.51 | -4.82 to 3.32 | -5.59 to 2.96 |
 | `offset` at 1.0 V (mV) | -6 to 6 | -4.63 to 3.33 | -4.41 to 3.42 | -5.12 to 3.03 | -4.13 to 3.51 | -4.71 to 3.25 | -4.68 to 3.31 | -5.59 to 2.72 |
 | `ugb_variation` (%, stretch) | at most 5 | 1.27 | 1.19 | 1.49 | 1.11 | 1.49 | 1.14 | 1.39 |
+| `cmrr` (dB, stretch) | at least 70 | 82.0 | 84.4 | 75.9 | 89.7 | 81.6 | 80.7 | 71.6 |
+| `psrr` (dB, stretch) | at least 50 | 55.0, 54.9, 55.6 | 57.0, 56.9, 57.4 | 52.6, 52.4, 54.4 | 56.2, 56.0, 56.2 | 51.7, 51.5, 52.7 | 58.3, 58.2, 59.1 | 53.7, 53.7, 57.8 |
+| `swing_low` (mV, stretch) | at most 80 | 16.3 | 6.4 | 48.5 | 5.2 | 36.9 | 10.9 | 57.6 |
+| `swing_high` (mV, stretch) | at most 80 | 17.4 | 10.9 | 39.3 | 9.5 | 32.8 | 14.3 | 51.6 |
+| `input_current` (nA, stretch) | at most 250 | 2348 | 2014 | 2839 | 1766 | 2486 | 2304 | 3382 |
+| `settling` (ns, stretch) | at most 500 | 553 | 484 | 648 | 484 | 587 | 451 | 594 |
+| `noise` (uV, stretch) | at most 155 | 235, 463, 212 | 254, 447, 216 | 215, 483, 205 | 258, 433, 224 | 225, 468, 217 | 253, 465, 218 | 212, 502, 202 |
+| `area` (um2, stretch) | at most 40000 | not measured, no layout | | | | | | |
 | `cm_settling` (ns) | at most 150 | 162, 257, 467, 507 | 126, 210, 410, 435 | void | 145, 232, 422, 432 | 366, 366, 587, 658 | 111, 193, 382, 442 | 221, 289, 553, 627 |
 | `cm_phase_margin` (deg) | at least 60 | 68.5, 67.3, 84.3, 86.2 | 67.4, 66.1, 84.5, 89.1 | void | 69.2, 67.5, 88.5, 93.4 | 73.1, 70.7, 85.7, 88.8 | 65.1, 64.4, 80.7, 84.5 | 123.6, 74.7, 82.7, 82.6 |
 | `startup` (mV) | at most 10 | 0.22, 0.61, 0.95 | 0.25, 0.46, 0.70 | 0.01, 0.96, 1.64 | 0.10, 0.27, 0.45 | 0.13, 0.64, 1.19 | 0.39, 0.66, 0.96 | 0.12, 1.31, 2.29 |
 
-Gain, UGB, phase margin, supply current and offset are met at every corner on the schematic. Start-up finds no second operating point. Both slew rows miss, see Slew. The common-mode loop now meets its margin at the six corners where its run stands, with at least 64.4 deg. Its settling misses 150 ns on every jump but three, and at tt_hot the whole `adapter` run is void, because the common mode still moves by 0.58 mV in the last 1 us of the 0.6 to 0.1 V hold. The jumps down, from 1.1 and from 0.6 V, are the slow ones. Everything unmet stands in `signoff/pending`.
+Gain, UGB, phase margin, supply current and offset are met at every corner on the schematic. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.11 to 1.49%. It is not a limit. Start-up finds no second operating point. Both slew rows miss, see Slew. The common-mode loop now meets its margin at the six corners where its run stands, with at least 64.4 deg. Its settling misses 150 ns on every jump but three, and at tt_hot the whole `adapter` run is void, because the common mode still moves by 0.58 mV in the last 1 us of the 0.6 to 0.1 V hold. The jumps down, from 1.1 and from 0.6 V, are the slow ones. Everything unmet stands in `signoff/pending`.
 
 ### Slew
 
@@ -88,6 +102,62 @@ Gain, UGB, phase margin, supply current and offset are met at every corner on th
 | ss_cold | falling | 7.14 | -445 | -313 |
 
 Both gates leave the pair's window of about 85 to 120 mV above Vref on every edge. The feedforward capacitors pass most of each 1 V step onto `vip` and `vin` at once, and the common-mode loop takes some hundreds of nanoseconds to bring them back. On a rising edge both gates rise by 0.24 to 0.65 V, so the tail node climbs towards `vdd` and the tail loses its current. On a falling edge `vip` falls to about 0 V and the conducting side of the pair runs out of drain voltage above the folding node. The first stage has a limit of its own. While it slews, the smaller of the tail and a folding sink, 9 uA at tt, charges both Miller capacitors, 2 x 0.70 pF, which gives about 6.5 V/us. That is short of 8 V/us before the adapter's loss, and short of the plan's Internal slew rule of 10 V/us. The hot corners are slowest, since the common-mode loop is slowest there.
+
+### Settling
+
+The `settle` bench takes the slower edge of the slew steps to within 2^-11 of 1 V. In the run of the Results table the rising edge is the slower at six corners, and at ff_hot the falling edge takes 594 ns against 590 ns. The row misses 500 ns at tt, tt_hot, ss_hot and ff_hot, and the hot corners are slowest. Slewing through the 1 V takes only about 160 ns at tt. The rest is the recovery after the pair's gates have left its window, while the common-mode loop brings `vip` and `vin` back, so the settling misses for the reason that the slew rows miss (see Slew).
+
+Review T1 judges the small-step settling instead, a 10 mV step at 0.3 V. For comparison, the feedforward study gives 318 ns at tt, 410 ns at ss_cold and 384 ns at ff_hot for that step on the chosen netlist, 0.95, 1.02 and 1.62 times the core with its bars shorted (see Feedforward capacitor).
+
+### Rejection and swing
+
+CMRR is lowest at 0.05 V at tt and the cold corners, and at 1.15 V at the hot corners, where it falls to 71.6 dB at ff_hot. That is still within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.5 dB at ss_hot and 0.6 V. The output comes within 5 to 58 mV of either rail before its tracking error moves by 1 mV, and the hot corners are worst.
+
+### Input current
+
+The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have only about 50 mV across them and fall short of the shift sinks, and the rest flows in from `inp`. At tt the bench's sweep prints -1.33 uA at 0.05 V, where the input-node sinks take less than the up sources push through the bars, and +2.35 uA at 1.15 V. Between 0.35 and 1.05 V the current stays within 260 nA. The row misses by a factor of 7 to 14 at every corner. The plan's Input current section has the remedy, replica servos of the input-node devices, which are not drawn yet.
+
+### Noise
+
+The `noise` bench runs at 0.05 V, where only the up path shifts, at 0.6 V, where both adapter paths conduct, and at 1.15 V, where the shift current is largest (review cases S2 and R5). Every value misses the 155 uV row, as review case R4 expects. The figure at 0.6 V is 1.7 to 2.4 times the others at every corner.
+
+| Input | Least over the corners (uV) | Greatest over the corners (uV) |
+|---|---|---|
+| 0.05 V | 212 at ff_hot | 258 at ss_cold |
+| 0.6 V | 433 at ss_cold | 502 at ff_hot |
+| 1.15 V | 202 at ff_hot | 224 at ss_cold |
+
+The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. Meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The buffer's 110 kOhm bars, chosen to save supply current (see Cost of the shift resistance), make it worse. With 502 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
+
+The sizing model predicts 207 to 246 uV over the corners (`doc/sizing.md`). That is near the bench's 202 to 258 uV at 0.05 and 1.15 V, but at 0.6 V the bench gives about twice the model. An uncommitted copy of `noise.sp` from 100 kHz gave 231, 461 and 207 uV at tt, so flicker noise below 100 kHz is not the cause. The model's miss is listed as `miss:sizing_noise`.
+
+### UGB prediction
+
+The plan's proof holds gm1 / (2 pi Cc) against the `.ac` unity-gain frequency, within 25% once the known shifts of the adapter and of the output pole are applied. `make proof` runs `python3 -m wrasse.proof.ugb`, whose deck `benches/buffer/proof/ugb.sp` repeats the setup of `openloop` at each of the seven corners and at inputs of 0.2, 0.6 and 1.0 V. It writes the generated `doc/buffer_ugb_proof.md`, which gives every step with its value at tt and 0.6 V and every point's figures. The prediction is f = k a gm1 / (2 pi Cc), with these terms.
+
+| Term | Equation |
+|---|---|
+| gm1 | gm of `XA` at the operating point |
+| Cc | C(`XCP`) + C(`XCN`), two lone plates of the drawn size in the same `.ac` |
+| adapter attenuation a | abs(v(vip) - v(vin)) / abs(v(inp)) at the `.ac` crossing |
+| output pole | fp2 = (gm(`XOP`) + gm(`XON`)) / (2 pi CL) |
+| its shift of the crossing k | sqrt((sqrt(1 + 4 x^2) - 1) / (2 x^2)), with x = a gm1 / (2 pi Cc fp2) |
+
+Each cell gives the `.ac` UGB and the prediction in MHz, and their ratio, from the run of `make proof` that wrote the committed report.
+
+| Corner | 0.2 V | 0.6 V | 1.0 V |
+|---|---|---|---|
+| tt | 7.308 / 4.043 (0.55) | 7.245 / 4.025 (0.56) | 7.189 / 4.008 (0.56) |
+| tt_cold | 9.420 / 4.455 (0.47) | 9.344 / 4.435 (0.47) | 9.273 / 4.415 (0.48) |
+| tt_hot | 5.500 / 3.619 (0.66) | 5.453 / 3.602 (0.66) | 5.408 / 3.584 (0.66) |
+| ss_cold | 10.205 / 4.057 (0.40) | 10.130 / 4.038 (0.40) | 10.059 / 4.020 (0.40) |
+| ss_hot | 5.589 / 3.220 (0.58) | 5.536 / 3.205 (0.58) | 5.489 / 3.190 (0.58) |
+| ff_cold | 8.700 / 5.006 (0.58) | 8.632 / 4.985 (0.58) | 8.568 / 4.962 (0.58) |
+| ff_hot | 5.512 / 4.123 (0.75) | 5.470 / 4.104 (0.75) | 5.425 / 4.081 (0.75) |
+
+Only ff_hot at 0.6 and 1.0 V lies within 25%, so the proof does not hold and stands in `signoff/pending`. The two Miller capacitors do add. The capacitance that the first stage sees at 100 kHz is 1.08 to 1.10 times their sum at every point.
+
+The shift that the plan's two terms leave out is the nulling resistors' zero. Each nulling bar is 270 squares of rppd, 69.4 kOhm at tt by the sizing's rppd model, so 1 / (2 pi x 0.697 pF x 69.4 kOhm) puts a zero at 3.3 MHz, below the crossing. Above it each Miller branch looks like its resistor, and the gain falls more slowly. Adding this zero to the two-pole estimate at tt and 0.6 V moves the predicted crossing from 4.0 MHz to 9.1 MHz, past the `.ac` figure of 7.2 MHz (a hand calculation). `tests/test_ugb_proof.py` shorts both nulling bars in a copy of the netlist at that point. The `.ac` UGB then falls to 4.23 MHz, below the `ugb` row, and the prediction lies within 9% of it. The same zero makes the UGB depend only weakly on Cc. With both plates doubled in area the `.ac` UGB at tt and 0.6 V falls only from 7.245 to 6.799 MHz, and the ratio moves by 8%. That planted error therefore fails the comparison only because the clean point fails it too, and the test that asks for a shift past the tolerance is a listed miss. A halved gm1 halves the ratio and fails.
 
 ### Offset budget
 
@@ -133,7 +203,7 @@ The netlist of the previous release had undegenerated up sources and folding sin
 
 The up path's devices now reach `vdd` through their source resistors, so the study counts them in the rest. At this input they are off.
 
-At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks' 7 to 8 uA. The rest, 2.30 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The plan's Input current section expects this. The `inbias` bench and its stretch row of 250 nA come later, and replica servos of the input-node devices are the plan's remedy.
+At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks' 7 to 8 uA. The rest, 2.30 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The `inbias` bench gives the same 2.30 and 3.38 uA at these corners (see Input current).
 
 ### Feedforward capacitor
 
@@ -154,7 +224,7 @@ The chosen 0.30 pF, the smallest value that the plan allows, settles fastest at 
 
 The bars are 110 kOhm, twice the plan's first cut, which halves the shift current to about 7 uA a side at 1.15 V and pays for the output stage's quiescent current. The cost is in noise and in the common-mode loop.
 
-- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times the 7.16 MHz UGB at tt that is about 200 uV, and 140 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. `python3 -m wrasse.study.noise` (part of `make studies`) runs `benches/buffer/study/noise.sp` on the schematic at tt. In its run of this release it gives 235, 463 and 212 uV at inputs of 0.05, 0.6 and 1.15 V from 1 kHz to 100 MHz, against the 155 uV stretch row. At 0.6 V both adapter paths conduct. The noise bench and its hand check come later.
+- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times the 7.16 MHz UGB at tt that is about 200 uV, and 140 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. The `noise` bench gives 202 to 502 uV against the 155 uV stretch row (see Noise).
 - The shifted node's pole, 1 / (2 pi R (Cf + Cn)), falls from about 5 MHz at 55 kOhm to about 2.5 MHz at 110 kOhm. The common-mode loop must cross below it or cancel it with the error amplifier's zero, which is why the loop's crossing lies at 1 to 3 MHz and its settling misses 150 ns.
 
 ## Open items
@@ -162,9 +232,9 @@ The bars are 110 kOhm, twice the plan's first cut, which halves the shift curren
 | Item | State |
 |---|---|
 | Layout, extraction and every row after extraction | not drawn yet |
-| `settle`, `inbias`, `cmrr`, `psrr`, `swing`, `noise` benches | not written yet |
+| `settling`, `input_current`, `noise` stretch rows | missed on the schematic, see Settling, Input current and Noise |
+| UGB prediction | 19 of 21 points outside 25%, see UGB prediction |
 | `slew_rise`, `slew_fall` | missed on the schematic, see Slew |
 | `cm_settling`, `cm_phase_margin` | settling missed, and the run at tt_hot void, see Results |
 | Review T1 at ff_hot | 1.62 times the shorted bars against 1.5, see Feedforward capacitor |
 | `tail_w_quarter` | planted, but it can catch nothing while `slew_fall` misses on the clean design |
-| Input current at the ends of the range | 2 to 3 uA at ff and 1.15 V, see Branch currents at ff |
