@@ -119,7 +119,7 @@ The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have
 
 ### Noise
 
-The `noise` bench runs at 0.05 V, where only the up path shifts, at 0.6 V, where both adapter paths conduct, and at 1.15 V, where the shift current is largest (review cases S2 and R5). Every value misses the 155 uV row, as review case R4 expects. The figure at 0.6 V is 1.7 to 2.4 times the others at every corner.
+The `noise` bench runs at 0.05 V, below Vref, where the up path shifts, at 0.6 V, where both adapter paths conduct, and at 1.15 V, where the shift current is largest (review cases S2 and R5). Every value misses the 155 uV row, as review case R4 expects. The figure at 0.6 V is 1.7 to 2.4 times the others at every corner.
 
 | Input | Least over the corners (uV) | Greatest over the corners (uV) |
 |---|---|---|
@@ -127,7 +127,7 @@ The `noise` bench runs at 0.05 V, where only the up path shifts, at 0.6 V, where
 | 0.6 V | 433 at ss_cold | 502 at ff_hot |
 | 1.15 V | 202 at ff_hot | 224 at ss_cold |
 
-The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. Meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The buffer's 110 kOhm bars, chosen to save supply current (see Cost of the shift resistance), make it worse. With 502 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
+The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The buffer's 110 kOhm bars, chosen to save supply current (see Cost of the shift resistance), make it worse. With 502 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
 
 The sizing model predicts 207 to 246 uV over the corners (`doc/sizing.md`). That is near the bench's 202 to 258 uV at 0.05 and 1.15 V, but at 0.6 V the bench gives about twice the model. An uncommitted copy of `noise.sp` from 100 kHz gave 231, 461 and 207 uV at tt, so flicker noise below 100 kHz is not the cause. The model's miss is listed as `miss:sizing_noise`.
 
@@ -157,7 +157,7 @@ Each cell gives the `.ac` UGB and the prediction in MHz, and their ratio, from t
 
 Only ff_hot at 0.6 and 1.0 V lies within 25%, so the proof does not hold and stands in `signoff/pending`. The two Miller capacitors do add. The capacitance that the first stage sees at 100 kHz is 1.08 to 1.10 times their sum at every point.
 
-The shift that the plan's two terms leave out is the nulling resistors' zero. Each nulling bar is 270 squares of rppd, 69.4 kOhm at tt by the sizing's rppd model, so 1 / (2 pi x 0.697 pF x 69.4 kOhm) puts a zero at 3.3 MHz, below the crossing. Above it each Miller branch looks like its resistor, and the gain falls more slowly. Adding this zero to the two-pole estimate at tt and 0.6 V moves the predicted crossing from 4.0 MHz to 9.1 MHz, past the `.ac` figure of 7.2 MHz (a hand calculation). `tests/test_ugb_proof.py` shorts both nulling bars in a copy of the netlist at that point. The `.ac` UGB then falls to 4.23 MHz, below the `ugb` row, and the prediction lies within 9% of it. The same zero makes the UGB depend only weakly on Cc. With both plates doubled in area the `.ac` UGB at tt and 0.6 V falls only from 7.245 to 6.799 MHz, and the ratio moves by 8%. That planted error therefore fails the comparison only because the clean point fails it too, and the test that asks for a shift past the tolerance is a listed miss. A halved gm1 halves the ratio and fails.
+The shift that the plan's two terms leave out is the nulling resistors' zero. Each nulling bar is 270 squares of rppd, 69.4 kOhm at tt by the sizing's rppd model, so 1 / (2 pi x 0.697 pF x 69.4 kOhm) puts a zero at 3.3 MHz, below the crossing. Above it each Miller branch looks like its resistor, and the gain falls more slowly. Adding this zero to the two-pole estimate at tt and 0.6 V moves the predicted crossing from 4.0 MHz to 9.1 MHz, past the `.ac` figure of 7.2 MHz (a hand calculation). `tests/test_ugb_proof.py` shorts both nulling bars in a copy of the netlist at that point. The `.ac` UGB then falls to 4.23 MHz, below the `ugb` row, and the prediction lies within 9% of it. The same zero makes the UGB depend only weakly on Cc. With both plates doubled in area the `.ac` UGB at tt and 0.6 V falls only from 7.245 to 6.799 MHz, and the ratio moves by 8%. That planted error therefore fails the comparison only because the clean point fails it too, and the test that asks for a shift past the tolerance is a listed miss. A halved gm1 takes the ratio from 0.556 to 0.296 and fails.
 
 ### Offset budget
 
