@@ -327,6 +327,20 @@ def test_vcn_against_ngspice(tables, models, tmp_path):
     assert figures["vcn"] == pytest.approx(found["vcn_node"], abs=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="at 0.6 V, where both adapter paths conduct, the noise bench gives "
+                                       "about twice the model's output noise")
+def test_noise_against_the_bench(tables, models, tmp_path):
+    print("output noise at tt, the model against benches/buffer/noise.sp on cells/buffer.spice")
+    found = spice.run(ROOT / "benches" / "buffer" / "noise.sp", [CELL], tmp_path / "run", res="typ", cap="typ")
+    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    model = [figures[name] * 1e6 for name in ("noise_low_v", "noise_mid_v", "noise_high_v")]
+    print("inputs " + ", ".join(f"{level:g}" for level in buffer.NOISE_INPUTS) + " V: model "
+          + ", ".join(f"{value:.0f}" for value in model) + " uV, bench "
+          + ", ".join(f"{value:.0f}" for value in found["out_rms_uv"]) + " uV")
+    # Catch a factor of 2 at every input
+    assert found["out_rms_uv"] == pytest.approx(model, rel=0.3)
+
+
 def test_adapter_pole_of_chosen_bar(tables, models, tmp_path):
     print("the bar with its feedforward plate into the node, against ngspice .ac")
     corner, values = typical_values(buffer.chosen_design(), tables, models)

@@ -129,7 +129,7 @@ The `noise` bench runs at 0.05 V, below Vref, where the up path shifts, at 0.6 V
 
 The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The buffer's 110 kOhm bars, chosen to save supply current (see Cost of the shift resistance), make it worse. With 502 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
 
-The sizing model predicts 207 to 246 uV over the corners (`doc/sizing.md`). That is near the bench's 202 to 258 uV at 0.05 and 1.15 V, but at 0.6 V the bench gives about twice the model. An uncommitted copy of `noise.sp` from 100 kHz gave 231, 461 and 207 uV at tt, so flicker noise below 100 kHz is not the cause. The model's miss is listed as `miss:sizing_noise`.
+The sizing model predicts 207 to 246 uV over the corners (`doc/sizing.md`). That is near the bench's 202 to 258 uV at 0.05 and 1.15 V, but at 0.6 V the bench gives about twice the model. An uncommitted copy of `noise.sp` from 100 kHz gave 231, 461 and 207 uV at tt, so flicker noise below 100 kHz is not the cause. `tests/test_sizing.py::test_noise_against_the_bench` holds the model to 30% of the bench at tt and misses at 0.6 V, so it is listed as `miss:sizing_noise`.
 
 ### UGB prediction
 
