@@ -11,6 +11,7 @@ from scipy import integrate
 
 from wrasse import spice
 from wrasse.pdk import Kit
+from wrasse.proof import ugb
 from wrasse.sizing import budget, buffer, chosen, gmid, report
 from wrasse.sizing.buffer import ROWS, RULES, Point, SizingError, Tables
 from wrasse.sizing.corners import CornerError, specs
@@ -339,6 +340,18 @@ def test_noise_against_the_bench(tables, models, tmp_path):
           + ", ".join(f"{value:.0f}" for value in found["out_rms_uv"]) + " uV")
     # Catch a factor of 2 at every input
     assert found["out_rms_uv"] == pytest.approx(model, rel=0.3)
+
+
+def test_adapter_attenuation_against_the_proof(tables, models, tmp_path):
+    print("the bar with its feedforward plate at the UGB, against the UGB proof's deck at tt and 0.6 V")
+    (typical,) = [corner for corner in ugb.read_corners() if corner.name == "tt"]
+    point = ugb.measure(typical, 0.6, tmp_path / "proof")
+    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    # The bar's own capacitance counts half at vip, as r3_cmc lumps it
+    cn = figures["c_node"] + figures["bar_cap"] / 2
+    model = abs(buffer.adapter_transfer(point.measured, figures["resistance"], figures["cf"], cn, 0.0))
+    print(f"at {point.measured / 1e6:.3f} MHz: model {model:.4f}, proof deck {point.prediction.adapter:.4f}")
+    assert model == pytest.approx(point.prediction.adapter, rel=0.1)
 
 
 def test_adapter_pole_of_chosen_bar(tables, models, tmp_path):

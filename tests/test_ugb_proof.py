@@ -9,6 +9,7 @@ import pytest
 from shared import run_folder
 from wrasse import spice
 from wrasse.proof import ugb
+from wrasse.study.feedforward import DENSITY
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -338,7 +339,6 @@ def test_every_point_holds(fresh):
 
 def test_drawn_capacitance_against_the_plate_density(clean):
     # Take the density of the feedforward study's own .ac of a 20 x 20 um plate
-    from wrasse.study.feedforward import DENSITY
     width, length = ugb.drawn_plates(CELL)["XCP"]
     hand = 2 * width * length * 1e12 * DENSITY
     print(f"Cc: deck {clean.prediction.miller * 1e12:.4f} pF, two plates at {DENSITY * 1e15:.3f} fF/um2 "

@@ -155,7 +155,7 @@ Each cell gives the `.ac` UGB and the prediction in MHz, and their ratio, from t
 | ff_cold | 8.700 / 5.006 (0.58) | 8.632 / 4.985 (0.58) | 8.568 / 4.962 (0.58) |
 | ff_hot | 5.512 / 4.123 (0.75) | 5.470 / 4.104 (0.75) | 5.425 / 4.081 (0.75) |
 
-Only ff_hot at 0.6 and 1.0 V lies within 25%, so the proof does not hold and stands in `signoff/pending`. The two Miller capacitors do add. The capacitance that the first stage sees at 100 kHz is 1.08 to 1.10 times their sum at every point.
+Only ff_hot at 0.6 and 1.0 V lies within 25%, so the proof does not hold and stands in `signoff/pending`. The two Miller capacitors do add. The capacitance that the first stage sees at 100 kHz is 1.08 to 1.10 times their sum at every point. The attenuation a at tt and 0.6 V, 0.455, lies within 5% of the sizing model's bar with its feedforward capacitor at the crossing, 0.475 (`tests/test_sizing.py::test_adapter_attenuation_against_the_proof`), and the drawn Cc within 0.1% of two plates at the density of the feedforward study (`tests/test_ugb_proof.py`).
 
 The shift that the plan's two terms leave out is the nulling resistors' zero. Each nulling bar is 270 squares of rppd, 69.4 kOhm at tt by the sizing's rppd model, so 1 / (2 pi x 0.697 pF x 69.4 kOhm) puts a zero at 3.3 MHz, below the crossing. Above it each Miller branch looks like its resistor, and the gain falls more slowly. Adding this zero to the two-pole estimate at tt and 0.6 V moves the predicted crossing from 4.0 MHz to 9.1 MHz, past the `.ac` figure of 7.2 MHz (a hand calculation). `tests/test_ugb_proof.py` shorts both nulling bars in a copy of the netlist at that point. The `.ac` UGB then falls to 4.23 MHz, below the `ugb` row, and the prediction lies within 9% of it. The same zero makes the UGB depend only weakly on Cc. With both plates doubled in area the `.ac` UGB at tt and 0.6 V falls only from 7.245 to 6.799 MHz, and the ratio moves by 8%. That planted error therefore fails the comparison only because the clean point fails it too, and the test that asks for a shift past the tolerance is a listed miss. A halved gm1 takes the ratio from 0.556 to 0.296 and fails.
 
