@@ -49,6 +49,12 @@ def drawn(tables, models):
 
 
 @pytest.fixture(scope="session")
+def typical_figures(drawn, tables):
+    """The drawn design's figures at the typical corner."""
+    return drawn[0][buffer.typical(tables.corners).name]
+
+
+@pytest.fixture(scope="session")
 def sized():
     """The design that 'make sizing' wrote; a missing one fails."""
     assert SIZING.is_file(), f"{SIZING} is missing: run make sizing first"
@@ -282,13 +288,13 @@ def test_drawn_values_by_formula(tables, models):
           f"Vref {values['vref']:.4f} V, Cf {values['cf'] * 1e12:.3f} pF, Cc {values['cc'] * 1e12:.3f} pF")
 
 
-def test_bias_against_ngspice(tables, models, tmp_path):
+def test_bias_against_ngspice(tmp_path, typical_figures):
     print("the model's currents at tt against an ngspice .op of cells/buffer.spice")
     assert CELL.is_file(), f"{CELL} is missing"
     deck = tmp_path / "op.sp"
     deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
     found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
-    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    figures = typical_figures
     pairs = [("tail", figures["tail"], found["tail_current"], 0.10),
              ("folding sink", figures["fold"], found["fold_current"], 0.10),
              ("error amplifier tail", figures["amplifier"], found["amplifier_current"], 0.10),
@@ -318,22 +324,22 @@ def test_bias_against_ngspice(tables, models, tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="the gm/ID tables are per um of a 10 um wide device, and ngspice puts "
                                        "the 0.5 um wide cascode_n_bias diode's Vgs about 40 mV above them")
-def test_vcn_against_ngspice(tables, models, tmp_path):
+def test_vcn_against_ngspice(tmp_path, typical_figures):
     print("vcn at tt, the degenerated NMOS cascode diode, against an ngspice .op of cells/buffer.spice")
     deck = tmp_path / "op.sp"
     deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
     found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
-    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    figures = typical_figures
     print(f"vcn: model {figures['vcn']:.4f} V, ngspice {found['vcn_node']:.4f} V")
     assert figures["vcn"] == pytest.approx(found["vcn_node"], abs=0.01)
 
 
 @pytest.mark.xfail(strict=True, reason="at 0.6 V, where both adapter paths conduct, the noise bench gives "
                                        "about twice the model's output noise")
-def test_noise_against_the_bench(tables, models, tmp_path):
+def test_noise_against_the_bench(tmp_path, typical_figures):
     print("output noise at tt, the model against benches/buffer/noise.sp on cells/buffer.spice")
     found = spice.run(ROOT / "benches" / "buffer" / "noise.sp", [CELL], tmp_path / "run", res="typ", cap="typ")
-    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    figures = typical_figures
     model = [figures[name] * 1e6 for name in ("noise_low_v", "noise_mid_v", "noise_high_v")]
     print("inputs " + ", ".join(f"{level:g}" for level in buffer.NOISE_INPUTS) + " V: model "
           + ", ".join(f"{value:.0f}" for value in model) + " uV, bench "
@@ -342,11 +348,11 @@ def test_noise_against_the_bench(tables, models, tmp_path):
     assert found["out_rms_uv"] == pytest.approx(model, rel=0.3)
 
 
-def test_adapter_attenuation_against_the_proof(tables, models, tmp_path):
+def test_adapter_attenuation_against_the_proof(tmp_path, typical_figures):
     print("the bar with its feedforward plate at the UGB, against the UGB proof's deck at tt and 0.6 V")
     (typical,) = [corner for corner in ugb.read_corners() if corner.name == "tt"]
     point = ugb.measure(typical, 0.6, tmp_path / "proof")
-    figures = buffer.predict(buffer.chosen_design(), tables, buffer.typical(tables.corners), models)
+    figures = typical_figures
     # The bar's own capacitance counts half at vip, as r3_cmc lumps it
     cn = figures["c_node"] + figures["bar_cap"] / 2
     model = abs(buffer.adapter_transfer(point.measured, figures["resistance"], figures["cf"], cn, 0.0))
