@@ -246,9 +246,9 @@ def fault(text, change):
     elif change == "multiplier":
         lines = [line + " m=2" if line.startswith("XOP ") else line for line in lines]
     elif change == "foreign_size":
-        lines = [line.replace("w=10u l=1u ng=5", "w=12u l=1u ng=5") for line in lines]
+        lines = [line.replace("w=10u l=0.5u ng=5", "w=12u l=0.5u ng=5") for line in lines]
     elif change == "fractional_fingers":
-        lines = [line.replace("w=10u l=1u ng=5", "w=10u l=1u ng=2.5") for line in lines]
+        lines = [line.replace("w=10u l=0.5u ng=5", "w=10u l=0.5u ng=2.5") for line in lines]
     elif change == "net_dropped":
         lines = [line.replace("Xvref vref vdd vss ", "Xvref vref vdd ") for line in lines]
     changed = "\n".join(lines) + "\n"
@@ -286,7 +286,7 @@ def test_garbled_netlist_fails(damage):
     if damage == "ends_dropped":
         text = text.replace(".ends buffer\n", "")
     else:
-        text += "XOP out gp vdd vdd sg13_lv_pmos w=10u l=1u ng=5\n"
+        text += "XOP out gp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5\n"
     print(f"parsing cells/buffer.spice with {damage}")
     with pytest.raises(ValueError):
         subcircuits(text)

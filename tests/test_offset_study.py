@@ -103,11 +103,11 @@ def test_garbled_netlist_fails(damage):
     if damage == "empty":
         text = ""
     elif damage == "part_dropped":
-        start = text.index(".subckt folded_cascode")
-        end = text.index(".ends folded_cascode") + len(".ends folded_cascode")
+        start = text.index(".subckt input_pair")
+        end = text.index(".ends input_pair") + len(".ends input_pair")
         text = text[:start] + text[end:]
     else:
-        text = text.replace(".subckt folded_cascode", ".subckt folded")
+        text = text.replace(".subckt input_pair", ".subckt pair")
     with pytest.raises(offset.StudyError, match="not in the netlist"):
         offset.restricted(text, offset.group_devices("pair"))
 

@@ -29,9 +29,10 @@ Iba vdd ibias_a 1u
 Vca in_c 0 {vcm}
 Xbias_a ibias_a vbp_a vcn_a vcp_a vdd 0 bias
 Xvref_a vref_a vdd 0 vref_divider
-Xamplifier_a ea_p_a ea_n_a vref_a gx_a vbp_a vdd 0 error_amplifier
+Xamplifier_a ea_p_a ea_n_a in_c in_c vref_a gx_a vbp_a vdd 0 error_amplifier
 Xadapter_a in_c in_c vip_a vin_a gx_a ibias_a vdd 0 adapter
-Xfold_a vip_a vin_a gp_a gn_a vbp_a vcn_a vcp_a vdd 0 folded_cascode
+Xpair_a vip_a vin_a fold_out_a fold_diode_a tail_a input_pair
+Xfold_a tail_a fold_out_a fold_diode_a gp_a gn_a vbp_a vcn_a vcp_a vdd 0 folded_cascode
 Xoutput_a gp_a gn_a out_a vbp_a ibias_a vdd 0 class_ab_output
 Xcompensation_a gp_a gn_a out_a 0 compensation
 Cla out_a 0 5p
@@ -42,9 +43,10 @@ Vna ea_n_a vin_a dc 0 ac 1
 Ibb vdd ibias_b 1u
 Xbias_b ibias_b vbp_b vcn_b vcp_b vdd 0 bias
 Xvref_b vref_b vdd 0 vref_divider
-Xamplifier_b ea_p_b ea_n_b vref_b gx_b vbp_b vdd 0 error_amplifier
+Xamplifier_b ea_p_b ea_n_b in_c in_c vref_b gx_b vbp_b vdd 0 error_amplifier
 Xadapter_b in_c in_c vip_b vin_b gx_b ibias_b vdd 0 adapter
-Xfold_b vip_b vin_b gp_b gn_b vbp_b vcn_b vcp_b vdd 0 folded_cascode
+Xpair_b vip_b vin_b fold_out_b fold_diode_b tail_b input_pair
+Xfold_b tail_b fold_out_b fold_diode_b gp_b gn_b vbp_b vcn_b vcp_b vdd 0 folded_cascode
 Xoutput_b gp_b gn_b out_b vbp_b ibias_b vdd 0 class_ab_output
 Xcompensation_b gp_b gn_b out_b 0 compensation
 Clb out_b 0 5p

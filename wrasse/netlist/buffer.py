@@ -54,8 +54,10 @@ def vref_divider():
 
 
 def error_amplifier():
-    # e rises with the shifted common mode; the follower copies it onto gx
-    return "vip vin vref gx vbp vdd vss", [
+    # e rises with the shifted common mode; the follower copies it onto gx.
+    # The kick plates move the integrator with the inputs' common mode, and
+    # the detector pulls gx down once the follower starves.
+    return "vip vin inp inn vref gx vbp vdd vss", [
         device("T", "amplifier_tail", "tail", "vbp", "vdd", "vdd"),
         device("IP", "amplifier_input", "sense", "vip", "tail", "tail"),
         device("IN", "amplifier_input", "sense", "vin", "tail", "tail"),
@@ -64,8 +66,13 @@ def error_amplifier():
         device("LE", "amplifier_load", "e", "sense", "vss", "vss"),
         device("RZ", "amplifier_zero", "e", "zero"),
         device("CZ", "amplifier_integrator", "zero", "vss"),
+        device("KP", "amplifier_kick", "zero", "inp"),
+        device("KN", "amplifier_kick", "zero", "inn"),
         device("F", "follower", "vdd", "e", "gx", "vss"),
         device("FS", "follower_sink", "gx", "sense", "vss", "vss"),
+        device("FD", "follower_detector", "starve", "e", "gx", "vss"),
+        device("FL", "follower_detector_load", "starve", "vbp", "vdd", "vdd"),
+        device("PN", "follower_pull_down", "gx", "starve", "vss", "vss"),
     ]
 
 
@@ -99,9 +106,19 @@ def adapter():
         device("RUN", "up_degeneration", "vdd", "up_n"),
         device("UR", "up_replica", "sink_gate", "up_gate", "up_r", "vdd"),
         device("RUR", "up_diode_degeneration", "vdd", "up_r"),
+        device("KUP", "up_kick", "up_gate", "inp"),
+        device("KUN", "up_kick", "up_gate", "inn"),
         device("DJ", "input_sink_diode", "sink_gate", "sink_gate", "vss", "vss"),
         device("JP", "input_sink", "inp", "sink_gate", "vss", "vss"),
         device("JN", "input_sink", "inn", "sink_gate", "vss", "vss"),
+    ]
+
+
+def input_pair():
+    # The pair's n-well sits on its source
+    return "vip vin fold_out fold_diode tail", [
+        device("A", "pair", "fold_out", "vip", "tail", "tail"),
+        device("B", "pair", "fold_diode", "vin", "tail", "tail"),
     ]
 
 
@@ -109,15 +126,13 @@ def folded_cascode():
     # vip drives the side that pulls gn, so out follows inp
     # The folding sinks and their diode are degenerated, so their match is
     # set by the rppd bars. vcn rises by the same drop.
-    return "vip vin gp gn vbp vcn vcp vdd vss", [
+    return "tail fold_out fold_diode gp gn vbp vcn vcp vdd vss", [
         device("T", "tail", "tail", "vbp", "vdd", "vdd"),
-        device("A", "pair", "fold_out", "vip", "tail", "tail"),
-        device("B", "pair", "fold_diode", "vin", "tail", "tail"),
         device("FB", "bias_p_unit", "fold_gate", "vbp", "vdd", "vdd"),
         device("FG", "fold_diode", "fold_gate", "fold_gate", "fold_g", "vss"),
         device("RFG", "fold_diode_degeneration", "fold_g", "vss"),
         device("FD", "fold", "fold_diode", "fold_gate", "fold_d", "vss"),
-        device("RFD", "fold_degeneration", "fold_d", "vss"),
+        device("RFD", "fold_degeneration_diode", "fold_d", "vss"),
         device("FO", "fold", "fold_out", "fold_gate", "fold_o", "vss"),
         device("RFO", "fold_degeneration", "fold_o", "vss"),
         device("CD", "cascode_n", "mirror", "vcn", "fold_diode", "vss"),
@@ -156,16 +171,17 @@ def compensation():
     ]
 
 
-PARTS = (bias, vref_divider, error_amplifier, adapter, folded_cascode, class_ab_output,
-         compensation)
+PARTS = (bias, vref_divider, error_amplifier, adapter, input_pair, folded_cascode,
+         class_ab_output, compensation)
 
 # The top cell: instance, nets in the part's port order, part
 TOP = (
     ("Xbias", "ibias vbp vcn vcp vdd vss", "bias"),
     ("Xvref", "vref vdd vss", "vref_divider"),
-    ("Xamplifier", "vip vin vref gx vbp vdd vss", "error_amplifier"),
+    ("Xamplifier", "vip vin inp inn vref gx vbp vdd vss", "error_amplifier"),
     ("Xadapter", "inp inn vip vin gx ibias vdd vss", "adapter"),
-    ("Xfold", "vip vin gp gn vbp vcn vcp vdd vss", "folded_cascode"),
+    ("Xpair", "vip vin fold_out fold_diode tail", "input_pair"),
+    ("Xfold", "tail fold_out fold_diode gp gn vbp vcn vcp vdd vss", "folded_cascode"),
     ("Xoutput", "gp gn out vbp ibias vdd vss", "class_ab_output"),
     ("Xcompensation", "gp gn out vss", "compensation"),
 )

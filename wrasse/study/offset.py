@@ -17,7 +17,7 @@ KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 # Parts of the budget: part instance and its devices. "rest" takes the others.
 GROUPS = {
-    "pair": {"Xfold": ("XA", "XB")},
+    "pair": {"Xpair": ("XA", "XB")},
     "folding sinks": {"Xfold": ("XFD", "XFO", "XRFD", "XRFO")},
     "load and cascodes": {"Xfold": ("XLD", "XLO", "XCD", "XCO", "XKD", "XKO")},
     "shift bars": {"Xadapter": ("XBP", "XBN")},
