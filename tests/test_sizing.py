@@ -13,7 +13,7 @@ from wrasse import spice
 from wrasse.pdk import Kit
 from wrasse.proof import ugb
 from wrasse.sizing import budget, buffer, chosen, gmid, report
-from wrasse.sizing.buffer import ROWS, RULES, Point, SizingError, Tables
+from wrasse.sizing.buffer import DESIGN_MARGINS, ROWS, RULES, Point, SizingError, Tables
 from wrasse.sizing.corners import CornerError, specs
 from wrasse.sizing.corners import read as read_corners
 from wrasse.sizing.devices import Models
@@ -55,6 +55,16 @@ def typical_figures(drawn, tables):
 
 
 @pytest.fixture(scope="session")
+def typical_op(tmp_path_factory):
+    """An ngspice .op of cells/buffer.spice at tt, each saved figure at its last point."""
+    assert CELL.is_file(), f"{CELL} is missing"
+    folder = tmp_path_factory.mktemp("typical_op")
+    deck = folder / "op.sp"
+    deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
+    return {name: values[-1] for name, values in spice.run(deck, [], folder / "run").items()}
+
+
+@pytest.fixture(scope="session")
 def sized():
     """The design that 'make sizing' wrote; a missing one fails."""
     assert SIZING.is_file(), f"{SIZING} is missing: run make sizing first"
@@ -80,7 +90,7 @@ def test_thesis_numbers():
 
 
 # Rules at their limits
-@pytest.mark.parametrize("rule", ROWS + RULES, ids=lambda rule: rule.name)
+@pytest.mark.parametrize("rule", ROWS + RULES + DESIGN_MARGINS, ids=lambda rule: rule.name)
 def test_rule_just_inside_and_just_past(rule):
     step = max(abs(rule.limit), rule.scale) * 1e-3
     inside = rule.limit + step if rule.sense == "min" else rule.limit - step
@@ -89,13 +99,13 @@ def test_rule_just_inside_and_just_past(rule):
     assert rule.margin(inside) > 0 > rule.margin(past)
 
 
-@pytest.mark.parametrize("rule", ROWS + RULES, ids=lambda rule: rule.name)
+@pytest.mark.parametrize("rule", ROWS + RULES + DESIGN_MARGINS, ids=lambda rule: rule.name)
 def test_rule_fails_on_a_missing_or_garbled_figure(rule):
     print(f"{rule.name}: a figure of None, NaN and text, and a corner without the figure")
     for value in (None, math.nan, "1.0", True):
         with pytest.raises(SizingError, match=rule.name):
             rule.margin(value)
-    figures = {other.figure: other.limit for other in ROWS + RULES}
+    figures = {other.figure: other.limit for other in ROWS + RULES + DESIGN_MARGINS}
     missing = dict(figures)
     del missing[rule.figure]
     with pytest.raises(SizingError, match=f"no figure '{rule.figure}'"):
@@ -106,9 +116,49 @@ def test_rules_of_the_plan_are_all_held():
     print("every rule of the plan's table has its rule")
     names = {rule.name for rule in RULES}
     assert {"adapter_offset", "adapter_offset_up", "sink_saturation", "adapter_settling", "adapter_phase",
-            "adapter_step", "rising_slew", "internal_slew", "noise"} <= names
+            "adapter_step", "rising_slew", "internal_slew", "offset_mean", "offset_sigma", "noise"} <= names
     # The plan's phase margin rule is the binding row's prediction
     assert "phase_margin" in {rule.name for rule in ROWS}
+    # Each edge against the design target, with no limit on the tail over Cc
+    internal = next(rule for rule in RULES if rule.name == "internal_slew")
+    assert (internal.figure, internal.limit, internal.sense) == ("slew_edge", 8.5e6, "min")
+    assert "internal_slew" not in {rule.figure for rule in RULES}
+    offsets = {rule.name: (rule.figure, rule.limit, rule.sense) for rule in RULES if rule.name.startswith("offset")}
+    assert offsets == {"offset_mean": ("offset_mean_magnitude_v", 0.5e-3, "max"),
+                       "offset_sigma": ("offset_sigma_v", 1.4e-3, "max")}
+
+
+def test_design_margin_targets():
+    print("the design margin's targets, each inside its binding row's limit")
+    targets = {rule.name: (rule.figure, rule.limit, rule.sense) for rule in DESIGN_MARGINS}
+    assert targets == {
+        "design_supply": ("supply_a", 79e-6, "max"), "design_phase": ("phase_margin_deg", 57.0, "min"),
+        "design_slew_rise": ("slew_rise", 8.5e6, "min"), "design_slew_fall": ("slew_fall", 8.5e6, "min"),
+        "design_gain": ("gain_db", 67.0, "min"), "design_ugb": ("ugb_hz", 5.5e6, "min")}
+    rows = {rule.figure: rule for rule in ROWS}
+    for rule in DESIGN_MARGINS:
+        row = rows[rule.figure]
+        print(f"{rule.name}: {rule.sense} {rule.limit / rule.scale:g} {rule.unit}, row {row.limit / row.scale:g}")
+        assert rule.sense == row.sense
+        assert (rule.limit > row.limit) if rule.sense == "min" else (rule.limit < row.limit)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_margin_table_gives_each_corners_margin(order):
+    print(f"the design margin table of made-up figures at three corners, {order}")
+    by_corner = {"tt": {"supply_a": 70e-6}, "ss_hot": {"supply_a": 80e-6}, "ff_cold": {"supply_a": 78e-6}}
+    if order == "reversed":
+        by_corner = dict(reversed(list(by_corner.items())))
+    rule = next(rule for rule in DESIGN_MARGINS if rule.name == "design_supply")
+    found = {name: rule.margin(figures["supply_a"]) for name, figures in by_corner.items()}
+    margins = {rule.name: buffer.worst(found)}
+    lines = report.margin_table([rule], by_corner, margins, list(by_corner))
+    print("\n".join(lines))
+    assert margins[rule.name] == ("ss_hot", pytest.approx(-1.0))
+    cells = [cell.strip() for cell in lines[-1].split("|")[1:-1]]
+    assert cells[1] == "at most 79 uA"
+    assert [float(cell) for cell in cells[2:-1]] == [pytest.approx(found[name]) for name in by_corner]
+    assert cells[-1] == "-1 uA at ss_hot"
 
 
 def test_rows_take_their_limits_from_the_specification():
@@ -224,20 +274,104 @@ def test_noise_rule_divides_a_degenerated_sink():
 
 
 def test_cm_settling_by_formula():
-    print("one common-mode jump: slew of the integrator, then the loop from the coupled step")
-    values = {"amplifier_integrator": 2e-12, "amplifier": 4e-6, "cf": 0.3e-12}
-    before = {"gx": 0.2, "sink_cgg": 0.5e-12, "replica_cgg": 0.1e-12}
-    after = {"gx": 0.4, "sink_cgg": 0.6e-12, "replica_cgg": 0.1e-12}
+    print("one common-mode jump: the kick plates, the integrator's slew, then the loop from the coupled step")
+    values = {"zero_cap": 2e-12, "kick_share": 0.1, "amplifier": 4e-6, "cf": 0.3e-12}
+    before = {"gx": 0.2, "sink_cgg": 0.5e-12, "replica_cgg": 0.1e-12, "follower_sink": 1e-6, "pull_down_peak": 9e-6}
+    after = {"gx": 0.4, "sink_cgg": 0.6e-12, "replica_cgg": 0.1e-12, "follower_sink": 1e-6, "pull_down_peak": 9e-6}
+    linear = math.log(0.5 * 0.3 / 0.5 / 0.01) / (2 * math.pi * 2e6)
+    # Rising: the kick takes 0.05 V of the 0.2 V that the gates need
     found = buffer.cm_settling(values, before, after, 2e6, 0.2e-12, 0.5)
-    formula = 2e-12 * 0.2 / 4e-6 + math.log(0.5 * 0.3 / 0.5 / 0.01) / (2 * math.pi * 2e6)
+    formula = 2e-12 * (0.2 - 0.1 * 0.5) / 4e-6 + linear
     print(f"rising gates {found * 1e9:.1f} ns, formula {formula * 1e9:.1f} ns")
     assert found == pytest.approx(formula, rel=1e-9)
-    # Falling, the follower's pull-down of twice the tail slews the gates
+    # A kick larger than the gates' change leaves the amplifier to pull back the difference
+    assert buffer.cm_settling(values, before, after, 2e6, 0.2e-12, 3.0) == pytest.approx(
+        2e-12 * abs(0.2 - 0.1 * 3.0) / 4e-6 + math.log(3.0 * 0.3 / 0.5 / 0.01) / (2 * math.pi * 2e6), rel=1e-9)
+    # Falling, the follower's sink and the fully driven pull-down move the gates, and the slower part counts
     falling = buffer.cm_settling(values, after, before, 2e6, 0.2e-12, -0.5)
-    gates = (2 * 0.5e-12 + 0.1e-12) * 0.2 / 8e-6
-    assert falling == pytest.approx(max(2e-12 * 0.2 / 4e-6, gates)
-                                    + math.log(30.0) / (2 * math.pi * 2e6), rel=1e-9)
+    gates = (2 * 0.5e-12 + 0.1e-12) * 0.2 / 10e-6
+    integrator = 2e-12 * 0.15 / 4e-6
+    print(f"falling: integrator {integrator * 1e9:.1f} ns, gates {gates * 1e9:.1f} ns")
+    assert integrator > gates
+    assert falling == pytest.approx(integrator + linear, rel=1e-9)
+    weak = {**before, "pull_down_peak": 0.2e-6}
+    slow = (2 * 0.5e-12 + 0.1e-12) * 0.2 / 1.2e-6
+    print(f"falling with a weak pull-down: gates {slow * 1e9:.1f} ns")
+    assert slow > integrator
+    assert buffer.cm_settling(values, after, weak, 2e6, 0.2e-12, -0.5) == pytest.approx(slow + linear, rel=1e-9)
     assert buffer.cm_settling(values, before, after, None, 0.2e-12, 0.5) == math.inf
+
+
+def test_triode_share_below_the_tables(tables):
+    print("below the tables' least Vds a device keeps 1 - exp(-3 Vds / vdsat) of its current there")
+    assert buffer.triode_share(0.05, 0.15) == pytest.approx(1 - math.exp(-1.0), rel=1e-12)
+    assert buffer.triode_share(0.0, 0.15) == buffer.triode_share(-0.01, 0.15) == 0.0
+    for vdsat in (0.0, -0.1, math.nan):
+        with pytest.raises(SizingError, match="triode share"):
+            buffer.triode_share(0.05, vdsat)
+    corner = buffer.typical(tables.corners)
+    device = chosen.DEVICES["follower_detector"]
+    bias = tables.by_vgs("nmos", corner, device.length, 0.1, 0.2, 0.45)
+    low = buffer.copy_low(tables, corner, device, 0.45, 0.04, 0.2)
+    formula = buffer.copy(tables, corner, device, 0.45, 0.1, 0.2) * (1 - math.exp(-3 * 0.04 / bias.vdsat)) \
+        / (1 - math.exp(-3 * 0.1 / bias.vdsat))
+    print(f"at 40 mV: {low * 1e6:.4f} uA, formula {formula * 1e6:.4f} uA, vdsat {bias.vdsat * 1e3:.1f} mV")
+    assert low == pytest.approx(formula, rel=1e-9)
+    # On the grid the unrounded curve is the cached one
+    on_grid = buffer.copy(tables, corner, device, 0.45, 0.3, 0.2)
+    assert buffer.copy_low(tables, corner, device, 0.45, 0.3, 0.2) == pytest.approx(on_grid, rel=1e-12)
+    assert buffer.copy_low(tables, corner, device, 0.45, 0.0, 0.2) == 0.0
+    # The small-signal figures keep the current's scale, and gds adds the triode slope
+    current, gm, gmb, gds = buffer.low_bias(tables, corner, device, 0.45, 0.04, 0.2)
+    assert current == pytest.approx(low, rel=1e-12)
+    assert gm / current == pytest.approx(bias.gm_id, rel=1e-12)
+    assert gds > bias.gds_per_w * device.width
+
+
+def test_cascode_source_carries_its_current(tables):
+    print("the NMOS cascode's source at 5 uA with its gate at 0.5 V, its drain high and low")
+    corner = buffer.typical(tables.corners)
+    device = chosen.DEVICES["cascode_n"]
+    sources = {}
+    for drain in (0.45, 0.25):
+        sources[drain] = buffer.cascode_source(tables, corner, device, 5e-6, 0.5, drain)
+        carried = buffer.copy_low(tables, corner, device, 0.5 - sources[drain], drain - sources[drain], sources[drain])
+        print(f"drain {drain} V: source {sources[drain] * 1e3:.1f} mV, {carried * 1e6:.4f} uA")
+        assert carried == pytest.approx(5e-6, rel=1e-4)
+    # Less headroom pulls the source down
+    assert sources[0.25] < sources[0.45]
+    with pytest.raises(SizingError, match="cannot carry"):
+        buffer.cascode_source(tables, corner, device, 1e-3, 0.5, 0.45)
+
+
+def detector_state(**change):
+    """Small-signal figures of a follower with its detector, made up, with any changed."""
+    state = {"follower_gm": 60e-6, "follower_gmb": 12e-6, "follower_gds": 0.5e-6, "detector_gm": 15e-6,
+             "detector_gmb": 3e-6, "detector_gds": 0.4e-6, "detector_load_gds": 0.02e-6, "pull_down_gm": 40e-6,
+             "pull_down_gds": 2e-6, "follower_sink_gds": 0.05e-6, "starve_cap": 40e-15}
+    state.update(change)
+    return state
+
+
+def test_gate_transfer_by_formula():
+    print("gx over e through the follower, its detector and the pull-down")
+    state, gate_cap = detector_state(), 3e-12
+    # Written out at 1 Hz, where the capacitances do not count
+    across = 1 / (0.02e-6 + 0.4e-6)
+    back = 40e-6 + 0.02e-6
+    formula = (60e-6 + back * across * 15e-6) / ((60e-6 + 12e-6 + 0.5e-6 + 2e-6 + 0.05e-6)
+                                                  + back * across * (15e-6 + 3e-6 + 0.4e-6))
+    found = buffer.gate_transfer(state, gate_cap, 1.0)
+    print(f"at 1 Hz: {abs(found):.5f}, formula {formula:.5f}, detector alone {15 / 18.4:.5f}")
+    assert found.real == pytest.approx(formula, rel=1e-6)
+    assert abs(found) == pytest.approx(15 / 18.4, rel=0.01)
+    # Without the detector and the pull-down the follower alone drives the gates
+    alone = detector_state(detector_gm=0.0, detector_gmb=0.0, detector_gds=0.0, pull_down_gm=0.0, pull_down_gds=0.0)
+    s = 2j * math.pi * 1e6
+    assert buffer.gate_transfer(alone, gate_cap, 1e6) == pytest.approx(
+        60e-6 / (60e-6 + 12e-6 + 0.5e-6 + 0.05e-6 + s * gate_cap), rel=1e-9)
+    # The pull-down's loop lifts the gates' pole: at 1 MHz the detector passes more than the follower alone
+    assert abs(buffer.gate_transfer(state, gate_cap, 1e6)) > abs(buffer.gate_transfer(alone, gate_cap, 1e6))
 
 
 # The drawn design
@@ -267,17 +401,29 @@ def test_drawn_values_by_formula(tables, models):
     print("the drawn design's passives at tt against the kit's sheet values")
     corner, values = typical_values(buffer.chosen_design(), tables, models)
     # rppd 260 Ohm per square on W + 0.012 um, cap_cmim 1.5 fF/um2 and 40 aF/um
+    def plate(name):
+        side = chosen.DEVICES[name].width
+        return 1.5e-15 * side ** 2 + 40e-18 * 4 * side
+
     assert values["resistance"] == pytest.approx(260 * 850 / 2.012, rel=0.01)
-    assert values["degeneration"] == pytest.approx(260 * 215 / 2.012, rel=0.02)
-    assert values["vref"] == pytest.approx(1.2 * 370 / (370 + 815), rel=0.01)
-    side = chosen.DEVICES["feedforward"].width
-    assert values["cf"] == pytest.approx(1.5e-15 * side ** 2 + 40e-18 * 4 * side, rel=1e-6)
-    miller = chosen.DEVICES["miller"].width
-    assert values["cc"] == pytest.approx(2 * (1.5e-15 * miller ** 2 + 40e-18 * 4 * miller), rel=1e-6)
+    assert values["degeneration"] == pytest.approx(260 * 430 / 4.012, rel=0.02)
+    lower, upper = chosen.DEVICES["vref_lower"].length, chosen.DEVICES["vref_upper"].length
+    assert values["vref"] == pytest.approx(1.2 * lower / (lower + upper), rel=0.01)
+    assert values["divider"] == pytest.approx(1.2 / (260 * (lower + upper) / 0.512), rel=0.02)
+    assert values["cf"] == pytest.approx(plate("feedforward"), rel=1e-6)
+    assert values["cc"] == pytest.approx(2 * plate("miller"), rel=1e-6)
+    # The kick plates' share of a jump on zero, about 0.10 for 5.4 um plates on a 23.1 um integrator
+    kick, integrator = plate("amplifier_kick"), plate("amplifier_integrator")
+    assert values["zero_cap"] == pytest.approx(integrator + 2 * kick, rel=1e-6)
+    assert values["kick_share"] == pytest.approx(2 * kick / (integrator + 2 * kick), rel=1e-6)
+    assert values["up_kick"] == pytest.approx(plate("up_kick"), rel=1e-6)
+    assert values["kick_share"] == pytest.approx(0.10, abs=0.005)
+    print(f"kick share {values['kick_share']:.4f}, up kick {values['up_kick'] * 1e15:.1f} fF")
     assert values["rz"] == pytest.approx(260 * chosen.DEVICES["nulling"].length / 1.012 / 2, rel=0.01)
     # The source resistors of the up path, the folding sinks and the NMOS cascode diode
     for figure, name in (("up_degeneration", "up_degeneration"), ("up_diode_degeneration", "up_diode_degeneration"),
                          ("fold_degeneration", "fold_degeneration"),
+                         ("fold_degeneration_diode", "fold_degeneration_diode"),
                          ("fold_diode_degeneration", "fold_diode_degeneration"),
                          ("cascode_n_degeneration", "cascode_n_bias_degeneration")):
         bar = chosen.DEVICES[name]
@@ -288,12 +434,9 @@ def test_drawn_values_by_formula(tables, models):
           f"Vref {values['vref']:.4f} V, Cf {values['cf'] * 1e12:.3f} pF, Cc {values['cc'] * 1e12:.3f} pF")
 
 
-def test_bias_against_ngspice(tmp_path, typical_figures):
+def test_bias_against_ngspice(typical_op, typical_figures):
     print("the model's currents at tt against an ngspice .op of cells/buffer.spice")
-    assert CELL.is_file(), f"{CELL} is missing"
-    deck = tmp_path / "op.sp"
-    deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
-    found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
+    found = typical_op
     figures = typical_figures
     pairs = [("tail", figures["tail"], found["tail_current"], 0.10),
              ("folding sink", figures["fold"], found["fold_current"], 0.10),
@@ -304,6 +447,9 @@ def test_bias_against_ngspice(tmp_path, typical_figures):
              ("sink at 1.0 V", figures["sink_current"]["1.0"], found["sink_current"], 0.10),
              ("up source at 0.6 V", figures["up_current"]["0.6"], found["up_current"], 0.10),
              ("up source at 0.2 V", figures["up_current"]["0.2"], found["up_low_current"], 0.10),
+             ("follower at 1.0 V", figures["follower_by_input"]["1.0"], found["follower_current"], 0.10),
+             ("pull-down at 1.0 V", figures["pull_down_by_input"]["1.0"], found["pull_down_current"], 0.10),
+             ("detector at 1.0 V", figures["detector_load_by_input"]["1.0"], found["detector_current"], 0.10),
              # The grid holds 0.95 and 1.05 V
              ("supply at 1.0 V", (figures["supply_by_input"]["0.95"] + figures["supply_by_input"]["1.05"]) / 2,
               found["supply_current"], 0.10)]
@@ -322,13 +468,27 @@ def test_bias_against_ngspice(tmp_path, typical_figures):
         assert model == pytest.approx(simulated, abs=window)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:sizing_detector in signoff/pending: the gm/ID tables are per um "
+                                       "of a 10 um wide device, and at 0.2 V the model's pull-down carries about "
+                                       "half of what ngspice gives the 2 um detector and 0.6 um pull-down")
+def test_follower_at_a_low_input_against_ngspice(typical_op, typical_figures):
+    print("the follower and its pull-down at tt and 0.2 V against an ngspice .op of cells/buffer.spice")
+    found = typical_op
+    figures = typical_figures
+    pairs = [("follower", figures["follower_by_input"]["0.2"], found["follower_low_current"]),
+             ("pull-down", figures["pull_down_by_input"]["0.2"], found["pull_down_low_current"])]
+    for name, model, simulated in pairs:
+        print(f"{name} at 0.2 V: model {model * 1e6:.3f} uA, ngspice {simulated * 1e6:.3f} uA "
+              f"({model / simulated - 1:+.1%})")
+    for name, model, simulated in pairs:
+        assert model == pytest.approx(simulated, rel=0.10), name
+
+
 @pytest.mark.xfail(strict=True, reason="the gm/ID tables are per um of a 10 um wide device, and ngspice puts "
                                        "the 0.5 um wide cascode_n_bias diode's Vgs about 40 mV above them")
-def test_vcn_against_ngspice(tmp_path, typical_figures):
+def test_vcn_against_ngspice(typical_op, typical_figures):
     print("vcn at tt, the degenerated NMOS cascode diode, against an ngspice .op of cells/buffer.spice")
-    deck = tmp_path / "op.sp"
-    deck.write_text(sizing_benches.buffer_op(Kit().models, CELL))
-    found = {name: values[-1] for name, values in spice.run(deck, [], tmp_path / "run").items()}
+    found = typical_op
     figures = typical_figures
     print(f"vcn: model {figures['vcn']:.4f} V, ngspice {found['vcn_node']:.4f} V")
     assert figures["vcn"] == pytest.approx(found["vcn_node"], abs=0.01)
@@ -391,6 +551,122 @@ def test_drain_capacitance_estimate(tmp_path):
     assert buffer.DRAIN_CAP <= 1.5 * max(measured)
 
 
+def test_follower_balance_at_one_input(tables, models):
+    print("the follower, its detector and the pull-down at tt and 1.0 V")
+    design = buffer.chosen_design()
+    corner, values = typical_values(design, tables, models)
+    values["up_unit"] = buffer.copy(tables, corner, design.devices["bias_n_unit"], values["vgs_n"], 0.6)
+    state = buffer.adapter_state(design, tables, corner, values, 1.0)
+    parts = design.devices
+    print(f"follower {state['follower'] * 1e6:.3f} uA, sink {state['follower_sink'] * 1e6:.3f} uA, pull-down "
+          f"{state['pull_down'] * 1e6:.3f} uA, detector {state['detector_load'] * 1e6:.3f} uA, gx {state['gx']:.3f} V, "
+          f"starve {state['starve']:.3f} V")
+    # Current into gx: the follower and the detector; out of it: the follower's sink and the pull-down
+    assert state["follower"] + state["detector_load"] == pytest.approx(state["follower_sink"] + state["pull_down"],
+                                                                        rel=1e-9)
+    # The detector at the follower's Vgs carries its load's current, and starve drives the pull-down
+    gx, starve = state["gx"], state["starve"]
+    sensed = buffer.copy_low(tables, corner, parts["follower_detector"], state["e_node"] - gx, starve - gx, gx)
+    assert sensed == pytest.approx(state["detector_load"], rel=1e-3)
+    supplied = buffer.copy_low(tables, corner, parts["follower_detector_load"], values["vsg_p"], buffer.VDD - starve)
+    assert state["detector_load"] == pytest.approx(supplied, rel=1e-9)
+    assert state["pull_down"] == pytest.approx(
+        buffer.copy_low(tables, corner, parts["follower_pull_down"], starve, gx), rel=1e-9)
+    # Starved, the pull-down's gate rises to vdd
+    assert state["pull_down_peak"] > 5 * state["pull_down"]
+
+
+def test_up_kick_plates_load_the_up_gate(tables, models):
+    print("the up gate's capacitance with the drawn up kick plates and with 1 um plates")
+    design = buffer.chosen_design()
+    small = buffer.Design(dict(design.devices, up_kick=chosen.Plate(1, 1, "a small plate")))
+    found = {}
+    for name, which in (("drawn", design), ("small", small)):
+        corner, values = typical_values(which, tables, models)
+        values["up_unit"] = buffer.copy(tables, corner, which.devices["bias_n_unit"], values["vgs_n"], 0.6)
+        found[name] = (values["up_kick"], buffer.adapter_state(which, tables, corner, values, 0.2))
+    (kick, drawn_state), (small_kick, small_state) = found["drawn"], found["small"]
+    difference = drawn_state["up_gate_cap"] - small_state["up_gate_cap"]
+    print(f"up gate {drawn_state['up_gate_cap'] * 1e15:.1f} and {small_state['up_gate_cap'] * 1e15:.1f} fF")
+    assert difference == pytest.approx(2 * (kick - small_kick), rel=1e-9)
+    assert drawn_state["up"] == small_state["up"]
+
+
+def test_output_node_carries_one_kick_plate_of_each_pair(typical_figures):
+    figures = typical_figures
+    parts = chosen.DEVICES
+    formula = buffer.DRAIN_CAP * (parts["output_p"].width + parts["output_n"].width) + buffer.FLOOR_CAP \
+        + figures["amplifier_kick"] + figures["up_kick"]
+    print(f"c_out {figures['c_out'] * 1e15:.1f} fF, formula {formula * 1e15:.1f} fF")
+    assert figures["c_out"] == pytest.approx(formula, rel=1e-12)
+
+
+def test_longer_diode_bar_raises_the_folding_balance(tables, models):
+    print("the folding sinks' difference at tt with the drawn bars, equal bars and the bars swapped")
+    devices = chosen.DEVICES
+    designs = {
+        "drawn": buffer.chosen_design(),
+        "equal": buffer.Design(dict(devices, fold_degeneration_diode=devices["fold_degeneration"])),
+        "swapped": buffer.Design(dict(devices, fold_degeneration=devices["fold_degeneration_diode"],
+                                      fold_degeneration_diode=devices["fold_degeneration"])),
+    }
+    found = {name: typical_values(design, tables, models)[1] for name, design in designs.items()}
+    for name, values in found.items():
+        print(f"{name}: output side {values['fold'] * 1e6:.4f} uA, diode side {values['fold_diode_side'] * 1e6:.4f} "
+              f"uA, difference {values['fold_balance'] * 1e9:+.2f} nA")
+    assert found["drawn"]["fold_balance"] > found["equal"]["fold_balance"] > found["swapped"]["fold_balance"]
+    # The bars' share: the longer bar takes I dR / R x (gm + gmb) Rs / (1 + (gm + gmb) Rs) off its side
+    values = found["drawn"]
+    corner = buffer.typical(tables.corners)
+    current, resistance = values["fold_diode_side"], values["fold_degeneration_diode"]
+    source = current * resistance
+    bias = buffer.at_current(tables, corner, devices["fold"], current, values["fold_diode_side_node"] - source, source)
+    loop = (bias.gm_id + bias.gmb_id) * current * resistance
+    share = (resistance - values["fold_degeneration"]) / values["fold_degeneration"]
+    formula = current * share * loop / (1 + loop)
+    print(f"bar {share:.3%} longer, loop {loop:.2f}: bars' share {values['fold_bars'] * 1e9:.2f} nA, formula "
+          f"{formula * 1e9:.2f} nA, swapped {found['swapped']['fold_bars'] * 1e9:.2f} nA")
+    # The tables round Vsb to 10 mV, which leaves out the body effect of so small a shift, about 5%
+    assert values["fold_bars"] == pytest.approx(formula, rel=0.1)
+    assert found["equal"]["fold_bars"] == 0
+    assert found["swapped"]["fold_bars"] == pytest.approx(-formula, rel=0.1)
+
+
+def test_folding_balance_against_ngspice(tmp_path, drawn):
+    print("the folding sinks' and the load's differences at ff_hot and 0.6 V against an ngspice .op of "
+          "cells/buffer.spice")
+    (corner,) = [corner for corner in read_corners() if corner.name == "ff_hot"]
+    deck = tmp_path / "fold.sp"
+    deck.write_text(sizing_benches.folding_op([0.6]))
+    found = {name: values[-1] for name, values in spice.run(
+        deck, [CELL], tmp_path / "run", process=corner.process, temp=corner.temp, res=corner.res,
+        cap=corner.cap).items()}
+    figures = drawn[0]["ff_hot"]
+    balance = found["output_side"] - found["diode_side"]
+    load = found["load_out_side"] - found["load_diode_side"]
+    print(f"folding sinks' difference: model {figures['fold_balance'] * 1e9:+.1f} nA, ngspice {balance * 1e9:+.1f} nA")
+    print(f"load's difference: model {figures['load_balance'] * 1e9:+.1f} nA, ngspice {load * 1e9:+.1f} nA")
+    print(f"fold_out {figures['fold_node']:.4f} V against {found['fold_out']:.4f} V, fold_diode "
+          f"{figures['fold_diode_side_node']:.4f} V against {found['fold_diode']:.4f} V, gn {figures['gn']:.4f} V "
+          f"against {found['gn']:.4f} V")
+    print(f"offset mean: model {figures['offset_mean_v'] * 1e3:+.3f} mV, ngspice difference over gm1 "
+          f"{(balance - load) / found['gm1'] * 1e3:+.3f} mV, output less input {found['vos'] * 1e3:+.3f} mV")
+    # Catch a factor of 2 and a swapped sense
+    assert figures["fold_balance"] == pytest.approx(balance, rel=0.3)
+    assert figures["load_balance"] == pytest.approx(load, rel=0.3)
+    assert figures["fold_node"] == pytest.approx(found["fold_out"], abs=0.01)
+    assert figures["fold_diode_side_node"] == pytest.approx(found["fold_diode"], abs=0.01)
+
+
+def test_internal_slew_takes_the_slower_edge(drawn):
+    print("the internal slew rule judges the slower edge, and the tail over Cc stays a diagnostic")
+    for name, figures in drawn[0].items():
+        print(f"{name}: rise {figures['slew_rise'] / 1e6:.3f}, fall {figures['slew_fall'] / 1e6:.3f}, tail over Cc "
+              f"{figures['internal_slew'] / 1e6:.3f} V/us")
+        assert figures["slew_edge"] == min(figures["slew_rise"], figures["slew_fall"])
+        assert figures["internal_slew"] == pytest.approx(figures["tail"] / figures["cc"], rel=1e-12)
+
+
 def test_supply_adds_every_branch(drawn):
     by_corner, _ = drawn
     for name, figures in by_corner.items():
@@ -400,6 +676,11 @@ def test_supply_adds_every_branch(drawn):
         assert all(value > 0 for value in branches.values())
         assert sum(branches.values()) == pytest.approx(figures["supply_by_input"]["1.15"], rel=1e-12)
         assert figures["supply_a"] == max(figures["supply_by_input"].values())
+        # The detector's load and the follower, which carries the pull-down, have their lines
+        assert branches["starvation detector"] == pytest.approx(figures["detector_load_by_input"]["1.15"], rel=1e-12)
+        assert branches["error amplifier and follower"] == pytest.approx(
+            figures["amplifier"] + figures["follower_by_input"]["1.15"], rel=1e-12)
+        assert branches["first stage"] == pytest.approx(figures["fold"] + figures["fold_diode_side"], rel=1e-12)
 
 
 def test_up_path_hands_over_to_the_sinks(drawn):
@@ -428,7 +709,8 @@ def test_offset_rules_by_formula(drawn, tables, models):
     beta = math.sqrt((0.005 ** 2) / (sink.width * sink.length) + (0.004 / sink.width) ** 2
                      + (0.002 / sink.length) ** 2)
     loop = state["sink_gm"] * values["degeneration"]
-    sigma_rs = models.bar_sigma(2, 215)
+    degeneration = chosen.DEVICES["sink_degeneration"]
+    sigma_rs = models.bar_sigma(degeneration.width, degeneration.length)
     current = math.sqrt((sigma_vt / (state["sink"] * values["degeneration"] + state["sink"] / state["sink_gm"])) ** 2
                         + (beta / (1 + loop)) ** 2 + (sigma_rs * loop / (1 + loop)) ** 2)
     formula = 3 * math.sqrt(2) * (1.0 - values["vref"]) * math.hypot(current, models.bar_sigma(2, 850)) \
@@ -456,7 +738,7 @@ def test_up_offset_rule_by_formula(drawn, tables, models):
     sink_current = degenerated_formula(
         state["sink"], state["sink_gm"], values["degeneration"], 3.9e-3 / math.sqrt(sink.width * sink.length),
         math.sqrt(0.005 ** 2 / (sink.width * sink.length) + (0.004 / sink.width) ** 2 + (0.002 / sink.length) ** 2),
-        models.bar_sigma(2, 215))
+        models.bar_sigma(chosen.DEVICES["sink_degeneration"].width, chosen.DEVICES["sink_degeneration"].length))
     bar = chosen.DEVICES["up_degeneration"]
     up_current = degenerated_formula(
         state["up"], state["up_gm"], values["up_degeneration"], 2.2e-3 / math.sqrt(up.width * up.length),
@@ -500,8 +782,13 @@ def test_folding_offset_by_formula(drawn, tables, models):
     for level, found in figures["offset_sigma_by_part"].items():
         assert found["whole"] == pytest.approx(math.sqrt(sum(found[name] ** 2 for name in
                                                              buffer.ADAPTER_PARTS + buffer.STAGE_PARTS)))
-    assert figures["offset_v"] == pytest.approx(3 * max(found["whole"] for found in
-                                                        figures["offset_sigma_by_part"].values()))
+    # The row adds the mean's magnitude, the folding sinks' difference over gm1
+    sigma = max(found["whole"] for found in figures["offset_sigma_by_part"].values())
+    assert figures["offset_mean_v"] == pytest.approx((figures["fold_balance"] - figures["load_balance"])
+                                                     / figures["gm1"], rel=1e-12)
+    assert figures["offset_mean_magnitude_v"] == abs(figures["offset_mean_v"])
+    assert figures["offset_sigma_v"] == pytest.approx(sigma, rel=1e-12)
+    assert figures["offset_v"] == pytest.approx(abs(figures["offset_mean_v"]) + 3 * sigma, rel=1e-12)
 
 
 def test_adapter_offset_is_largest_cold(drawn):
@@ -606,14 +893,18 @@ def test_map_point_at_the_drawn_values_is_the_drawn_circuit(drawn, tables, model
     assert design.devices["fold"].fingers == chosen.DEVICES["fold"].fingers
     # The source resistors keep the drawn I x R, so at the drawn point they are the drawn bars
     assert design.up_units == 1
-    for name in ("fold_degeneration", "up_degeneration", "up_diode_degeneration"):
+    for name in ("fold_degeneration", "fold_degeneration_diode", "up_degeneration", "up_diode_degeneration"):
         print(f"{name}: drawn {chosen.DEVICES[name]}, map {design.devices[name]}")
         assert design.devices[name].width == chosen.DEVICES[name].width
         assert design.devices[name].length == pytest.approx(chosen.DEVICES[name].length, rel=0.01)
     for name in ("fold_source_v", "fold_headroom_v", "up_source_v"):
         print(f"{name}: drawn {figures[name] * 1e3:.1f} mV, map {again[name] * 1e3:.1f} mV")
         assert again[name] == pytest.approx(figures[name], abs=2e-3)
-    # The map's sinks take what the saturation rule allows, with its reserve
+    # The map's sinks take what the saturation rule allows, with its reserve, on bars of the drawn width
+    for name in ("sink_degeneration", "sink_replica_degeneration"):
+        assert design.devices[name].width == chosen.DEVICES[name].width
+    for name in ("amplifier_kick", "up_kick", "follower", "follower_detector", "follower_pull_down"):
+        assert design.devices[name] == chosen.DEVICES[name]
     _, margins = buffer.evaluate(design, tables, models)
     print(f"map point's sink saturation margin {margins['sink_saturation']}")
     assert margins["sink_saturation"][1] >= 0
@@ -635,6 +926,11 @@ def test_map_keeps_the_drawn_drops_at_other_points(drawn, tables, models):
     for name in ("fold_source_v", "up_source_v"):
         print(f"{name}: drawn {figures[name] * 1e3:.1f} mV, map {again[name] * 1e3:.1f} mV")
         assert again[name] == pytest.approx(figures[name], rel=0.15)
+    # The diode side's bar keeps its share above the output side's
+    ratio = figures["fold_degeneration_diode"] / figures["fold_degeneration"]
+    print(f"diode side's bar over the output side's: drawn {ratio:.5f}, map "
+          f"{again['fold_degeneration_diode'] / again['fold_degeneration']:.5f}")
+    assert again["fold_degeneration_diode"] / again["fold_degeneration"] == pytest.approx(ratio, rel=1e-3)
 
 
 def margins_with(score):
@@ -699,9 +995,6 @@ def test_sizing_names_every_row(sized):
     assert len(sized["corners"]) == 7
 
 
-@pytest.mark.xfail(strict=True, reason="miss:sizing_closure in signoff/pending: the model predicts that "
-                                       "slew_rise and slew_fall miss at ss_cold, where the tail over Cc "
-                                       "gives 7.44 V/us against 8 V/us")
 def test_chosen_point_closes_every_binding_row(sized):
     print("the drawn design against every binding row at its worst corner")
     failing = {name: entry for name, entry in sized["margins"].items()

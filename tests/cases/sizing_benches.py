@@ -1,12 +1,11 @@
 """Benches for the buffer model"""
 
+from wrasse.sizing.chosen import DEVICES
+
 # The adapter branch of the drawn design
-BAR_WIDTH = 2.0
-BAR_LENGTH = 850.0
-SINK_WIDTH = 40.0
-SINK_LENGTH = 4.0
-SINK_FINGERS = 8
-DEGENERATION_LENGTH = 215.0
+SHIFT = DEVICES["shift"]
+SINK = DEVICES["sink"]
+DEGENERATION = DEVICES["sink_degeneration"]
 PLATE_SIDE = 16.0
 
 
@@ -42,12 +41,19 @@ def buffer_op(models, cell):
         "let sink_current = @n.x1.xadapter.xsp.nsg13_lv_nmos[ids]",
         "let supply_current = -i(Vdd)",
         "print sink_current supply_current",
+        "let follower_current = @n.x1.xamplifier.xf.nsg13_lv_nmos[ids]",
+        "let pull_down_current = @n.x1.xamplifier.xpn.nsg13_lv_nmos[ids]",
+        "let detector_current = @n.x1.xamplifier.xfd.nsg13_lv_nmos[ids]",
+        "print follower_current pull_down_current detector_current",
         "alter Vin dc = 0.2",
         "op",
         "let up_low_current = @n.x1.xadapter.xup.nsg13_lv_pmos[ids]",
         "let sink_low_current = @n.x1.xadapter.xsp.nsg13_lv_nmos[ids]",
         "let up_source_node = v(x1.xadapter.up_p)",
         "print up_low_current sink_low_current up_source_node",
+        "let follower_low_current = @n.x1.xamplifier.xf.nsg13_lv_nmos[ids]",
+        "let pull_down_low_current = @n.x1.xamplifier.xpn.nsg13_lv_nmos[ids]",
+        "print follower_low_current pull_down_low_current",
         ".endc",
         ".end",
     ]) + "\n"
@@ -60,7 +66,7 @@ def adapter_ac(models, plate, capacitance, frequencies):
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",
         "VIN in 0 dc 0.6 ac 1",
-        f"XR in out 0 rppd w={BAR_WIDTH:g}u l={BAR_LENGTH:g}u",
+        f"XR in out 0 rppd w={SHIFT.width:g}u l={SHIFT.length:g}u",
         f"XC out in cap_cmim w={plate:g}u l={plate:g}u",
         f"CN out 0 {capacitance:g}",
         ".control",
@@ -97,9 +103,9 @@ def degenerated_noise(models, level, shifted, frequency):
         f".lib {models}/cornerRES.lib res_typ",
         f"VIN in 0 dc {level:g} ac 0",
         "VG g 0 0",
-        f"XR in s 0 rppd w={BAR_WIDTH:g}u l={BAR_LENGTH:g}u",
-        f"XM s g src 0 sg13_lv_nmos w={SINK_WIDTH:g}u l={SINK_LENGTH:g}u ng={SINK_FINGERS}",
-        f"XS src 0 0 rppd w={BAR_WIDTH:g}u l={DEGENERATION_LENGTH:g}u",
+        f"XR in s 0 rppd w={SHIFT.width:g}u l={SHIFT.length:g}u",
+        f"XM s g src 0 sg13_lv_nmos w={SINK.width:g}u l={SINK.length:g}u ng={SINK.fingers}",
+        f"XS src 0 0 rppd w={DEGENERATION.width:g}u l={DEGENERATION.length:g}u",
         ".control",
         "dc VG 0 1.0 0.0005",
         f"meas dc vgate when v(s)={shifted:.6g}",
@@ -116,3 +122,35 @@ def degenerated_noise(models, level, shifted, frequency):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def folding_op(levels):
+    """The buffer in unity gain at each input: both folding sinks, their nodes, gn, both loads and the offset.
+
+    The kit's corner libraries come from the run, so the deck serves every corner.
+    """
+    lines = [
+        "buffer folding stage balance",
+        "Vdd vdd 0 {vdd}",
+        "Ib vdd ibias 1u",
+        f"Vin inp 0 {levels[0]:g}",
+        "X1 inp out out ibias vdd 0 buffer",
+        "Cl out 0 5p",
+        ".control",
+    ]
+    for level in levels:
+        lines += [
+            f"alter Vin dc = {level:g}",
+            "op",
+            "let output_side = @n.x1.xfold.xfo.nsg13_lv_nmos[ids]",
+            "let diode_side = @n.x1.xfold.xfd.nsg13_lv_nmos[ids]",
+            "let fold_out = v(x1.fold_out)",
+            "let fold_diode = v(x1.fold_diode)",
+            "let gn = v(x1.gn)",
+            "let vos = v(out) - v(inp)",
+            "let gm1 = @n.x1.xpair.xa.nsg13_lv_pmos[gm]",
+            "let load_out_side = @n.x1.xfold.xlo.nsg13_lv_pmos[ids]",
+            "let load_diode_side = @n.x1.xfold.xld.nsg13_lv_pmos[ids]",
+            "print output_side diode_side fold_out fold_diode gn vos gm1 load_out_side load_diode_side",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"

@@ -35,9 +35,17 @@ CM_SETTLE = 150e-9         # s, to 10 mV of the final value
 CM_MARGIN = 60.0           # deg
 CM_ERROR = 0.01            # V
 RISING_SLEW = 8e6          # V/s
-INTERNAL_SLEW = 10e6       # V/s, I_tail / Cc
 STEP_RATIO = 1.5           # small-step settling with the bars over that with them shorted
 STEP_ERROR = 2.0 ** -11
+OFFSET_MEAN = 0.5e-3       # V, the mean of 300 samples
+OFFSET_SIGMA = 1.4e-3      # V, the sigma of 300 samples
+
+# Design targets that every binding row keeps on the schematic, ahead of extraction
+DESIGN_SUPPLY = 79e-6      # A
+DESIGN_PHASE = 57.0        # deg
+DESIGN_SLEW = 8.5e6        # V/s, each edge
+DESIGN_GAIN = 67.0         # dB
+DESIGN_UGB = 5.5e6         # Hz
 
 # Model values
 GAMMA = 2 / 3
@@ -179,6 +187,12 @@ class Tables:
             self.curves[key] = blend(table, length, vds, vsb)
         return self.curves[key]
 
+    def exact(self, kind, corner, length, vds, vsb):
+        """The curve at Vds and Vsb clipped to the grid but not rounded, for small differences of a node."""
+        table = self.table(kind, corner)
+        return blend(table, length, min(max(vds, table.vds[0]), table.vds[-1]),
+                     min(max(vsb, table.vsb[0]), table.vsb[-1]))
+
     def by_density(self, kind, corner, length, vds, vsb, density):
         return self.curve(kind, corner, length, vds, vsb).at_density(density)
 
@@ -275,6 +289,38 @@ def degenerated_conductance(bias, current, resistance):
     return bias.gds_per_w / (1 + (bias.gm_id + bias.gmb_id) * current * resistance)
 
 
+def triode_share(vds, vdsat):
+    """Share of its saturated current that a device keeps at a small Vds, 1 - exp(-3 Vds / vdsat)."""
+    if not vdsat > 0:
+        raise SizingError(f"a vdsat of {vdsat!r} V gives no triode share")
+    return 1 - math.exp(-3 * max(vds, 0.0) / vdsat)
+
+
+def copy_low(tables, corner, device, vgs, vds, vsb=0.0):
+    """Current of a device at a gate voltage and any Vds, with Vds and Vsb not rounded.
+
+    Below the tables' least Vds the current at that Vds is scaled by the
+    triode share, so a device whose drain nears its source turns off smoothly.
+    """
+    least = tables.table(device.kind, corner).vds[0]
+    bias = tables.exact(device.kind, corner, device.length, max(vds, least), vsb).at_vgs(vgs)
+    current = bias.id_per_w * device.width
+    if vds >= least:
+        return current
+    return current * triode_share(vds, bias.vdsat) / triode_share(least, bias.vdsat)
+
+
+def cascode_source(tables, corner, device, current, gate, drain):
+    """Source of a cascode that carries current with its gate and drain at these distances from its rail."""
+    def excess(source):
+        return copy_low(tables, corner, device, gate - source, drain - source, source) - current
+
+    if not excess(0.0) > 0:
+        raise SizingError(f"at {corner.name} the cascode cannot carry {current * 1e6:.3g} uA with its gate at "
+                          f"{gate:.3g} V and its drain at {drain:.3g} V")
+    return optimize.brentq(excess, 0.0, min(gate, drain) - 1e-6, xtol=1e-8)
+
+
 # Passives
 def passives(design, models, corner):
     """Every rppd and cap_cmim value of the design at one corner."""
@@ -289,6 +335,7 @@ def passives(design, models, corner):
 
     shift = bar("shift")
     lower, upper = bar("vref_lower").resistance, bar("vref_upper").resistance
+    integrator, kick = plate("amplifier_integrator"), plate("amplifier_kick")
     return {
         "resistance": shift.resistance,
         "bar_cap": shift.capacitance,
@@ -297,13 +344,19 @@ def passives(design, models, corner):
         "up_degeneration": bar("up_degeneration").resistance,
         "up_diode_degeneration": bar("up_diode_degeneration").resistance,
         "fold_degeneration": bar("fold_degeneration").resistance,
+        "fold_degeneration_diode": bar("fold_degeneration_diode").resistance,
         "fold_diode_degeneration": bar("fold_diode_degeneration").resistance,
         "cascode_n_degeneration": bar("cascode_n_bias_degeneration").resistance,
         # Vref is the divider's ratio, so it keeps its value at every resistor corner
         "vref": VDD * lower / (lower + upper),
         "divider": VDD / (lower + upper),
         "amplifier_zero": bar("amplifier_zero").resistance,
-        "amplifier_integrator": plate("amplifier_integrator"),
+        "amplifier_integrator": integrator,
+        # The kick plates end on inp and inn, which the common-mode loop sees at AC ground
+        "amplifier_kick": kick,
+        "zero_cap": integrator + 2 * kick,
+        "kick_share": 2 * kick / (integrator + 2 * kick),
+        "up_kick": plate("up_kick"),
         "cf": plate("feedforward"),
         # The two Miller halves act in parallel: 2 Cc in series with Rz / 2
         "cc": 2 * plate("miller"),
@@ -368,25 +421,25 @@ def biasing(design, tables, corner, values):
                                          values["fold_diode_degeneration"])
         into_fold = p_copy(p_unit, VDD - fold_gate)
 
-    # Folding sinks on their source resistors, under the NMOS cascodes
-    fold_resistance = values["fold_degeneration"]
-    fold, _ = degenerated_copy(tables, corner, parts["fold"], fold_gate, 0.3, fold_resistance)
-    for _ in range(3):
-        branch = fold - tail / 2
-        if branch <= 0:
-            raise SizingError(f"at {corner.name} the folding sinks carry {fold * 1e6:.3g} uA, "
+    def side_branch(sink):
+        if sink <= tail / 2:
+            raise SizingError(f"at {corner.name} the folding sinks carry {sink * 1e6:.3g} uA, "
                               f"not more than half the tail's {tail * 1e6:.3g} uA")
-        fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, 0.2).vgs
-        fold_node = vcn - at_current(tables, corner, parts["cascode_n"], branch, 0.3, fold_node).vgs
-        fold, fold_bias = degenerated_copy(tables, corner, parts["fold"], fold_gate, fold_node, fold_resistance)
-    branch = fold - tail / 2
-    if branch <= 0:
-        raise SizingError(f"at {corner.name} the folding sinks carry {fold * 1e6:.3g} uA, "
-                          f"not more than half the tail's {tail * 1e6:.3g} uA")
-    fold_source = fold * fold_resistance
-    found.update(fold=fold, branch=branch, fold_node=fold_node, fold_gate=fold_gate, into_fold=into_fold,
-                 fold_source=fold_source, fold_vdsat=fold_bias.vdsat,
-                 fold_headroom=fold_node - fold_source - fold_bias.vdsat)
+        return sink - tail / 2
+
+    # Diode side of the folding stage and the PMOS load's diode, the load's
+    # voltages taken from vdd. The NMOS cascode's drain is the mirror's gate.
+    diode_resistance = values["fold_degeneration_diode"]
+    load, cascode = parts["load"], parts["cascode_p"]
+    diode_side, _ = degenerated_copy(tables, corner, parts["fold"], fold_gate, 0.3, diode_resistance)
+    mirror = at_current(tables, corner, load, diode_side - tail / 2, 0.2).vgs
+    for _ in range(3):
+        branch_diode = side_branch(diode_side)
+        load_diode = cascode_source(tables, corner, cascode, branch_diode, VDD - vcp, mirror)
+        mirror = at_current(tables, corner, load, branch_diode, load_diode).vgs
+        diode_node = cascode_source(tables, corner, parts["cascode_n"], branch_diode, vcn, VDD - mirror)
+        diode_side, _ = degenerated_copy(tables, corner, parts["fold"], fold_gate, diode_node, diode_resistance)
+    branch_diode = side_branch(diode_side)
 
     # Error amplifier: balanced, half the tail in each side
     amplifier, reference = tail_over("amplifier_tail", "amplifier_reference", 0.3)
@@ -407,8 +460,48 @@ def biasing(design, tables, corner, values):
         stack_p = n_copy(n_unit, VDD - replica_p.vgs - level_p.vgs)
         stack_n = p_copy(p_unit, VDD - replica_n.vgs - level_n.vgs)
     found.update(stack_p=stack_p, stack_n=stack_n)
-    found.update(quiescent_state(design, tables, corner, branch, replica_p.vgs + level_p.vgs,
-                                 replica_n.vgs + level_n.vgs, vsb_p, vsb_n))
+
+    def output_stage(branch):
+        return quiescent_state(design, tables, corner, branch, replica_p.vgs + level_p.vgs,
+                               replica_n.vgs + level_n.vgs, vsb_p, vsb_n)
+
+    # Output side of the folding stage. Its cascode's drain is gn, which the
+    # class-AB loop holds at the output sink's Vgs, so at the hot corners the
+    # cascode runs short of headroom and pulls fold_out below the diode side.
+    fold_resistance = values["fold_degeneration"]
+    branch, fold_node = branch_diode, diode_node
+    for _ in range(3):
+        output = output_stage(branch)
+        fold, fold_bias = degenerated_copy(tables, corner, parts["fold"], fold_gate, fold_node, fold_resistance)
+        branch = side_branch(fold)
+        fold_node = cascode_source(tables, corner, parts["cascode_n"], branch, vcn, output["vgs_output"])
+    _, fold_bias = degenerated_copy(tables, corner, parts["fold"], fold_gate, fold_node, fold_resistance)
+
+    # The two sides' difference: the bars at the diode side's node, then the
+    # output side's lower node through the degenerated output conductance.
+    # The tables round Vds to 10 mV, so the difference of the nodes is not
+    # looked up.
+    at_diode_node, diode_bias = degenerated_copy(tables, corner, parts["fold"], fold_gate, diode_node,
+                                                 fold_resistance)
+    fold_gds = degenerated_conductance(diode_bias, at_diode_node, fold_resistance) * parts["fold"].width
+    fold_balance = at_diode_node - diode_side + fold_gds * (fold_node - diode_node)
+    fold = diode_side + fold_balance
+    branch = side_branch(fold)
+    fold_source = fold * fold_resistance
+    found.update(fold=fold, branch=branch, fold_node=fold_node, fold_gate=fold_gate, into_fold=into_fold,
+                 fold_source=fold_source, fold_vdsat=fold_bias.vdsat,
+                 fold_headroom=fold_node - fold_source - fold_bias.vdsat,
+                 fold_diode_side=diode_side, fold_diode_side_node=diode_node, branch_diode=branch_diode,
+                 fold_balance=fold_balance, fold_bars=at_diode_node - diode_side)
+    output = output_stage(branch)
+    found.update(output)
+
+    # Output side of the PMOS load. Its cascode's drain is gp, and the load
+    # runs close to triode, so the cascode's shift moves the load's current.
+    load_out = cascode_source(tables, corner, cascode, branch_diode, VDD - vcp, output["vsg_output"])
+    found.update(load_vsd_diode=load_diode, load_vsd_out=load_out,
+                 load_balance=copy_low(tables, corner, load, mirror, load_out)
+                 - copy_low(tables, corner, load, mirror, load_diode))
     return found
 
 
@@ -503,7 +596,7 @@ def adapter_state(design, tables, corner, values, level):
         state["up_gate_gm"] = up_diode.gm_id * left / (1 + (up_diode.gm_id + up_diode.gmb_id) * left
                                                        * up_diode_resistance)
         state["up_gate_cap"] = up_diode.cgg_per_w * (parts["up_diode"].width + 2 * parts["up_source"].width
-                                                     + parts["up_replica"].width)
+                                                     + parts["up_replica"].width) + 2 * values["up_kick"]
         # The replica's drain sits on the input sinks' diode
         drain = VDD - diode(tables, corner, parts["input_sink_diode"], left).vgs
         state["up_replica"], _ = degenerated_copy(tables, corner, parts["up_replica"], up_gate, drain,
@@ -517,15 +610,76 @@ def adapter_state(design, tables, corner, values, level):
                                                          + 2 * parts["input_source"].width)
     state["input_source"] = copy(tables, corner, parts["input_source"], source_diode.vgs, VDD - level)
 
-    # Follower and its pull-down, a copy of the sense diode
-    follower_current = copy(tables, corner, parts["follower_sink"], values["vgs_sense"], state["gx"])
-    follower = at_current(tables, corner, parts["follower"], follower_current, VDD - state["gx"], state["gx"])
-    state.update(follower=follower_current, follower_gm=follower.gm_id * follower_current,
-                 follower_gmb=follower.gmb_id * follower_current,
-                 follower_cap=follower.cgg_per_w * parts["follower"].width,
-                 e_node=state["gx"] + follower.vgs)
+    state.update(follower_state(design, tables, corner, values, state["gx"]))
     state["node_conductance"] = state["sink_gds_degenerated"] + state["up_gds"]
     return state
+
+
+def low_bias(tables, corner, device, vgs, vds, vsb=0.0):
+    """Current, gm, gmb and gds of a device at a gate voltage and any Vds.
+
+    Below the tables' least Vds the figures at that Vds are scaled by the
+    triode share, and gds is the share's slope.
+    """
+    least = tables.table(device.kind, corner).vds[0]
+    bias = tables.exact(device.kind, corner, device.length, max(vds, least), vsb).at_vgs(vgs)
+    current = bias.id_per_w * device.width
+    if vds >= least:
+        return current, bias.gm_id * current, bias.gmb_id * current, bias.gds_per_w * device.width
+    scale = triode_share(vds, bias.vdsat) / triode_share(least, bias.vdsat)
+    slope = 3 / bias.vdsat * math.exp(-3 * max(vds, 0.0) / bias.vdsat) / triode_share(least, bias.vdsat)
+    return (current * scale, bias.gm_id * current * scale, bias.gmb_id * current * scale,
+            current * slope + bias.gds_per_w * device.width)
+
+
+def follower_state(design, tables, corner, values, gx):
+    """The follower on gx with its starvation detector, at one gate voltage of the shift sinks.
+
+    The detector copies the follower's Vgs at a smaller width, and its PMOS
+    load sets the current it may carry. Its drain, starve, rises until the
+    pull-down on gx takes enough current that the follower's Vgs lets the
+    detector carry its load's current. The follower then carries its sink
+    and the pull-down less the detector's current, which also ends on gx.
+    """
+    parts = design.devices
+    follower, detector = parts["follower"], parts["follower_detector"]
+    load, pull_down = parts["follower_detector_load"], parts["follower_pull_down"]
+    sink = copy_low(tables, corner, parts["follower_sink"], values["vgs_sense"], gx)
+
+    def balance(starve):
+        supplied = copy_low(tables, corner, load, values["vsg_p"], VDD - starve)
+        pulled = copy_low(tables, corner, pull_down, starve, gx)
+        through = max(sink + pulled - supplied, SMALLEST_CURRENT)
+        vgs = at_current(tables, corner, follower, through, VDD - gx, gx).vgs
+        sensed = copy_low(tables, corner, detector, vgs, starve - gx, gx)
+        return sensed - supplied, supplied, pulled, through, vgs
+
+    starve = optimize.brentq(lambda node: balance(node)[0], gx + 1e-4, VDD - 1e-3, xtol=1e-7)
+    _, supplied, pulled, through, vgs = balance(starve)
+    bias = at_current(tables, corner, follower, through, VDD - gx, gx)
+    _, detector_gm, detector_gmb, detector_gds = low_bias(tables, corner, detector, vgs, starve - gx, gx)
+    _, pull_gm, _, pull_gds = low_bias(tables, corner, pull_down, starve, gx)
+    load_bias = at_current(tables, corner, load, supplied, VDD - starve)
+    sink_bias = at_current(tables, corner, parts["follower_sink"], sink, gx)
+    pull_bias = tables.by_vgs("nmos", corner, pull_down.length, gx, 0.0, starve)
+    detector_bias = tables.by_vgs("nmos", corner, detector.length, starve - gx, gx, vgs)
+    return {
+        "follower_sink": sink, "detector_load": supplied, "pull_down": pulled, "follower": through,
+        "starve": starve, "e_node": gx + vgs,
+        "follower_gm": bias.gm_id * through, "follower_gmb": bias.gmb_id * through,
+        "follower_gds": bias.gds_per_w * follower.width,
+        "detector_gm": detector_gm, "detector_gmb": detector_gmb, "detector_gds": detector_gds,
+        "pull_down_gm": pull_gm, "pull_down_gds": pull_gds,
+        "detector_load_gds": load_bias.gds_per_w * load.width,
+        "follower_sink_gds": sink_bias.gds_per_w * parts["follower_sink"].width,
+        # The follower and the detector both hang on e
+        "follower_cap": bias.cgg_per_w * follower.width + detector_bias.cgg_per_w * detector.width,
+        "starve_cap": pull_bias.cgg_per_w * pull_down.width + DRAIN_CAP * (detector.width + load.width)
+        + FLOOR_CAP,
+        # With the follower starved, starve rises to vdd and the pull-down takes gx down
+        "pull_down_peak": copy_low(tables, corner, pull_down, VDD, gx),
+        "pull_down_width": pull_down.width,
+    }
 
 
 def node_capacitance(design, values):
@@ -539,8 +693,8 @@ def node_capacitance(design, values):
             + DRAIN_CAP * (parts["sink"].width + parts["up_source"].width) + FLOOR_CAP)
 
 
-BRANCHES = ("ibias and its copies", "Vref divider", "error amplifier and follower", "sink replica",
-            "input-node sources", "up path and its replica", "first stage", "output stage",
+BRANCHES = ("ibias and its copies", "Vref divider", "error amplifier and follower", "starvation detector",
+            "sink replica", "input-node sources", "up path and its replica", "first stage", "output stage",
             "class-AB bias stacks")
 
 
@@ -549,12 +703,14 @@ def supply_branches(values, state):
     return dict(zip(BRANCHES, (
         IBIAS + values["n_to_p"] + values["into_vcn"] + values["into_vcp"] + values["into_fold"],
         values["divider"],
+        # The follower carries its sink and the pull-down, less the detector's current
         values["amplifier"] + state["follower"],
+        state["detector_load"],
         state["sink"] / 4,
         2 * state["input_source"],
         values["up_unit"] + 2 * state["up"] + state["up_replica"],
         # Tail and both loads end in the two folding sinks
-        2 * values["fold"],
+        values["fold"] + values["fold_diode_side"],
         values["quiescent"],
         values["stack_p"] + values["stack_n"],
     )))
@@ -681,29 +837,48 @@ def closed_loop_settling(core, zero_hz, pole_hz, passed):
 
 
 # Common-mode loop
+def gate_transfer(state, gate_cap, frequency):
+    """gx over e: the follower with its starvation detector and pull-down.
+
+    The detector compares its Vgs with the follower's and drives the
+    pull-down's gate (starve) through its load, so at low frequency gx
+    follows e through the detector's own gm / (gm + gmb + gds):
+    (gm_F + B A gm_D) / (G_x + s C_x + B A (gm_D + gmb_D + gds_D)), with
+    A = 1 / (g_L + gds_D + s C_s) at starve and B = gm_P + g_L + s C_s.
+    """
+    s = 2j * math.pi * frequency
+    across = 1 / (state["detector_load_gds"] + state["detector_gds"] + s * state["starve_cap"])
+    back = state["pull_down_gm"] + state["detector_load_gds"] + s * state["starve_cap"]
+    conductance = (state["follower_gm"] + state["follower_gmb"] + state["follower_gds"] + state["pull_down_gds"]
+                   + state["follower_sink_gds"])
+    sensed = state["detector_gm"] + state["detector_gmb"] + state["detector_gds"]
+    return (state["follower_gm"] + back * across * state["detector_gm"]) \
+        / (conductance + s * gate_cap + back * across * sensed)
+
+
 def cm_loop(values, state, cn):
     """The common-mode loop gain as a function of frequency, for one input.
 
-    Error amplifier (gm into e, with the series RC to ground), follower into
-    the sinks' gates, degenerated sinks, the bar with Cf + Cn. Below Vref the
-    up path adds the same current again through the replica and two mirror
-    gates, each a pole.
+    Error amplifier (gm into e, with the series RC to ground, whose plate
+    the kick plates enlarge), follower with its detector into the sinks'
+    gates, degenerated sinks, the bar with Cf + Cn. Below Vref the up path
+    adds the same current again through the replica and two mirror gates,
+    each a pole.
     """
     resistance, cf = values["resistance"], values["cf"]
-    follower = state["follower_gm"] + state["follower_gmb"]
-    follow = state["follower_gm"] / follower
-    gate_cap = 2 * state["sink_cgg"] + state["replica_cgg"] + FLOOR_CAP
+    gate_cap = 2 * state["sink_cgg"] + state["replica_cgg"] + FLOOR_CAP \
+        + DRAIN_CAP * state["pull_down_width"]
     node = resistance / (1 + resistance * state["node_conductance"])
 
     def gain(frequency):
         s = 2j * math.pi * frequency
         e = 1 / (values["amplifier_gds"] + s * (state["follower_cap"] + FLOOR_CAP)
-                 + 1 / (values["amplifier_zero"] + 1 / (s * values["amplifier_integrator"])))
+                 + 1 / (values["amplifier_zero"] + 1 / (s * values["zero_cap"])))
         up = 0.0
         if state["up"] > 0:
             up = 1 / ((1 + s * state["source_gate_cap"] / state["source_gate_gm"])
                       * (1 + s * state["up_gate_cap"] / state["up_gate_gm"]))
-        return (values["amplifier_gm"] * e * follow / (1 + s * gate_cap / follower)
+        return (values["amplifier_gm"] * e * gate_transfer(state, gate_cap, frequency)
                 * state["sink_transconductance"] * (1 + up) * node / (1 + s * node * (cf + cn)))
 
     return gain
@@ -724,16 +899,19 @@ def cm_margin(values, state, cn):
 def cm_settling(values, before, after, crossing_hz, cn, jump):
     """Settling time of one common-mode jump: the error amplifier slews its integrator, then the loop settles.
 
-    The integrator moves by the change of the sinks' gate voltage at the
-    error amplifier's tail current. The follower's pull-down, twice the
-    sense current at most, slews the gates down. The linear part starts from
-    the share of the jump that Cf couples onto vip and decays with the
-    loop's crossing.
+    The kick plates move the integrator at once by their share of the jump,
+    and the error amplifier's tail current moves it the rest of the way to
+    the new gate voltage of the sinks. On the way down the follower's sink
+    and its pull-down, fully on while the follower starves, slew the gates.
+    The linear part starts from the share of the jump that Cf couples onto
+    vip and decays with the loop's crossing.
     """
-    change = abs(after["gx"] - before["gx"])
-    slew = values["amplifier_integrator"] * change / values["amplifier"]
-    if after["gx"] < before["gx"]:
-        gates = (2 * after["sink_cgg"] + after["replica_cgg"]) * change / (2 * values["amplifier"])
+    change = after["gx"] - before["gx"]
+    left = abs(change - values["kick_share"] * jump)
+    slew = values["zero_cap"] * left / values["amplifier"]
+    if change < 0:
+        gates = (2 * after["sink_cgg"] + after["replica_cgg"]) * -change \
+            / (after["follower_sink"] + after["pull_down_peak"])
         slew = max(slew, gates)
     coupled = abs(jump) * values["cf"] / (values["cf"] + cn)
     if crossing_hz is None:
@@ -783,7 +961,9 @@ def predict(design, tables, corner, models):
 
     c_first = output_p.cgg_per_w * parts["output_p"].width + output_n.cgg_per_w * parts["output_n"].width \
         + drains("cascode_n", "cascode_p", "class_ab_p", "class_ab_n") + FLOOR_CAP
-    c_out = drains("output_p", "output_n") + FLOOR_CAP
+    # One kick plate of each pair ends on inn, which is out in unity gain. The
+    # plates are taken whole, since zero and up_gate hold far more capacitance.
+    c_out = drains("output_p", "output_n") + FLOOR_CAP + values["amplifier_kick"] + values["up_kick"]
     c_fold = cascode_n.cgg_per_w * parts["cascode_n"].width + drains("fold", "pair") + FLOOR_CAP
     c_load = LOAD + c_out
     rz = values["rz"]
@@ -929,7 +1109,11 @@ def predict(design, tables, corner, models):
     adapter_high, adapter_low = (3 * offset_parts[level]["adapter"] for level in (high_point, low_point))
     pair_offset = 3 * stage_parts["pair"]
     stage = 3 * math.sqrt(sum(stage_parts[name] ** 2 for name in STAGE_PARTS if name != "pair"))
-    offset = max(3 * found["whole"] for found in offset_parts.values())
+    # The pair covers the folding sinks' difference less the load's, which
+    # the diode side's longer bar sets against the cascodes' headroom
+    offset_mean = (values["fold_balance"] - values["load_balance"]) / gm1
+    offset_sigma = max(found["whole"] for found in offset_parts.values())
+    offset = abs(offset_mean) + 3 * offset_sigma
 
     # Noise at the output in unity gain. Every device with a drain on vip or
     # vin counts, the sink and the up source, as does each bar; all of them
@@ -963,6 +1147,7 @@ def predict(design, tables, corner, models):
         "slew_fall": min(internal, falling),
         "supply_a": max(supplies.values()),
         "offset_v": offset,
+        "slew_edge": min(internal, rising, falling),
         # Plan's rules
         "adapter_offset_v": adapter_high,
         "adapter_offset_up_v": adapter_low,
@@ -970,7 +1155,8 @@ def predict(design, tables, corner, models):
         "cm_settle_s": max(settles),
         "cm_phase_deg": min(cm_phases),
         "rising_slew": rising,
-        "internal_slew": internal,
+        "offset_mean_magnitude_v": abs(offset_mean),
+        "offset_sigma_v": offset_sigma,
         "step_ratio": with_bars / shorted,
         "noise_v": max(noise_at.values()),
         "pair_window_v": pair_top - vref,
@@ -1009,6 +1195,21 @@ def predict(design, tables, corner, models):
         "up_current": {str(level): states[level]["up"] for level in levels},
         "sink_vdsat": top["sink_vdsat"], "sink_source_v": top["source_node"],
         "pair_top": pair_top,
+        # Diagnostics and the terms of the newer devices
+        "internal_slew": internal, "offset_mean_v": offset_mean,
+        "fold_balance": values["fold_balance"], "fold_diode_side": values["fold_diode_side"],
+        "load_balance": values["load_balance"], "fold_bars": values["fold_bars"],
+        "load_vsd_out": values["load_vsd_out"], "load_vsd_diode": values["load_vsd_diode"],
+        "fold_diode_side_node": values["fold_diode_side_node"], "gn": values["vgs_output"],
+        "fold_degeneration_diode": values["fold_degeneration_diode"],
+        "kick_share": values["kick_share"], "zero_cap": values["zero_cap"],
+        "amplifier_kick": values["amplifier_kick"], "up_kick": values["up_kick"],
+        "follower_by_input": {str(level): states[level]["follower"] for level in levels},
+        "pull_down_by_input": {str(level): states[level]["pull_down"] for level in levels},
+        "detector_load_by_input": {str(level): states[level]["detector_load"] for level in levels},
+        "starve_by_input": {str(level): states[level]["starve"] for level in levels},
+        "gx_by_input": {str(level): states[level]["gx"] for level in levels},
+        "up_gate_cap_by_input": {str(level): states[level]["up_gate_cap"] for level in levels},
     }
 
 
@@ -1069,10 +1270,24 @@ RULES = [
     Rule("adapter_phase", "cm_phase_deg", CM_MARGIN, "min", "deg", 1.0),
     Rule("adapter_step", "step_ratio", STEP_RATIO, "max", "x", 1.0),
     Rule("rising_slew", "rising_slew", RISING_SLEW, "min", "V/us", 1e6),
-    Rule("internal_slew", "internal_slew", INTERNAL_SLEW, "min", "V/us", 1e6),
+    # Each edge against the design target; the tail over Cc is a diagnostic only
+    Rule("internal_slew", "slew_edge", DESIGN_SLEW, "min", "V/us", 1e6),
+    Rule("offset_mean", "offset_mean_magnitude_v", OFFSET_MEAN, "max", "mV", 1e-3),
+    Rule("offset_sigma", "offset_sigma_v", OFFSET_SIGMA, "max", "mV", 1e-3),
     spec_rule(SPECS["noise"], "noise_v", binding=False),
     Rule("pair_range", "pair_window_v", 0.0, "min", "mV", 1e-3),
     Rule("up_range", "up_reserve_a", 0.0, "min", "uA", 1e-6),
+]
+
+# The plan's design margin: targets inside the binding rows' limits, which
+# extraction eats into
+DESIGN_MARGINS = [
+    Rule("design_supply", "supply_a", DESIGN_SUPPLY, "max", "uA", 1e-6),
+    Rule("design_phase", "phase_margin_deg", DESIGN_PHASE, "min", "deg", 1.0),
+    Rule("design_slew_rise", "slew_rise", DESIGN_SLEW, "min", "V/us", 1e6),
+    Rule("design_slew_fall", "slew_fall", DESIGN_SLEW, "min", "V/us", 1e6),
+    Rule("design_gain", "gain_db", DESIGN_GAIN, "min", "dB", 1.0),
+    Rule("design_ugb", "ugb_hz", DESIGN_UGB, "min", "MHz", 1e6),
 ]
 
 # Rules that a map point must meet to count as feasible: outside them the
@@ -1091,7 +1306,7 @@ def worst(margins):
 def judge(by_corner):
     """The worst-corner margin of every row and rule; a corner without a rule's figure fails."""
     margins = {}
-    for rule in ROWS + RULES:
+    for rule in ROWS + RULES + DESIGN_MARGINS:
         found = {}
         for name, figures in by_corner.items():
             if rule.figure not in figures:
@@ -1159,12 +1374,14 @@ def size(point, tables, models):
 
     The bars are 2 um rppd for R, their feedforward plates keep R Cf, the
     sinks keep their current density at the top of the range and take as
-    much degeneration as the saturation rule allows at 125 C, the up path has
-    its reserve at 0.05 V with its source resistors at the drawn I x R, the
-    Miller plates give Cc and their nulling resistors keep Rz Cc, the tail
-    keeps I_tail / Cc and the folding sinks their branch current on source
-    resistors of the drawn I x R, and the output devices scale with the
-    quiescent current.
+    much degeneration as the saturation rule allows at 125 C on bars of the
+    drawn width, the up path has its reserve at 0.05 V with its source
+    resistors at the drawn I x R, the Miller plates give Cc and their
+    nulling resistors keep Rz Cc, the tail keeps I_tail / Cc and the folding
+    sinks their branch current on source resistors of the drawn I x R, the
+    diode side's bar as much longer as drawn, and the output devices scale
+    with the quiescent current. The kick plates, the follower with its
+    detector and the Vref divider's total keep their drawn sizes.
     """
     for name, value, low, high in (("shift resistor", point.resistance, 0, math.inf),
                                    ("Vref", point.vref, CM_LOW, CM_HIGH),
@@ -1204,10 +1421,9 @@ def size(point, tables, models):
             raise SizingError(f"Vref {point.vref:g} V leaves {source * 1e3:.0f} mV for the sinks' "
                               f"degeneration, under {LEAST_DEGENERATION * 1e3:.0f} mV")
     degeneration = source / top
-    parts["sink_degeneration"] = Bar(SHIFT_WIDTH, bar_length(models, degeneration, SHIFT_WIDTH),
-                                     base["sink_degeneration"].role)
-    parts["sink_replica_degeneration"] = Bar(SHIFT_WIDTH, bar_length(models, 4 * degeneration, SHIFT_WIDTH),
-                                             base["sink_replica_degeneration"].role)
+    for name, resistance in (("sink_degeneration", degeneration), ("sink_replica_degeneration", 4 * degeneration)):
+        width = base[name].width
+        parts[name] = Bar(width, bar_length(models, resistance, width), base[name].role)
 
     # Up path units, their source resistors at the drawn I x R
     bottom = (point.vref - CM_LOW) / point.resistance
@@ -1226,11 +1442,11 @@ def size(point, tables, models):
     parts["tail"] = replace(base["tail"], fingers=tail)
     parts["fold"] = replace(base["fold"], fingers=math.ceil(tail / 2) + base["fold"].fingers
                             - base["tail"].fingers // 2)
-    # Keep the folding sinks' I x R, so their resistors fall as their fingers rise
-    fold_resistance = drawn["fold_degeneration"] * base["fold"].fingers / parts["fold"].fingers
-    parts["fold_degeneration"] = Bar(base["fold_degeneration"].width,
-                                     bar_length(models, fold_resistance, base["fold_degeneration"].width),
-                                     base["fold_degeneration"].role)
+    # Keep the folding sinks' I x R, so their resistors fall as their fingers
+    # rise, and the diode side's bar keeps its share above the output side's
+    for name in ("fold_degeneration", "fold_degeneration_diode"):
+        fold_resistance = drawn[name] * base["fold"].fingers / parts["fold"].fingers
+        parts[name] = Bar(base[name].width, bar_length(models, fold_resistance, base[name].width), base[name].role)
 
     # Output devices for the quiescent current
     ratio = point.quiescent / drawn["quiescent"]

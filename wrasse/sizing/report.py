@@ -19,8 +19,8 @@ from pathlib import Path  # noqa: E402
 
 from . import budget  # noqa: E402
 from .buffer import (  # noqa: E402
-    BRANCHES, CM_INPUTS, CM_JUMPS, OFFSET_POINTS, ROWS, RULES, Point, SizingError, Tables, binding_score,
-    chosen_design, evaluate, point_of, size, structural, typical)
+    BRANCHES, CM_INPUTS, CM_JUMPS, DESIGN_MARGINS, OFFSET_POINTS, ROWS, RULES, Point, SizingError, Tables,
+    binding_score, chosen_design, evaluate, point_of, size, structural, typical)
 from .chosen import Bar, Plate, Transistor  # noqa: E402
 from .corners import read as read_corners  # noqa: E402
 from .devices import ModelError, Models  # noqa: E402
@@ -435,8 +435,9 @@ def device_rows(design, models):
                         f"{device.fingers} | {device.width:g} | | {device.role} |")
         elif isinstance(device, Bar):
             value = models.bar(device.width, device.length).resistance
+            shown = f"{number(value / 1e6)} MOhm" if value >= 1e6 else f"{number(value / 1e3)} kOhm"
             rows.append(f"| `{name}` | rppd | {device.width:g} | {device.length:g} | | | "
-                        f"{number(value / 1e3)} kOhm | {device.role} |")
+                        f"{shown} | {device.role} |")
         elif isinstance(device, Plate):
             value = models.plate(device.width, device.length).capacitance
             rows.append(f"| `{name}` | cap_cmim | {device.width:g} | {device.length:g} | | | "
@@ -457,10 +458,21 @@ def quantity_rows(figures):
         f"| Error amplifier tail | {number(figures['amplifier'] * 1e6)} uA |",
         f"| Common-mode loop zero resistor and integrator | {number(figures['amplifier_zero'] / 1e3)} kOhm "
         f"and {number(figures['amplifier_integrator'] * 1e12)} pF |",
+        f"| Kick plates from the integrator to each input, their share of a jump | "
+        f"{number(figures['amplifier_kick'] * 1e12)} pF, {number(figures['kick_share'])} |",
+        f"| Up kick plates from the up gate to each input | {number(figures['up_kick'] * 1e12)} pF |",
+        f"| Follower, its pull-down and the detector's load at 0.6 V | "
+        f"{number(figures['follower_by_input']['0.6'] * 1e6)}, {number(figures['pull_down_by_input']['0.6'] * 1e6)} "
+        f"and {number(figures['detector_load_by_input']['0.6'] * 1e6)} uA |",
         f"| Input pair tail | {number(figures['tail'] * 1e6)} uA |",
-        f"| Folding sink, each side | {number(figures['fold'] * 1e6)} uA |",
-        f"| Folding sinks' source resistor and its drop | {number(figures['fold_degeneration'] / 1e3)} kOhm "
-        f"and {number(figures['fold_source_v'] * 1e3)} mV |",
+        f"| Folding sink, output side and diode side | {number(figures['fold'] * 1e6)} and "
+        f"{number(figures['fold_diode_side'] * 1e6)} uA |",
+        f"| Folding sinks' source resistors, output side and diode side | "
+        f"{number(figures['fold_degeneration'] / 1e3, 4)} and {number(figures['fold_degeneration_diode'] / 1e3, 4)} "
+        f"kOhm |",
+        f"| Output side's drop on its source resistor | {number(figures['fold_source_v'] * 1e3)} mV |",
+        f"| fold_out and fold_diode, with gn | {number(figures['fold_node'])} and "
+        f"{number(figures['fold_diode_side_node'])} V, {number(figures['gn'])} V |",
         f"| Folding sinks' Vds less vdsat | {number(figures['fold_headroom_v'] * 1e3)} mV |",
         f"| NMOS cascode gate vcn | {number(figures['vcn'])} V |",
         f"| Up sources' source resistor and its drop at 0.05 V | {number(figures['up_degeneration'] / 1e3)} "
@@ -480,6 +492,19 @@ def rule_table(rules, by_corner, margins, names):
         worst_corner, margin = margins[rule.name]
         out.append(f"| `{rule.name}` | {sense} {number(rule.limit / rule.scale)} {rule.unit} | "
                    + " | ".join(values) + f" | {number(margin)} {rule.unit} at {worst_corner} |")
+    return out
+
+
+def margin_table(rules, by_corner, margins, names):
+    """Each rule's margin at every corner, in the rule's unit."""
+    out = ["| Target | Value | " + " | ".join(names) + " | Worst margin |",
+           "|---|---|" + "---|" * len(names) + "---|"]
+    for rule in rules:
+        sense = "at least" if rule.sense == "min" else "at most"
+        cells = [number(rule.margin(by_corner[name][rule.figure])) for name in names]
+        worst_corner, margin = margins[rule.name]
+        out.append(f"| `{rule.name}` | {sense} {number(rule.limit / rule.scale)} {rule.unit} | "
+                   + " | ".join(cells) + f" | {number(margin)} {rule.unit} at {worst_corner} |")
     return out
 
 
@@ -558,6 +583,22 @@ def markdown(design, by_corner, margins, results, corners, models, measured, ben
         out += [f"The model predicts that the design meets every binding row ({listing(met)})."]
     out += ["", "## Budget rules", "", TEXT["rules"], ""]
     out += rule_table(RULES, by_corner, margins, names)
+    out += ["", TEXT["diagnostics"], "", "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names),
+            "| Tail over Cc (V/us) | " + " | ".join(number(by_corner[name]["internal_slew"] / 1e6)
+                                                   for name in names) + " |",
+            "| Offset mean (mV) | " + " | ".join(number(by_corner[name]["offset_mean_v"] * 1e3)
+                                                 for name in names) + " |",
+            "| Folding sinks, output side less diode side (nA) | "
+            + " | ".join(number(by_corner[name]["fold_balance"] * 1e9) for name in names) + " |",
+            "| Load mirror, output side less diode side (nA) | "
+            + " | ".join(number(by_corner[name]["load_balance"] * 1e9) for name in names) + " |"]
+    out += ["", "## Design margin", "", TEXT["margins"], ""]
+    out += margin_table(DESIGN_MARGINS, by_corner, margins, names)
+    short = [rule for rule in DESIGN_MARGINS if margins[rule.name][1] < 0]
+    out += ["", (f"The model predicts that {listing(rule.name for rule in short)} "
+                 f"{'falls' if len(short) == 1 else 'fall'} short of {'its' if len(short) == 1 else 'their'} "
+                 f"design target at the worst corner." if short else
+                 "The model predicts that every binding row keeps its design target at every corner.")]
     out += [""] + bench_section(margins, by_corner, benches)
     out += [""] + offset_section(by_corner, measured)
     out += ["", "## Supply current", "", TEXT["supply"], "",
@@ -632,10 +673,14 @@ TEXT = {
         "taken from `wrasse/sizing/chosen.py`. The adapter shifts each input through a 2 um rppd bar with "
         "a cap_cmim feedforward capacitor across it, into shift sinks degenerated by rppd and, below "
         "Vref, up sources on rppd source resistors fed from the bias unit less a quarter of the sink "
-        "current. An error amplifier with a series RC at its output and a follower drives the sinks' "
-        "gates. A PMOS folded cascode, whose folding sinks sit on rppd source resistors and copy a "
-        "degenerated diode of their own, and a class-AB output stage with split Miller compensation "
-        "follow.",
+        "current. Kick plates from the up sources' gate to both inputs move that gate with the inputs' "
+        "common mode. An error amplifier with a series RC at its output drives the sinks' gates through a "
+        "follower, and two more kick plates tie its integrator to the inputs. A starvation detector "
+        "beside the follower turns on a pull-down of the gates once the follower runs out of current. A "
+        "PMOS folded cascode, whose folding sinks sit on rppd source resistors and copy a degenerated "
+        "diode of their own, and a class-AB output stage with split Miller compensation follow. The "
+        "diode side's folding bar is longer than the output side's, to centre the offset that the "
+        "output-side cascode's low headroom gives at the hot corners.",
         "",
         "Every figure on this page is a prediction of a hand model. `wrasse.sizing.gmid` builds gm/ID "
         "tables of `sg13_lv_nmos` and `sg13_lv_pmos` from ngspice operating-point sweeps at the seven "
@@ -665,8 +710,21 @@ TEXT = {
              "input. `adapter_settling` is the slowest of the four common-mode jumps and `adapter_phase` "
              "the least common-mode loop margin at 0.05, 0.2, 1.0 and 1.15 V. `adapter_step` is the "
              "unity-gain small-step settling to 2^-11 with the bars over that with the bars shorted. "
-             "`pair_range` (the pair's highest input less Vref) and `up_range` (the up current's reserve "
-             "at 0.05 V) keep the model's operating point valid.",
+             "`internal_slew` judges the slower edge of the slew prediction against the design target. "
+             "`offset_mean` and `offset_sigma` are the rule on 300 samples, the mean from the folding "
+             "sinks' and the load's differences and the larger sigma of the two inputs. `pair_range` (the "
+             "pair's highest input less Vref) and `up_range` (the up current's reserve at 0.05 V) keep the "
+             "model's operating point valid. The pair drive rule is not predicted, and the `drive` bench "
+             "(`benches/buffer/drive.sp`) judges it at every corner.",
+    "diagnostics": "The figures below carry no limit. The tail over Cc is the first stage's slew with the "
+                   "whole tail steered and the Miller plates' far nodes at rest. It understates each edge, "
+                   "because the node between each plate and its nulling bar moves during the slope (wrasse "
+                   "architecture, Budget rules, Internal slew). The offset mean is the folding sinks' "
+                   "difference less the load mirror's, over gm1, which the pair must cover.",
+    "margins": "The plan's design margin asks every binding row to keep a margin on the schematic at every "
+               "corner, because extraction adds capacitance on the output, the Miller and the shifted nodes. "
+               "The table gives each target and the model's margin against it at every corner, in the "
+               "target's unit. The specification's limits stay as they are.",
     "supply": "Each branch's supply current in uA with both inputs at 1.15 V, the top of the grid, at every "
               "corner. The `supply_current` row takes the highest total over the grid.",
     "details": "The terms behind the phase margin, the adapter's transfer and the common-mode loop, at tt.",
@@ -685,12 +743,12 @@ TEXT = {
     "benches": "Each binding row's worst figure as the model predicts it and as the `signoff run "
                "signoff/buffer.toml` of this release measured it on the schematic, from "
                "`doc/sizing_bench.toml`, which `python3 -m wrasse.sizing.report --take-bench` writes from "
-               "signoff's `spec/values.csv`. The model's offset is 3 sigma without the mean, and the "
-               "bench's the larger magnitude of the mean less and plus 3 sigma of the row's 30 samples.",
+               "signoff's `spec/values.csv`. The model's offset is the magnitude of its mean plus 3 sigma, "
+               "and the bench's the larger magnitude of the mean less and plus 3 sigma of the row's 30 samples.",
     "closure": [
-        "The row `miss:sizing_closure` of `signoff/pending` counts the attempts at closing every binding "
-        "row at the seven corners. A row that three recorded attempts and their analysis show out of "
-        "reach may stand unmet at a release.",
+        "The binding rows closed in three recorded attempts. A row that three recorded attempts and their "
+        "analysis show out of reach may stand unmet at a release, and the project's own `cm_settling` "
+        "row is such a row after attempt 3.",
         "",
         "Attempt 1 was the first sizing map. No point of it closed every binding row, and the drawn "
         "buffer of the previous release came from it. On that netlist (commit 0d27a57) the benches met "
@@ -700,7 +758,7 @@ TEXT = {
         "signoff/buffer.toml offset --schematic` and `slew`, on that netlist).",
         "",
         "Attempt 2 measured every binding row on the schematic and redrew the parts that the offset "
-        "bench's split by part pointed at (`doc/buffer.md`, Offset budget).",
+        "bench's split by part pointed at (`doc/buffer.md` of that release, Offset budget).",
         "",
         "| Change | Row it serves |",
         "|---|---|",
@@ -713,10 +771,11 @@ TEXT = {
         "| Miller capacitors 21.5 x 21.5 um instead of 18 x 18, nulling resistors 270 squares instead of "
         "300 | `phase_margin`, which the wider pair's higher UGB took down to 46 deg at ff_hot |",
         "",
-        "With these changes the `signoff run signoff/buffer.toml` of this release meets `dc_gain`, "
-        "`ugb`, `phase_margin`, `supply_current` and `offset` at all seven corners. `slew_rise` misses "
-        "with 4.78 V/us at ss_hot and `slew_fall` with 5.26 V/us at ss_hot, against 8 V/us. Both have "
-        "their own `miss:` rows. The table above compares the model with those benches.",
+        "With these changes the `signoff run signoff/buffer.toml` of that release met `dc_gain`, `ugb`, "
+        "`phase_margin`, `supply_current` and `offset` at all seven corners. `slew_rise` missed with "
+        "4.78 V/us at ss_hot and `slew_fall` with 5.26 V/us at ss_hot, against 8 V/us, because the first "
+        "stage's 9 uA into both Miller capacitors gave about 6.5 V/us and the pair's gates left its "
+        "window on every edge while the common-mode loop settled.",
         "",
         "Within attempt 2 these levers were tried on copies of `wrasse/sizing/chosen.py` with `signoff "
         "sim ... --schematic` at the seven corners, and none was kept. They are not committed.",
@@ -733,36 +792,143 @@ TEXT = {
         "| Attempt 2 with up source resistors of 111 kOhm | the common-mode loop's settling run void at "
         "four corners, since the up path's slow tail outlasts the hold |",
         "",
-        "The slew rows miss for two reasons. The first stage slews at I_slew / (2 Cc), where I_slew is "
-        "the smaller of the tail and a folding sink, and its unity-gain frequency is gm1 / (2 pi 2 Cc), "
-        "so SR = 2 pi UGB I_slew / gm1. At tt, with the bench's 7.16 MHz, 8 V/us needs I_slew / gm1 of "
-        "0.18 V. The drawn 9 uA over the 62 uS that this UGB and the drawn Cc imply give 0.14 V, or "
-        "6.5 V/us before the adapter's loss. Raising I_slew costs supply in the "
-        "tail and both folding sinks, and lowering gm1 raises the folding stage's share of the offset, "
-        "which already takes 3.2 of the 6 mV. The adapter then loses more, since the pair's gates leave "
-        "its window on every edge while the common-mode loop settles (`doc/buffer.md`, Slew). Attempt 3 "
-        "has the levers that the plan and these runs leave: slew boosting that costs no quiescent "
-        "current, clamps that hold `vip` and `vin` near the pair's window during a step, and a faster "
-        "common-mode loop.",
+        "Attempt 3 took the three changes of the slew studies and the common-mode loop's levers of the two "
+        "studies that followed them, then redrew the parts that the offset and the design margins pointed "
+        "at. Every figure of this attempt comes from `signoff run signoff/buffer.toml` or `signoff sim` on "
+        "the schematic at the seven corners, on the committed netlist or on a copy of it with one lever "
+        "changed, except where an operating point at zero mismatch or a deck outside the project is "
+        "named. The copies and those decks are not committed.",
+        "",
+        "| Change | Row it serves |",
+        "|---|---|",
+        "| Kick plates 5.4 x 5.4 um from the integrator `zero` to `inp` and `inn`, the integrator 23.1 x "
+        "23.1 um and its resistor 300 squares, which keeps the zero | `slew_rise`, `slew_fall`, "
+        "`cm_settling` |",
+        "| Output devices and their replicas at L = 0.5 um, the output sink 1.75/0.5 um | `phase_margin`, "
+        "and the offset's mean through the output sink's gate voltage |",
+        "| Miller plates 20 x 20 um instead of 21.5 x 21.5 um | `slew_rise`, `slew_fall` |",
+        "| A class-AB follower: a starvation detector 2/1 um with a 2/2 um load from `vbp` and a 0.6/1 um "
+        "pull-down, the follower 4.5/1 um over one 1/4 um finger of mirrored pull-down | `cm_phase_margin`, "
+        "`cm_settling` |",
+        "| Kick plates 10 x 10 um from the up sources' gate to `inp` and `inn` | `cm_settling` |",
+        "| The Vref divider three times as long at the same ratio | `supply_current`, which pays for the "
+        "pull-down |",
+        "| Shift sinks 5.6/4.5 um fingers instead of 5/4 um, their bars 4 um wide at the same squares | "
+        "`offset` |",
+        "| Folding sinks 10/2.5 um fingers on 5 um bars, the diode side's bar 0.5% longer | `offset`, its "
+        "sigma and its mean |",
+        "",
+        "The `signoff run signoff/buffer.toml` of this release meets every binding row at the seven "
+        "corners, and each keeps the plan's design margin: supply current 78.5 uA at most against 79, "
+        "phase margin 58.0 deg at least against 57, slew 9.49 and 9.10 V/us at least against 8.5, DC gain "
+        "70.4 dB at least against 67 and UGB 6.02 MHz at least against 5.5. The offset's 30 samples give "
+        "-5.81 mV at worst (ff_hot, 1.0 V), and 300 samples give -4.86 mV, with every mean within 0.5 mV "
+        "but a sigma of 1.45 to 1.50 mV at 1.0 V against the plan's 1.4 mV (`doc/buffer.md`, Offset).",
+        "",
+        "These levers were tried on the way, on copies of the netlist as it stood then, and each figure is "
+        "the worst of the seven corners unless a corner is named.",
+        "",
+        "| Lever | Result | Kept |",
+        "|---|---|---|",
+        "| Output sink 1.25/0.5 um, the replica in proportion | offset mean at ff_hot and 1.0 V from -1.58 "
+        "to -0.89 mV at an operating point, but the output's quiescent current fell by 5 uA and "
+        "`phase_margin` to 50.0 deg at ff_hot | no |",
+        "| Output source 15/0.5 um with its replica | `phase_margin` at ss_cold down to 55.5 to 58.2 deg, "
+        "since the cold corners' UGB rose to 13.9 to 15.1 MHz | no |",
+        "| Output sink 1.75/0.5 um with 20 x 20 um Miller plates | `phase_margin` 58.95 deg, slew 9.06 "
+        "V/us, supply 77.7 uA | yes |",
+        "| Input pair of twice the area at the same W/L | 300-sample offset -5.46 mV against -5.63 mV, "
+        "`ugb` 4.69 MHz at tt_hot and `phase_margin` 51.7 deg at ff_hot, since the gates load the shifted "
+        "nodes | no |",
+        "| Load mirror of twice the area | 300-sample offset -5.55 mV, `phase_margin` 50.7 deg at ff_hot | "
+        "no |",
+        "| Folding sinks of twice the area again | 300-sample offset -5.38 mV, `phase_margin` 56.6 deg at "
+        "ff_hot | no |",
+        "| Shift sinks of 1.3 times the area | 300-sample offset -5.32 mV, rows kept | yes |",
+        "| Shift sinks of 1.56 times the area | 300-sample offset -5.08 mV, `cm_phase_margin` 55.2 deg and "
+        "`slew_fall` 8.80 V/us, from the gates' load on `gx` | no |",
+        "| Vref 0.40 V from the divider's ratio | 300-sample offset -5.59 mV, no gain alone | no |",
+        "| The diode side's fold bar 0.5% longer | mean within -0.48 to +0.44 mV at every corner and input, "
+        "300-sample offset -4.83 mV | yes |",
+        "| Pull-down 0.6/1 um without the follower's changes | supply 79.75 uA at ff_hot, over the 79 uA "
+        "margin | no |",
+        "",
+        "The common-mode loop's levers were run on copies of the committed netlist, each with one change.",
+        "",
+        "| Lever | Change | Worst jump (ns) | Jumps over 150 ns | Least `cm_phase_margin` (deg) | Other rows |",
+        "|---|---|---|---|---|---|",
+        "| none, this netlist | | 287 | 8 of 28 | 71.4 | every design margin kept |",
+        "| Kick plates matched to the integrator's move per volt of common mode | a kick share of 0.35, plates "
+        "10.18 um and the integrator 19.62 um, the area on `zero` kept | 431 | 28 of 28 | 71.5 | margins "
+        "kept |",
+        "| No class-AB output | detector, its load and the pull-down removed, the follower 4/1 um over two "
+        "1/4 um fingers | 403 | 27 of 28 | 50.0 at ff_cold | `slew_fall` 8.72 V/us at ss_hot |",
+        "| Faster shifted node | bars 1 x 425 um, half the capacitance at the same squares | 274 | 10 of 28 "
+        "| 73.8 | `phase_margin` 57.0 deg at ss_cold, and the bars' offset share doubles with their area |",
+        "| Smaller integrator, zero kept | area on `zero` divided by 1.3, its resistor 390 squares | 310 | "
+        "8 of 28 | 61.5 | margins kept |",
+        "| Stronger source path | the up diode 1/4 um on a bar twice as long, so the sources reach twice the "
+        "current | 492 | 18 of 28 | 68.0 | margins kept, supply unchanged |",
+        "",
+        "The class-AB output is the lever that the loop's margin needs. Without it the margin falls to "
+        "50.0 deg, and with it every jump but one settles faster. A deck outside the project, the "
+        "`adapter` bench's four jumps with the follower's device currents saved, gave peaks of 10.4 uA or "
+        "more into and out of `gx` at every corner, the plan's 10 uA. The kick matched to the integrator's "
+        "move overdrives the integrator on the rising jumps, as the common-mode loop study found. The "
+        "faster shifted node and the smaller integrator each trade one jump against another.",
+        "",
+        "`cm_settling` misses on 8 of 28 jumps, 6 of them the 0.6 V to 0.1 V jump at 210 to 287 ns. On "
+        "that jump the sinks turn off within the edge, and the up sources alone must lift the shifted "
+        "common mode by about 0.3 V through the shifted node's capacitance. The up kick plates turn them "
+        "on within the edge, but their current rises only to a few times the 1 uA unit that sets them. "
+        "Doubling their reach costs no supply, since the supply peaks at high inputs where the sources "
+        "are off, but it makes the 0.6 V to 0.1 V jump slower at the hot corners (329 to 387 ns) and the "
+        "other jumps slower too, because the sources overshoot and only their diode brings `up_gate` "
+        "back, as the class-AB study outside the project found. A source path with a class-AB return "
+        "was not drawn. The row stands unmet after this third attempt, as `miss:cm_settling` with this "
+        "analysis and its best figure, 287 ns.",
     ],
     "map": "The map is a study of the same circuit. It sweeps R over 55 to 140 kOhm, Vref over 0.325 "
            "to 0.425 V, Cc over 0.6 to 1.2 pF and the output quiescent current over 12 to 24 uA, scales "
            "the drawn design to each point and predicts it at every corner. Each point keeps 2 um bars "
            "with R Cf of the drawn design, sinks at the drawn current density that take as much "
-           "degeneration as the sink saturation rule allows at 125 C, enough up-path units for 1.3 times "
-           "the bar current at 0.05 V with up source resistors of the drawn I x R, Miller plates of Cc "
-           "with the drawn Rz Cc, a tail of the drawn I_tail / Cc with the drawn folding branch current "
-           "on folding source resistors of the drawn I x R, and output devices scaled with the quiescent "
-           "current. The pair, the folding diode, the load mirror, the up sources and the error amplifier "
-           "keep their drawn sizes at every point.",
+           "degeneration as the sink saturation rule allows at 125 C on bars of the drawn width, enough "
+           "up-path units for 1.3 times the bar current at 0.05 V with up source resistors of the drawn "
+           "I x R, Miller plates of Cc with the drawn Rz Cc, a tail of the drawn I_tail / Cc with the "
+           "drawn folding branch current on folding source resistors of the drawn I x R, the diode "
+           "side's bar as much longer as drawn, and output devices scaled with the quiescent current. "
+           "The pair, the folding diode, the load mirror, the up sources, the error amplifier with its "
+           "kick plates, the follower with its starvation detector, the up kick plates and the Vref "
+           "divider's total resistance keep their drawn sizes at every point.",
     "model": [
         "- Bias currents are copies of the ibias diode and its PMOS copy at each device's own Vds, from "
-        "the tables. Vds and Vsb are clipped to the tables' 0.1 to 0.6 V and 0 to 0.4 V.",
+        "the tables. Vds and Vsb are clipped to the tables' 0.1 to 0.6 V and 0 to 0.4 V, except for the "
+        "devices named below that run below 0.1 V, whose current there is scaled by "
+        "1 - exp(-3 Vds / vdsat).",
         "- The output quiescent current solves both translinear loops of the class-AB stage, with the "
-        "floating devices splitting the folding branch current between them.",
+        "floating devices splitting the output side's folding branch current between them.",
+        "- The folding stage and its load are solved side by side. Each cascode's source is the voltage "
+        "at which it carries its branch current with its own drain: the diode side's on the load "
+        "mirror's gate, the output side's on gn (the output sink's Vgs from the class-AB loop) for the "
+        "NMOS cascode and on gp for the PMOS one. "
+        "fold_out therefore sits below fold_diode, most at the hot corners. Each folding sink carries its "
+        "own bar's current, and the output side's sink gains its degenerated output conductance times "
+        "the difference of the two nodes. The load runs close to triode, so the output side's cascode "
+        "shift moves its current too. The pair covers the folding sinks' difference less the load's, "
+        "and this over gm1 is the offset's mean. `tests/test_sizing.py` holds both differences at ff_hot "
+        "and 0.6 V within 30% of an ngspice operating point. The tables' Vds grid is 0.1 V apart where "
+        "the folding sinks sit, so at the other corners the mean is a coarser estimate.",
         "- The adapter's sink current at each input solves the node's balance with the up path, whose "
         "current is four times the ibias unit less a quarter of the sink current. A degenerated sink has "
         "Gm = gm / (1 + (gm + gmb) Rs) and its output conductance falls by the same factor.",
+        "- The follower's current solves its starvation detector's balance. The detector shares the "
+        "follower's gate and source, and its drain (starve) rises until the pull-down takes enough from "
+        "gx that the follower's Vgs lets the detector carry its PMOS load's current. The follower then "
+        "carries its sink and the pull-down, less the detector's current. The tables are per um of a "
+        "10 um wide device, so the 2 um detector and the 0.6 um pull-down keep the tables' thresholds. "
+        "`tests/test_sizing.py` holds the follower, the pull-down and the detector at tt and 1.0 V within "
+        "10% of an ngspice operating point. At 0.2 V the model's pull-down carries about half of what "
+        "ngspice gives, a listed miss (`miss:sizing_detector`).",
         "- The bar with its feedforward capacitor passes (1 + s R Cf) / (1 + R g + s R (Cf + Cn)), a zero "
         "at 1 / (2 pi R Cf) and a pole at 1 / (2 pi R (Cf + Cn)). Above both it attenuates by "
         "Cf / (Cf + Cn), which the UGB carries. Cn counts half the pair's gate, since its source follows "
@@ -770,20 +936,30 @@ TEXT = {
         "sink's and up source's drains at 0.8 fF per um, and 30 fF of wiring.",
         "- The two Miller halves act as 2 Cc in series with Rz / 2. The open-loop gain has the dominant "
         "pole, the output pole, the pole of Rz into the first stage's output, the folding pole and the "
-        "nulling zero. The UGB is where this gain with the bar falls through 1, and the phase margin is "
-        "90 deg less the output, Rz and folding poles and the bar's net lag, plus the nulling zero.",
+        "nulling zero. The output carries the load, its drains and one kick plate of each pair, whose "
+        "other ends sit on zero and on the up gate. The UGB is where this gain with the bar falls "
+        "through 1, and the phase margin is 90 deg less the output, Rz and folding poles and the bar's "
+        "net lag, plus the nulling zero.",
         "- The common-mode loop is the error amplifier's gm into its output conductance and series RC, "
         "the follower into the sinks' gates, the sinks' Gm and the node R against Cf + Cn, not Cn alone. "
-        "Below Vref the up path adds the same current through two mirror gates, each a pole. Each jump's "
-        "settling adds the time for the error amplifier's tail current to move its integrator by the "
-        "change of the sinks' gate voltage to the linear settling from the share of the jump that Cf "
-        "couples onto vip. This is an estimate, and the `adapter` bench is the measurement.",
+        "The integrator is the plate with both kick plates, whose far ends sit on the inputs at AC "
+        "ground. gx follows e through (gm_F + B A gm_D) / (G_x + s C_x + B A (gm_D + gmb_D + gds_D)), "
+        "with A = 1 / (g_L + gds_D + s C_s) at starve and B = gm_P + g_L + s C_s, where F is the "
+        "follower, D the detector, L its load and P the pull-down, so at low frequency gx follows through "
+        "the detector's own source-follower gain. Below Vref the up path adds the same current through "
+        "two mirror gates, each a pole, and the up gate carries both up kick plates. Each jump's settling "
+        "adds the time for the error amplifier's tail current to move the integrator by the change of "
+        "the sinks' gate voltage less the kick plates' share of the jump, 2 Ck / (Cz + 2 Ck), and on "
+        "the way down at least the time for the follower's sink and the fully driven pull-down to move "
+        "the gates, to the linear settling from the share of the jump that Cf couples onto vip. This is "
+        "an estimate, and the `adapter` bench is the measurement.",
         "- The adapter's offset is 3 sqrt(2) R times the spread of the bar current: the sink current with "
         "its threshold term sigma(VT) / (I Rs + I / gm), its beta term over 1 + gm Rs and its resistor's "
         "term, the up source's current below Vref with the same three terms on its own source resistor, "
         "and the bar's own sigma. A resistor's term is its relative sigma times gm Rs / (1 + gm Rs). The "
         "binding offset adds the pair and the folding stage referred to the input, the folding sinks "
-        "with the same three terms on their source resistors, their diode's gate shared.",
+        "with the same three terms on their source resistors, their diode's gate shared, and takes the "
+        "magnitude of the mean plus 3 sigma at the worse input.",
         "- The folding sinks, the up sources, their diodes and the NMOS cascode diode sit on source "
         "resistors. Each diode's gate is its Vgs at a Vsb of I Rs plus I Rs, and each copy solves "
         "Vgs + I Rs for that gate, so vcn rises by its diode's drop and the folding sinks' Vds is the "
@@ -796,12 +972,14 @@ TEXT = {
         "resistor moves its source against the gate and the body, so its noise reaches the drain through "
         "gm + gmb.",
         "- Slew on each edge is the smaller of the tail over Cc and the output device's current at a gate "
-        "drive of 1 V with 0.3 V across it, over the load, Cc and the output's drains.",
+        "drive of 1 V with 0.3 V across it, over the load, Cc, the output's drains and the kick plates "
+        "on out.",
         "- The supply current adds ibias and its copies, the Vref divider, the error amplifier and its "
-        "follower, the sink replica, the input-node sources at the sinks' current, the up path with its "
-        "replica, both folding sinks, the output's quiescent current and both class-AB bias stacks, at "
-        "every input of the grid. The input-node sources at the top input are taken at 0.1 V across them, "
-        "which overstates their current there.",
+        "follower with the pull-down's current, the starvation detector's load, the sink replica, the "
+        "input-node sources at the sinks' current, the up path with its replica, both folding sinks, the "
+        "output's quiescent current and both class-AB bias stacks, at every input of the grid. The "
+        "input-node sources at the top input are taken at 0.1 V across them, which overstates their "
+        "current there.",
     ],
 }
 
@@ -850,7 +1028,7 @@ def main(argv=None):
         print("sizing: the drawn design at every corner")
         by_corner, margins = evaluate(design, tables, models)
         drawn = point_of(by_corner[typical(corners).name])
-        for rule in ROWS + RULES:
+        for rule in ROWS + RULES + DESIGN_MARGINS:
             corner, margin = margins[rule.name]
             print(f"  {rule.name:<18} worst margin {margin:8.3g} {rule.unit} at {corner}")
         for label, level, model, bench, _ in offset_comparison(by_corner[BENCH_CORNER], measured):

@@ -44,11 +44,11 @@ The primitives and their benches are described in `doc/primitives.md`, the route
 
 ## Sizing
 
-`make sizing` predicts the drawn buffer from equations. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, predicts every binding row and budget rule of the design in `wrasse/sizing/chosen.py`, maps the same circuit scaled over shift resistance, Vref, Cc and output current, and writes `build/sizing/buffer.json` and the report `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. The buffer's benches measure the design, and `doc/sizing.md` compares the model's predictions with them. The row `miss:sizing_closure` of `signoff/pending` records the attempts at closing every binding row.
+`make sizing` predicts the drawn buffer from equations. It builds gm/ID tables of both kit devices at the seven corners of the specification in `build/sizing/`, predicts every binding row and budget rule of the design in `wrasse/sizing/chosen.py`, maps the same circuit scaled over shift resistance, Vref, Cc and output current, and writes `build/sizing/buffer.json` and the report `doc/sizing.md`. The report is generated and committed, and CI fails when a fresh build differs from it. The buffer's benches measure the design, and `doc/sizing.md` compares the model's predictions with them. Its section Closure records the three attempts at closing every binding row.
 
 ## Buffer
 
-`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners. `make studies` runs four studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the offset split by part, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists. `make proof` holds the UGB predicted from gm1 / (2 pi Cc) against the `.ac` of the netlist at every corner and writes the generated `doc/buffer_ugb_proof.md`. It too exits with an error while a point misses, and `tests/test_ugb_proof.py` fails when the committed report differs from a fresh run.
+`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners, and plants the buffer's two faults, `cc_quarter` and `tail_w_quarter`, which must fail the phase margin and the falling slew. `make studies` runs four studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the offset split by part, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists. `make proof` holds the UGB predicted by a two-pole, one-zero model of the operating point and the drawn values against the `.ac` of the netlist at every corner and writes the generated `doc/buffer_ugb_proof.md`. It exits with an error while a point misses the 25% tolerance, and `tests/test_ugb_proof.py` fails when the committed report differs from a fresh run.
 
 ## Layout
 
