@@ -2,6 +2,8 @@
 
 import math
 import re
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +15,11 @@ from wrasse import spice
 from wrasse.netlist import buffer
 
 from cases import buffer_standins as standins
-from cases.buffer_standins import CommonLoop, Line, Loop, Settle, Shift, Slew, Swing
+from cases.buffer_standins import CommonLoop, Drive, Line, Loop, Settle, Shift, Slew, Swing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "buffer"
+CELL = ROOT / "cells" / "buffer.spice"
 
 # What the decks set: load, levels, jumps, band
 LOAD = 5e-12
@@ -29,10 +32,16 @@ JUMP_TIMES_US = [2.0, 4.0, 6.0, 8.0]
 HOLD_US = 1.99
 BAND = 0.01
 IBIAS = 1e-6
-# Slew deck's step, its 20% and 80% points and its 10 mV band
+# Slew deck's step, its 20% and 80% points, its 50 mV band and its 1 mV of
+# movement over the last 200 ns before an edge
 SLEW_LOW, SLEW_HIGH = 0.1, 1.1
 SLEW_POINTS = (0.3, 0.9)
-SLEW_BAND = 0.01
+SLEW_BAND = 0.05
+SLEW_STILL = 0.001
+SLEW_STILL_SPAN = 200e-9
+# Drive deck's rest times and the rows that judge it
+DRIVE_RESTS_AT = (1.99e-6, 4.99e-6)
+DRIVE_ROWS = {"pair_tail": "tail_keep_pct", "pair_split": "off_share_pct"}
 # Offset deck's own input level
 OFFSET_LEVEL = 0.6
 # Settling deck's edges, hold ends, ramp and band
@@ -65,6 +74,22 @@ COMMON = CommonLoop(c2=Line(0.4e-12, 1.6e-12))
 SLEW = {
     "rise_faster": Slew(rise=12e-6, fall=5e-6),
     "fall_faster": Slew(rise=4e-6, fall=11e-6),
+}
+REST = (12e-6, 13.2e-6)
+DRIVE = {
+    "off_a_rise_lower": Drive(rests=REST, slopes=(10.2e-6, 12.3e-6), offs=(0.12, 0.05), off_side="a"),
+    "off_b_rise_higher": Drive(rests=REST, slopes=(11.4e-6, 11.6e-6), offs=(0.04, 0.15), off_side="b"),
+}
+DRIVE_LIMITS = {
+    "tail_79_6_rising": (Drive(rests=REST, slopes=(0.796 * REST[0], 0.9 * REST[1]), offs=(0.1, 0.1)),
+                         {"pair_tail": False, "pair_split": True}),
+    "tail_80_4_falling": (Drive(rests=REST, slopes=(0.9 * REST[0], 0.804 * REST[1]), offs=(0.1, 0.1)),
+                          {"pair_tail": True, "pair_split": True}),
+    "split_20_4_falling": (Drive(rests=REST, slopes=(0.9 * REST[0], 0.9 * REST[1]), offs=(0.1, 0.204)),
+                           {"pair_tail": True, "pair_split": False}),
+    "split_19_6_rising": (Drive(rests=REST, slopes=(0.9 * REST[0], 0.9 * REST[1]), offs=(0.196, 0.1),
+                                off_side="b"),
+                          {"pair_tail": True, "pair_split": True}),
 }
 OFFSET = {
     "series_inp": ("inp", 1),
@@ -304,33 +329,45 @@ def test_slew_rates_of_each_edge(runs, case):
     assert found["sr_fall_vus"] == pytest.approx([fall], rel=0.01)
 
 
-# Offsets and ceilings just inside and outside 10 mV of a level, and the deck's message
+# Offsets and ceilings just inside and outside 50 mV of a level, drifts
+# just inside and outside 1 mV in 200 ns, and the deck's message
 INSIDE = {
-    "offset_8mv": Slew(rise=12e-6, fall=5e-6, offset=0.008),
-    "offset_minus_8mv": Slew(rise=12e-6, fall=5e-6, offset=-0.008),
-    "ceiling_1v092": Slew(rise=12e-6, fall=5e-6, ceiling=1.092),
+    "offset_48mv": Slew(rise=12e-6, fall=5e-6, offset=0.048),
+    "offset_minus_48mv": Slew(rise=12e-6, fall=5e-6, offset=-0.048),
+    "ceiling_1v052": Slew(rise=12e-6, fall=5e-6, ceiling=1.052),
+    "drift_4mv_per_us": Slew(rise=12e-6, fall=5e-6, drift=4e3),
 }
-RISING = "before the rising edge, not within 10 mV of 0.1 V"
-FALLING = "before the falling edge, not within 10 mV of 1.1 V"
+RISING = "before the rising edge, not within 50 mV of 0.1 V"
+FALLING = "before the falling edge, not within 50 mV of 1.1 V"
+MOVING = "still moves before the rising edge"
 OUTSIDE = {
-    "offset_50mv": (Slew(rise=12e-6, fall=5e-6, offset=0.05), RISING),
-    "offset_12mv": (Slew(rise=12e-6, fall=5e-6, offset=0.012), RISING),
-    "offset_minus_12mv": (Slew(rise=12e-6, fall=5e-6, offset=-0.012), RISING),
-    "ceiling_1v088": (Slew(rise=12e-6, fall=5e-6, ceiling=1.088), FALLING),
+    "offset_100mv": (Slew(rise=12e-6, fall=5e-6, offset=0.1), RISING),
+    "offset_52mv": (Slew(rise=12e-6, fall=5e-6, offset=0.052), RISING),
+    "offset_minus_52mv": (Slew(rise=12e-6, fall=5e-6, offset=-0.052), RISING),
+    "ceiling_1v048": (Slew(rise=12e-6, fall=5e-6, ceiling=1.048), FALLING),
     "ceiling_0v8": (Slew(rise=12e-6, fall=5e-6, ceiling=0.8), FALLING),
+    "drift_6mv_per_us": (Slew(rise=12e-6, fall=5e-6, drift=6e3), MOVING),
+    "drift_minus_6mv_per_us": (Slew(rise=12e-6, fall=5e-6, drift=-6e3), MOVING),
 }
 
 
 def settled(values):
-    """The stand-in's output before each edge: min(input, ceiling) + offset."""
-    return (min(SLEW_LOW, values.ceiling) + values.offset, min(SLEW_HIGH, values.ceiling) + values.offset)
+    """The stand-in's output before each edge: min(input, ceiling) + offset + drift t."""
+    start = min(SLEW_LOW, values.ceiling) + values.offset + values.drift * 1.99e-6
+    top = min(SLEW_HIGH, values.ceiling) + values.offset + values.drift * 4.99e-6
+    return start, top
+
+
+def still(values):
+    """Whether the stand-in's output moves by less than the deck's 1 mV over the 200 ns before an edge."""
+    return abs(values.drift) * SLEW_STILL_SPAN < SLEW_STILL
 
 
 @pytest.mark.parametrize("case", list(INSIDE))
 def test_slew_inside_the_band_passes(runs, case):
     values = INSIDE[case]
     start, top = settled(values)
-    assert abs(start - SLEW_LOW) < SLEW_BAND and abs(top - SLEW_HIGH) < SLEW_BAND
+    assert abs(start - SLEW_LOW) < SLEW_BAND and abs(top - SLEW_HIGH) < SLEW_BAND and still(values)
     found = simulate("slew", runs, f"slew_{case}", standins.slew(values))
     rise, fall = slew_rates(values)
     print(f"hand: {start:.3f} V and {top:.3f} V before the edges, rise {rise:.4f}, fall {fall:.4f} V/us; "
@@ -344,14 +381,221 @@ def test_slew_inside_the_band_passes(runs, case):
 def test_slew_outside_the_band_voids_the_run(runs, case):
     values, message = OUTSIDE[case]
     start, top = settled(values)
-    print(f"hand: {start:.3f} V before the rising edge, {top:.3f} V before the falling edge")
-    assert abs(start - SLEW_LOW) > SLEW_BAND or abs(top - SLEW_HIGH) > SLEW_BAND
+    print(f"hand: {start:.3f} V before the rising edge, {top:.3f} V before the falling edge, "
+          f"{values.drift * SLEW_STILL_SPAN * 1e3:.2f} mV of movement in 200 ns")
+    assert abs(start - SLEW_LOW) > SLEW_BAND or abs(top - SLEW_HIGH) > SLEW_BAND or not still(values)
     with pytest.raises(spice.SimulationError):
         simulate("slew", runs, f"slew_{case}", standins.slew(values))
     # Void it for the expected edge, not for a failed measure
     log = (runs / f"slew_{case}" / "bench.out").read_text()
     print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("slew:")))
     assert message in log
+
+
+# Pair drive
+def drive_figures(values):
+    """Each edge's slope current over the rest before that edge, and the off device's share, in percent."""
+    keeps = [100 * slope / rest for slope, rest in zip(values.slopes, values.rests)]
+    shares = [100 * off for off in values.offs]
+    return keeps, shares
+
+
+def echoed_net_currents(folder):
+    """The net currents in uA that the deck echoes for the rising and the falling slope."""
+    log = (folder / "bench.out").read_text()
+    return [float(value) for value in
+            re.findall(r"^drive: (?:rising|falling) slope, first-stage net current (\S+) uA", log, re.MULTILINE)]
+
+
+def own_rows():
+    """The drive rows of signoff/buffer.toml by name."""
+    rows = tomllib.loads((ROOT / "signoff" / "buffer.toml").read_text())["spec"]
+    return {row["name"]: row for row in rows if row["name"] in DRIVE_ROWS}
+
+
+def row_holds(row, values):
+    return all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in values)
+
+
+@pytest.mark.parametrize("case", list(DRIVE))
+def test_drive_figures_of_each_edge(runs, case):
+    values = DRIVE[case]
+    found = simulate("drive", runs, f"drive_{case}", *standins.drive(values))
+    keeps, shares = drive_figures(values)
+    nets = [slope * (1 - 2 * off) * 1e6 for slope, off in zip(values.slopes, values.offs)]
+    echoed = echoed_net_currents(runs / f"drive_{case}")
+    print("hand: tail_keep_pct " + ", ".join(f"{keep:.3f}" for keep in keeps) + ", off_share_pct "
+          + ", ".join(f"{share:.3f}" for share in shares) + f" (off side {values.off_side} rising), net "
+          + ", ".join(f"{net:.3f}" for net in nets) + " uA")
+    print(f"deck: tail_keep_pct {found['tail_keep_pct']}, off_share_pct {found['off_share_pct']}, net {echoed} uA")
+    # Keep the lower edge on opposite sides in the two cases
+    rising_lower = case == "off_a_rise_lower"
+    assert (keeps[0] < keeps[1], shares[0] > shares[1]) == (rising_lower, rising_lower)
+    # Keep the other edge's rest and the rest in place of the tail at that instant apart from the answer
+    crossed = [100 * slope / rest for slope, rest in zip(values.slopes, reversed(values.rests))]
+    at_rest = [share * keep / 100 for share, keep in zip(shares, keeps)]
+    assert min(abs(first - second) for first, second in zip(crossed, keeps)) > 1
+    assert min(abs(first - second) for first, second in zip(at_rest, shares)) > 0.1
+    assert found["tail_keep_pct"] == pytest.approx(keeps, abs=0.01)
+    assert found["off_share_pct"] == pytest.approx(shares, abs=0.01)
+    assert echoed == pytest.approx(nets, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", list(DRIVE_LIMITS))
+def test_drive_just_past_each_limit(runs, case):
+    values, holds = DRIVE_LIMITS[case]
+    rows = own_rows()
+    assert set(rows) == set(DRIVE_ROWS)
+    found = simulate("drive", runs, f"drive_{case}", *standins.drive(values))
+    keeps, shares = drive_figures(values)
+    hand = {"tail_keep_pct": keeps, "off_share_pct": shares}
+    for name, figure in DRIVE_ROWS.items():
+        row = rows[name]
+        print(f"{name}: hand {figure} " + ", ".join(f"{value:.2f}" for value in hand[figure])
+              + f", deck {found[figure]}, limit min {row.get('min')} max {row.get('max')}")
+        assert found[figure] == pytest.approx(hand[figure], abs=0.01)
+        assert row_holds(row, hand[figure]) == holds[name]
+        assert row_holds(row, found[figure]) == holds[name]
+
+
+DRIVE_SETTLED = Drive(rests=REST, slopes=(10.2e-6, 12.3e-6), offs=(0.12, 0.05))
+DRIVE_VOID = {
+    "offset_52mv": (replace(DRIVE_SETTLED, offset=0.052), RISING),
+    "ceiling_1v048": (replace(DRIVE_SETTLED, ceiling=1.048), FALLING),
+    "drift_6mv_per_us": (replace(DRIVE_SETTLED, drift=6e3), MOVING),
+}
+
+
+@pytest.mark.parametrize("case", list(DRIVE_VOID))
+def test_drive_outside_the_band_voids_the_run(runs, case):
+    values, message = DRIVE_VOID[case]
+    start, top = settled(values)
+    print(f"hand: {start:.3f} V before the rising edge, {top:.3f} V before the falling edge")
+    assert abs(start - SLEW_LOW) > SLEW_BAND or abs(top - SLEW_HIGH) > SLEW_BAND or not still(values)
+    with pytest.raises(spice.SimulationError):
+        simulate("drive", runs, f"drive_{case}", *standins.drive(values))
+    log = (runs / f"drive_{case}" / "bench.out").read_text()
+    print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("drive:")))
+    assert message in log
+    assert "tail_keep_pct" not in log
+
+
+def test_drive_failed_crossing_voids_the_run(runs):
+    # Move the falling edge past the end of the run, so its crossings fail
+    with pytest.raises(spice.SimulationError):
+        simulate("drive", runs, "drive_no_fall", *standins.drive(DRIVE_SETTLED), params={"fall_at": 9e-6})
+    log = (runs / "drive_no_fall" / "bench.out").read_text()
+    print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("drive:")))
+    assert "does not cross 0.3 V and 0.9 V on both edges" in log
+    assert "tail_keep_pct" not in log
+
+
+def test_drive_reversed_tail_probe_voids_the_run(runs):
+    folder = runs / "drive_tail_reversed"
+    folder.mkdir()
+    deck = folder / "drive.sp"
+    deck.write_text(swap((BENCHES / "drive.sp").read_text(), "Vtail", "tail", "pair_tail") + "\n")
+    cells = standins.write(folder, "standin", *standins.drive(DRIVE_SETTLED))
+    print("ngspice drive.sp with its tail probe reversed, on stand-in drive_tail_reversed")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, [cells], folder / "run")
+    log = (folder / "run" / "bench.out").read_text()
+    print("deck: " + " ".join(line for line in log.splitlines() if line.startswith("drive:")))
+    assert "tail current at rest is not positive" in log
+
+
+# Pair drive of the drawn buffer against its device currents
+DEVICE_DATA = "currents.txt"
+DEVICE_COLUMNS = ("time", "v(out)", "@n.x1.xfold.xt.nsg13_lv_pmos[ids]", "@n.x1.xpair.xa.nsg13_lv_pmos[ids]",
+                  "@n.x1.xpair.xb.nsg13_lv_pmos[ids]")
+# Points of tail_keep_pct and of off_share_pct
+KEEP_TOLERANCE = 3.0
+SHARE_TOLERANCE = 0.8
+
+
+def device_deck():
+    """The top cell under the slew steps, with operating points at both levels and the device currents over the run."""
+    saved = " ".join(DEVICE_COLUMNS[1:])
+    return "\n".join([
+        "Buffer tail and pair device currents during the slew steps",
+        "Vdd vdd 0 {vdd}",
+        "Ib vdd ibias 1u",
+        "Vin inp 0 pwl(0 0.1 2u 0.1 2.001u 1.1 5u 1.1 5.001u 0.1)",
+        "X1 inp out out ibias vdd 0 buffer",
+        "Cl out 0 5p",
+        "Ibh vdd ibias_high 1u",
+        "Vhigh high 0 1.1",
+        "X2 high out_high out_high ibias_high vdd 0 buffer",
+        "Clh out_high 0 5p",
+        ".control",
+        "op",
+        "let low_tail = @n.x1.xfold.xt.nsg13_lv_pmos[ids]",
+        "let high_tail = @n.x2.xfold.xt.nsg13_lv_pmos[ids]",
+        "print low_tail high_tail",
+        f"save {saved}",
+        "tran 0.5n 8u",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {DEVICE_DATA} {saved}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_currents(path):
+    lines = Path(path).read_text().splitlines()
+    names = tuple(lines[0].split())
+    assert names == DEVICE_COLUMNS, f"{path}: header {names}"
+    return np.array([[float(field) for field in line.split()] for line in lines[1:]]).T
+
+
+def first_crossing(time, values, level, start, stop):
+    """The first time within start to stop at which values pass level, by linear interpolation."""
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    for this, following in zip(inside, inside[1:]):
+        if (values[this] - level) * (values[following] - level) <= 0 and values[this] != values[following]:
+            share = (level - values[this]) / (values[following] - values[this])
+            return time[this] + share * (time[following] - time[this])
+    raise AssertionError(f"no crossing of {level} V between {start} and {stop} s")
+
+
+def device_figures(time, out, tail, side_a, side_b):
+    """tail_keep_pct and off_share_pct of each edge from the devices' channel currents."""
+    keeps, shares = [], []
+    edges = (((0.3, 0.9), 2e-6, 5e-6), ((0.9, 0.3), 5e-6, 8e-6))
+    for rest_at, (levels, start, stop) in zip(DRIVE_RESTS_AT, edges):
+        first, last = (first_crossing(time, out, level, start, stop) for level in levels)
+        inside = (time >= first) & (time <= last)
+        rest = np.interp(rest_at, time, tail)
+        keeps.append(100 * tail[inside].min() / rest)
+        shares.append(100 * (np.minimum(side_a, side_b) / tail)[inside].max())
+    return keeps, shares
+
+
+def test_drive_against_device_currents_at_tt(runs):
+    folder = runs / "drive_devices_tt"
+    print("ngspice drive.sp on the drawn buffer at tt")
+    found = spice.run(BENCHES / "drive.sp", [CELL], folder / "deck", res="typ", cap="typ")
+    deck = folder / "devices.sp"
+    deck.write_text(device_deck())
+    print("ngspice own deck of the top cell at tt: tail ids at 0.1 and 1.1 V, device currents over the steps")
+    points = spice.run(deck, [CELL], folder / "devices", res="typ", cap="typ")
+    keeps, shares = device_figures(*read_currents(folder / "devices" / DEVICE_DATA))
+    print(f"devices: tail at rest {points['low_tail'][0] * 1e6:.4f} and {points['high_tail'][0] * 1e6:.4f} uA, "
+          "tail_keep_pct " + ", ".join(f"{keep:.2f}" for keep in keeps) + ", off_share_pct "
+          + ", ".join(f"{share:.2f}" for share in shares))
+    print(f"deck: tail at rest {found['rise_rest'][0] * 1e6:.4f} and {found['fall_rest'][0] * 1e6:.4f} uA, "
+          f"tail_keep_pct {found['tail_keep_pct']}, off_share_pct {found['off_share_pct']}")
+    assert found["rise_rest"][0] == pytest.approx(points["low_tail"][0], rel=1e-3)
+    assert found["fall_rest"][0] == pytest.approx(points["high_tail"][0], rel=0.01)
+    # Keep the edges apart by more than twice the tolerance, so a swapped edge shows
+    assert abs(keeps[0] - keeps[1]) > 2 * KEEP_TOLERANCE
+    assert abs(shares[0] - shares[1]) > 2 * SHARE_TOLERANCE
+    assert shares[1] / 2 > SHARE_TOLERANCE
+    # The probes also carry the displacement currents of the tail's drain and of the pair's gates and
+    # wells, which ids leaves out, so the slope figures agree only to about 2 points of keep and 0.5 of share
+    assert found["tail_keep_pct"] == pytest.approx(keeps, abs=KEEP_TOLERANCE)
+    assert found["off_share_pct"] == pytest.approx(shares, abs=SHARE_TOLERANCE)
 
 
 # Offset
@@ -630,7 +874,10 @@ STANDINS = {
     "swing": lambda: [standins.swing(SWING["smooth"])],
     "inbias": lambda: [standins.inbias(INBIAS["largest_negative_low"])],
     "noise": lambda: [standins.noise(110e3, 1e-12, Line(1.0, 1.0))],
+    "drive": lambda: standins.drive(DRIVE_SETTLED),
 }
+# The subcircuit that loses a port, where the deck does not instantiate the buffer
+DROPPED_PORT = {"drive": "input_pair"}
 
 
 @pytest.mark.parametrize("bench", list(STANDINS))
@@ -648,19 +895,57 @@ def test_garbled_standin_fails(runs, bench, damage):
         # Cut the file inside its last subcircuit
         text = text[:len(text) - 40]
     else:
-        text = text.replace(f".subckt buffer {standins.PORTS}", ".subckt buffer inp inn out ibias vdd")
+        name = DROPPED_PORT.get(bench, "buffer")
+        ports = standins.PART_PORTS.get(name, standins.PORTS).split()
+        header = f".subckt {name} {' '.join(ports)}"
+        assert header in text
+        text = text.replace(header, f".subckt {name} {' '.join(ports[:-1])}")
     with pytest.raises(spice.SimulationError):
         simulate(bench, runs, f"{bench}_{damage}", text)
 
 
-# Wiring of the adapter deck's loop copies
-INPUT = "in_c"
-PROBED = {"vip": "ea_p", "vin": "ea_n"}
-COPIES = ("_a", "_b")
+# Wiring of the decks' copies of the top cell
+@dataclass(frozen=True)
+class Copies:
+    """How a deck wires its copies of the top cell.
+
+    Each copy's instances and nets carry its suffix, except the shared nets.
+    renamed maps a top-cell net, or (part, port net) for one part's port, to
+    the deck's net. Each probe is a voltage source from its first node to
+    its second; zero ones must hold 0 V and nothing else.
+    """
+    suffixes: tuple
+    renamed: dict
+    shared: tuple
+    probes: tuple
+    zero: bool
 
 
-def elements(text):
-    """Each copy's instances by suffix as (instance, nets, part) in deck order, and every voltage source's two nodes."""
+COPY_DECKS = {
+    "adapter": Copies(
+        suffixes=("_a", "_b"),
+        renamed={"inp": "in_c", "inn": "in_c", ("error_amplifier", "vip"): "ea_p",
+                 ("error_amplifier", "vin"): "ea_n"},
+        shared=("vdd", "0", "in_c"),
+        probes=(("ea_p", "vip"), ("ea_n", "vin")),
+        zero=False,
+    ),
+    "drive": Copies(
+        suffixes=("",),
+        renamed={"inn": "out", ("input_pair", "tail"): "pair_tail", ("input_pair", "fold_out"): "pair_out",
+                 ("input_pair", "fold_diode"): "pair_diode"},
+        shared=("vdd", "0"),
+        probes=(("tail", "pair_tail"), ("pair_out", "fold_out"), ("pair_diode", "fold_diode")),
+        zero=True,
+    ),
+}
+
+
+def elements(text, suffixes):
+    """Each copy's instances by suffix as (instance, nets, part) in deck order, and every voltage source's fields.
+
+    Instances of the cell itself belong to no copy.
+    """
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -673,58 +958,61 @@ def elements(text):
         if not fields:
             continue
         if fields[0][0].upper() == "V" and len(fields) > 2:
-            sources.append(set(fields[1:3]))
-        match = re.fullmatch(r"(X\w+?)(_[ab])", fields[0], re.IGNORECASE)
-        if match:
-            copies.setdefault(match.group(2), []).append((match.group(1), fields[1:-1], fields[-1]))
+            sources.append(fields[1:])
+        # Leave out the cell itself
+        if fields[0][0].upper() != "X" or fields[-1] == buffer.NAME:
+            continue
+        for suffix in suffixes:
+            if fields[0].lower().endswith(suffix.lower()):
+                instance = fields[0][:len(fields[0]) - len(suffix)]
+                copies.setdefault(suffix, []).append((instance, fields[1:-1], fields[-1]))
+                break
     return copies, sources
 
 
-def expected_copy(top, suffix):
+def expected_copy(top, suffix, copies):
     """The top cell's instances as the deck must wire them in one copy."""
     lines = []
     for instance, nets, part in top:
         mapped = []
         for net in nets.split():
-            if net == "vdd":
-                mapped.append("vdd")
-            elif net == "vss":
-                mapped.append("0")
-            elif net in ("inp", "inn"):
-                mapped.append(INPUT)
-            elif part == "error_amplifier" and net in PROBED:
-                mapped.append(PROBED[net] + suffix)
-            else:
-                mapped.append(net + suffix)
+            deck_net = copies.renamed.get((part, net), copies.renamed.get(net, "0" if net == "vss" else net))
+            mapped.append(deck_net if deck_net in copies.shared else deck_net + suffix)
         lines.append((instance, mapped, part))
     return lines
 
 
-def wiring_differences(text, top):
-    """Where the deck's loop copies leave the top cell's wiring."""
-    copies, sources = elements(text)
+def wiring_differences(text, top, copies):
+    """Where the deck's copies leave the top cell's wiring."""
+    found_copies, sources = elements(text, copies.suffixes)
     differences = []
-    for suffix in COPIES:
-        found = copies.get(suffix, [])
-        expected = expected_copy(top, suffix)
+    for suffix in copies.suffixes:
+        found = found_copies.get(suffix, [])
+        expected = expected_copy(top, suffix, copies)
         if [line[0] for line in found] != [line[0] for line in expected]:
-            differences.append(f"copy {suffix}: instances {[line[0] for line in found]}, "
+            differences.append(f"copy '{suffix}': instances {[line[0] for line in found]}, "
                                f"top cell {[line[0] for line in expected]}")
             continue
         for (instance, nets, part), (_, want_nets, want_part) in zip(found, expected):
             if (nets, part) != (want_nets, want_part):
                 differences.append(f"{instance}{suffix}: deck {' '.join(nets)} {part}, "
                                    f"top cell {' '.join(want_nets)} {want_part}")
-        # Each probe joins an amplifier input to its shifted node
-        for node, probe in PROBED.items():
-            if {probe + suffix, node + suffix} not in sources:
-                differences.append(f"copy {suffix}: no probe between {probe}{suffix} and {node}{suffix}")
+        # Each probe runs from its first node to its second
+        for plus, minus in copies.probes:
+            nodes = [plus + suffix, minus + suffix]
+            matching = [fields[2:] for fields in sources if fields[:2] == nodes]
+            if not matching:
+                differences.append(f"copy '{suffix}': no probe from {nodes[0]} to {nodes[1]}")
+            elif copies.zero and [value.lower() for value in matching[0]] not in (["0"], ["dc", "0"]):
+                differences.append(f"copy '{suffix}': probe from {nodes[0]} to {nodes[1]} holds "
+                                   f"{' '.join(matching[0])}, not 0 V")
     return differences
 
 
-def test_adapter_copies_follow_the_top_cell():
-    print(f"comparing the loop copies of adapter.sp with the top cell {buffer.NAME}")
-    differences = wiring_differences((BENCHES / "adapter.sp").read_text(), buffer.TOP)
+@pytest.mark.parametrize("deck", list(COPY_DECKS))
+def test_copies_follow_the_top_cell(deck):
+    print(f"comparing the copies of {deck}.sp with the top cell {buffer.NAME}")
+    differences = wiring_differences((BENCHES / f"{deck}.sp").read_text(), buffer.TOP, COPY_DECKS[deck])
     assert differences == []
 
 
@@ -739,20 +1027,38 @@ def swap(text, line_start, first, second):
     return "\n".join(lines)
 
 
-@pytest.mark.parametrize("change", ["top_output_swapped", "deck_fold_swapped", "deck_line_dropped",
-                                    "deck_probe_moved"])
+WIRING_CHANGES = {
+    "top_output_swapped": "adapter",
+    "deck_pair_swapped": "adapter",
+    "deck_line_dropped": "adapter",
+    "deck_probe_moved": "adapter",
+    "drive_drains_crossed": "drive",
+    "drive_tail_probe_reversed": "drive",
+    "drive_probe_holds_a_volt": "drive",
+}
+
+
+@pytest.mark.parametrize("change", list(WIRING_CHANGES))
 def test_wiring_change_is_found(change):
-    text = (BENCHES / "adapter.sp").read_text()
+    deck = WIRING_CHANGES[change]
+    text = (BENCHES / f"{deck}.sp").read_text()
     top = buffer.TOP
     if change == "top_output_swapped":
         top = tuple((instance, "gn gp out vbp ibias vdd vss" if part == "class_ab_output" else nets, part)
                     for instance, nets, part in top)
-    elif change == "deck_fold_swapped":
-        text = swap(text, "Xfold_b", "vip_b", "vin_b")
+    elif change == "deck_pair_swapped":
+        text = swap(text, "Xpair_b", "vip_b", "vin_b")
     elif change == "deck_line_dropped":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("Xcompensation_a"))
-    else:
+    elif change == "deck_probe_moved":
         text = swap(text, "Vna", "vin_a", "vip_a")
-    differences = wiring_differences(text, top)
-    print(f"{change}: " + "; ".join(differences))
+    elif change == "drive_drains_crossed":
+        text = swap(text, "Xpair", "pair_out", "pair_diode")
+    elif change == "drive_tail_probe_reversed":
+        text = swap(text, "Vtail", "tail", "pair_tail")
+    else:
+        text = text.replace("Vdrain_out pair_out fold_out 0", "Vdrain_out pair_out fold_out 1")
+    assert text != (BENCHES / f"{deck}.sp").read_text() or top != buffer.TOP
+    differences = wiring_differences(text, top, COPY_DECKS[deck])
+    print(f"{change} in {deck}.sp: " + "; ".join(differences))
     assert differences

@@ -25,8 +25,35 @@ class Line:
         return f"({self.start:.12g}+{self.slope:.12g}*{name})"
 
 
+def bias_parts():
+    """Resistive stand-ins of the bias and the Vref divider, which the copies of the buffer share."""
+    return {
+        "bias": [
+            "Ribias ibias vss 100k",
+            "Rvbp vbp vss 100k",
+            "Rvcn vcn vss 100k",
+            "Rvcp vcp vss 100k",
+        ],
+        "vref_divider": [
+            "Rupper vdd vref 815k",
+            "Rlower vref vss 370k",
+        ],
+    }
+
+
 def subcircuit(name, ports, lines):
     return "\n".join([f".subckt {name} {ports}"] + lines + [f".ends {name}"])
+
+
+def with_top(parts, top_lines=()):
+    """The parts, a bridged compensation and a follower top that adds top_lines."""
+    parts = dict(parts, compensation=["Rbridge gp gn 1meg"])
+    texts = [subcircuit(name, PART_PORTS[name], lines) for name, lines in parts.items()]
+    texts.append(subcircuit("buffer", PORTS, [
+        "Rbias ibias vss 100k",
+        "Eout out vss inp vss 1",
+    ] + list(top_lines)))
+    return texts
 
 
 def write(folder, name, *subcircuits):
@@ -179,16 +206,7 @@ def adapter(loop_values, shift=Shift()):
         ]
     values = loop_values
     parts = {
-        "bias": [
-            "Ribias ibias vss 100k",
-            "Rvbp vbp vss 100k",
-            "Rvcn vcn vss 100k",
-            "Rvcp vcp vss 100k",
-        ],
-        "vref_divider": [
-            "Rupper vdd vref 815k",
-            "Rlower vref vss 370k",
-        ],
+        **bias_parts(),
         "error_amplifier": [
             f"Rloadp vip vss {values.rin:.12g}",
             f"Rloadn vin vss {values.rin:.12g}",
@@ -208,23 +226,20 @@ def adapter(loop_values, shift=Shift()):
             f"Cshiftp vip vss {{{values.c2.spice()}}}",
             f"Cshiftn vin vss {{{values.c2.spice()}}}",
         ],
+        "input_pair": [
+            "Rdrains fold_out fold_diode 1meg",
+        ],
         "folded_cascode": [
             "Rgp gp vss 100k",
             "Rgn gn vss 100k",
+            "Rtail tail vss 100k",
+            "Rfold fold_out vss 100k",
         ],
         "class_ab_output": [
             "Rout out vss 100k",
         ],
-        "compensation": [
-            "Rbridge gp gn 1meg",
-        ],
     }
-    texts = [subcircuit(name, PART_PORTS[name], lines) for name, lines in parts.items()]
-    texts.append(subcircuit("buffer", PORTS, [
-        "Rbias ibias vss 100k",
-        "Eout out vss inp vss 1",
-    ] + shifted))
-    return texts
+    return with_top(parts, shifted)
 
 
 # Slew
@@ -232,7 +247,7 @@ def adapter(loop_values, shift=Shift()):
 class Slew:
     """A transconductor into out that saturates at +rise and -fall amperes.
 
-    out takes gm (min(inp, ceiling) + offset - inn), held between -fall and
+    out takes gm (min(inp, ceiling) + offset + drift t - inn), held between -fall and
     rise, into its own capacitance and a leak resistance. While the error is
     larger than the current over gm, the output slews at current / (load +
     own capacitance).
@@ -244,10 +259,13 @@ class Slew:
     leak: float = 1e9
     offset: float = 0.0
     ceiling: float = 10.0
+    drift: float = 0.0
 
 
 def slew(values):
-    drive = f"{values.gm:.12g}*(min(v(inp),{values.ceiling:g})+{values.offset:.12g}-v(inn))"
+    # drift moves the offset by that many volts a second, so the output never settles
+    drive = (f"{values.gm:.12g}*(min(v(inp),{values.ceiling:g})+{values.offset:.12g}"
+             f"+{values.drift:.12g}*time-v(inn))")
     return subcircuit("buffer", PORTS, [
         "Rbias ibias vss 100k",
         f"Bdrive vss out I=min(max({drive},{-values.fall:.12g}),{values.rise:.12g})",
@@ -373,3 +391,78 @@ def noise(resistance, capacitance, gain):
         "Efollow follow vss inp vss 1",
         f"Enoise out follow noisy vss {{{gain.spice()}}}",
     ])
+
+
+# Pair drive
+@dataclass(frozen=True)
+class Drive:
+    """Every part of the buffer, with a pair that splits a known tail current.
+
+    The pair holds its tail node at a level that marks where the step is:
+    0.3 V at rest low, 0.5 V on the falling slope, 0.7 V at rest high and
+    0.9 V on the rising slope. The folding stand-in sources the tail current
+    as a piecewise-linear function of that level through rests and slopes,
+    each a (rising, falling) pair in amperes, so the rest before the rising
+    edge is rests[0]. A slope's level holds while vin lies between 0.28 V
+    and 0.92 V, which covers the bench's 0.3 V to 0.9 V span.
+
+    While the error vip - vin + offset is beyond 0.2 V either way, as on
+    both slopes, the off device carries offs[0] of the tail on the rising
+    edge and offs[1] on the falling edge. It is off_side ('a', the fold_out
+    drain, or 'b') on the rising edge and the other side on the falling
+    edge. At rest the pair is balanced. The output takes gain times the
+    pair's net current, so the loop settles the output to
+    min(inp, ceiling) + offset, and drift moves that by drift volts a second.
+    """
+    rests: tuple
+    slopes: tuple
+    offs: tuple
+    off_side: str = "a"
+    gain: float = 10.0
+    own: float = 0.5e-12
+    offset: float = 0.0
+    ceiling: float = 10.0
+    drift: float = 0.0
+
+
+def drive(values):
+    """Every part that the drive bench instantiates, and a follower for the cell beside its copy."""
+    if values.off_side not in ("a", "b"):
+        raise ValueError(f"off_side '{values.off_side}' is neither 'a' nor 'b'")
+    sign = 1 if values.off_side == "a" else -1
+    window = "max(0,min(1,min((v(vin)-0.2)/0.08,(1.0-v(vin))/0.08)))"
+    error = f"tanh((v(vip)-v(vin)+{values.offset:.12g}+{values.drift:.12g}*time)/0.02)"
+    rise_off, fall_off = values.offs
+    share = f"(0.5-{sign}*({0.5 - rise_off:.12g}*max({error},0)+{0.5 - fall_off:.12g}*min({error},0)))"
+    (low_rest, high_rest), (rise_slope, fall_slope) = values.rests, values.slopes
+    tail = (f"pwl(v(tail),0.3,{low_rest:.12g},0.5,{fall_slope:.12g},0.7,{high_rest:.12g},"
+            f"0.9,{rise_slope:.12g})")
+    parts = {
+        **bias_parts(),
+        "error_amplifier": [
+            "Rgx gx vss 100k",
+        ],
+        "adapter": [
+            f"Bvip vip vss V=min(v(inp),{values.ceiling:g})",
+            "Evin vin vss inn vss 1",
+        ],
+        "input_pair": [
+            "Vsense tail level 0",
+            f"Blevel level 0 V=0.3+0.4*(v(vip)-0.1)+0.2*{window}",
+            f"Bout 0 fold_out I=i(Vsense)*{share}",
+            f"Bdiode 0 fold_diode I=i(Vsense)*(1-{share})",
+        ],
+        "folded_cascode": [
+            f"Btail vdd tail I={tail}",
+            "Rout fold_out vss 1k",
+            "Rdiode fold_diode vss 1k",
+            f"Egp gp vss fold_diode fold_out {sign * values.gain:g}",
+            "Rgn gn vss 100k",
+        ],
+        "class_ab_output": [
+            "Gdrive vss out gp vss 1e-3",
+            f"Cown out vss {values.own:.12g}",
+            "Rleak out vss 1e9",
+        ],
+    }
+    return with_top(parts)
