@@ -67,8 +67,8 @@ studies: .venv/installed
 	$(PYTHON) -m wrasse.study.slew_plot build/study/slew_plot doc/buffer_slew.svg
 	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
 
-# The UGB from gm1 / (2 pi Cc) against .ac, written to doc/buffer_ugb_proof.md;
-# it exits 1 while a point misses, as signoff/pending lists
+# The UGB solved from the two-pole, one-zero model against .ac, written to
+# doc/buffer_ugb_proof.md; it exits 1 while a point misses
 proof: .venv/installed
 	$(PYTHON) -m wrasse.proof.ugb
 

@@ -4,48 +4,71 @@
 
 ## Design
 
-This page holds the buffer's open-loop unity-gain frequency from ngspice's `.ac` against the first-order prediction gm1 / (2 pi Cc). The deck `benches/buffer/proof/ugb.sp` repeats the `openloop` bench's setup (a DC servo on `inn` holds `out` at 0.6 V, 5 pF load, AC on `inp`) on the committed netlist at each corner of the buffer's limits file and at input common modes of 0.2, 0.6 and 1.0 V. gm1 is the gm of `XA` in part `folded_cascode` at the operating point. Cc is the drawn Miller capacitance, `XCP` and `XCN` of part `compensation` together, each measured as a lone plate of the drawn size in the same `.ac` at the corner's cap section. The prediction is corrected by the adapter's attenuation and by the output pole's shift of the crossing, and a point passes when it lies within 25% of the `.ac` figure. The prediction leaves out the zero of the nulling resistors and the folding stage's poles. You find each point's deck and ngspice log in a folder of its own under the build folder.
+This page holds the buffer's open-loop unity-gain frequency from ngspice's `.ac` against a prediction from the operating point and the drawn values. The deck `benches/buffer/proof/ugb.sp` repeats the `openloop` bench's setup (a DC servo on `inn` holds `out` at 0.6 V, 5 pF load, AC on `inp`) on the committed netlist at each corner of the buffer's limits file and at input common modes of 0.2, 0.6 and 1.0 V.
+
+The prediction solves the two-pole, one-zero magnitude a gm1 / (w Cc) x sqrt(1 + (w / wz)^2) / sqrt(1 + (w / wp2)^2) = 1 for w = 2 pi f, and no term is fitted. gm1 is the gm of `XA` in part `input_pair` and a is the adapter's attenuation at the `.ac` crossing. Cc is the drawn Miller capacitance, `XCP` and `XCN` of part `compensation` together. The nulling zero wz = 1 / (Cplate (Rz - 1 / gm2)) takes one plate, `XCP`, and its own bar, `XZP`. The proof fails unless `XCN` and `XZN` are drawn alike. Each plate and each bar is measured alone, at its drawn size, in the same `.ac` at the corner's cap and res sections and temperature. Rz is the real part of the bar's impedance at 1 MHz. gm2 is the sum of the gm of `XOP` and `XON` in part `class_ab_output`. The output pole is wp2 = gm2 / (CL + C1). C1 counts the gate capacitance of `XOP` and `XON` at the operating point, each the PSP model's cgg with its source and drain overlaps (cgsol and cgdol). It leaves out the junctions and gates of the other devices on `gp` and `gn` and any wiring. A point passes when the prediction lies within 25% of the `.ac` figure.
+
+Between the zero and the output pole the magnitude rests near f1 / fz = a gm1 (Rz - 1 / gm2) Cplate / Cc, which is a gm1 (Rz - 1 / gm2) / 2 for two equal plates of any size. Where the crossing lies above the zero, it therefore follows gm1, the bars and the output pole more than the plates. The model leaves out the folding stage's poles, the C1 CL / Cc term of the second pole and the split of gm2 between the two sides. You find each point's deck and ngspice log in a folder of its own under the build folder.
 
 ## Equations at tt and 0.6 V
 
 | Step | Equation | Value |
 |---|---|---|
-| Miller capacitance | Cc = C(XCP) + C(XCN), each a lone drawn plate in the .ac at 1 MHz | 0.6968 + 0.6968 = 1.3936 pF |
-| Bare prediction | f0 = gm1 / (2 pi Cc) | 84.92 uS / (2 pi 1.3936 pF) = 9.698 MHz |
-| Adapter factor | a = abs(v(vip) - v(vin)) / abs(v(inp)) at the .ac crossing | 0.4546 |
-| Output pole | fp2 = (gm_XOP + gm_XON) / (2 pi CL) | (144.0 + 139.2) uS / (2 pi 5 pF) = 9.015 MHz |
-| Output pole factor | k = sqrt((sqrt(1 + 4 x^2) - 1) / (2 x^2)), x = a f0 / fp2 | x = 0.4890, k = 0.9131 |
-| Corrected prediction | f = k a f0 | 0.9131 x 0.4546 x 9.698 MHz = 4.025 MHz |
-| Ratio | r = f / f_ac, the point passes when abs(r - 1) <= 0.25 | 4.025 / 7.245 = 0.5556 |
-
-## Miller capacitance
-
-The deck also takes the Miller capacitance that the circuit shows at 100 kHz, gm1 abs(v(vip) - v(vin)) / (2 pi f abs(v(out))), and the swing of `gp` over that of `gn` at the crossing. Over all points the first lies between 1.079 and 1.096 times Cc, the two plates' sum, and the swing of `gp` lies between 1.418 and 2.459 times that of `gn`.
+| Miller capacitance | Cc = C(XCP) + C(XCN), each a lone drawn plate in the .ac at 1 MHz | 0.6032 + 0.6032 = 1.2064 pF |
+| Adapter factor | a = abs(v(vip) - v(vin)) / abs(v(inp)) at the .ac crossing | 0.4362 |
+| One-pole crossing | f1 = a gm1 / (2 pi Cc) | 0.4362 x 85.16 uS / (2 pi 1.2064 pF) = 4.901 MHz |
+| Output transconductance | gm2 = gm(XOP) + gm(XON) | 196.5 + 161.9 = 358.4 uS |
+| Nulling bar | Rz = R(XZP), a lone drawn bar in the .ac at 1 MHz | 69.43 kOhm |
+| Nulling zero | fz = 1 / (2 pi C(XCP) (Rz - 1 / gm2)) | 1 / (2 pi 0.6032 pF (69.43 - 2.79) kOhm) = 3.959 MHz |
+| Gate capacitance | C1 = Cg(XOP) + Cg(XON), each cgg + cgsol + cgdol at the operating point | 40.06 + 7.33 = 47.38 fF |
+| Output pole | fp2 = gm2 / (2 pi (CL + C1)) | 358.4 uS / (2 pi (5 pF + 47.38 fF)) = 11.300 MHz |
+| Crossing | (f1 / f) sqrt(1 + (f / fz)^2) / sqrt(1 + (f / fp2)^2) = 1, solved as f = f1 sqrt(u) with u the positive root of u^2 / p^2 + (1 - 1 / z^2) u - 1 = 0, z = fz / f1, p = fp2 / f1 | z = 0.8079, p = 2.3059, u = 4.1200, f = 9.947 MHz |
+| Ratio | r = f / f_ac, the point passes when abs(r - 1) <= 0.25 | 9.947 / 8.620 = 1.1540 |
 
 ## Results
 
-2 of 21 points pass. The ratio farthest from 1 is 0.3976 at ss_cold and 0.2 V.
+21 of 21 points pass. The ratio farthest from 1 is 1.2040 at ff_hot and 0.6 V. The headroom of a corner is 25% less abs(r - 1) at its point farthest from 1, and it is negative where the corner misses.
 
-| Corner | Common mode (V) | gm1 (uS) | Cc (pF) | Bare (MHz) | Adapter a | fp2 (MHz) | Output pole k | Corrected (MHz) | .ac UGB (MHz) | Ratio | Pass | Cc seen at 100 kHz (pF) | gp / gn swing |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2 | 84.93 | 1.3936 | 9.699 | 0.4569 | 9.016 | 0.9124 | 4.043 | 7.308 | 0.5533 | no | 1.5094 | 1.787 |
-| tt | 0.6 | 84.92 | 1.3936 | 9.698 | 0.4546 | 9.015 | 0.9131 | 4.025 | 7.245 | 0.5556 | no | 1.5094 | 1.790 |
-| tt | 1.0 | 84.90 | 1.3936 | 9.696 | 0.4523 | 9.015 | 0.9138 | 4.008 | 7.189 | 0.5574 | no | 1.5094 | 1.795 |
-| tt_cold | 0.2 | 98.67 | 1.3933 | 11.271 | 0.4298 | 10.425 | 0.9196 | 4.455 | 9.420 | 0.4729 | no | 1.5075 | 2.069 |
-| tt_cold | 0.6 | 98.65 | 1.3933 | 11.269 | 0.4277 | 10.424 | 0.9202 | 4.435 | 9.344 | 0.4746 | no | 1.5075 | 2.070 |
-| tt_cold | 1.0 | 98.62 | 1.3933 | 11.265 | 0.4257 | 10.422 | 0.9208 | 4.415 | 9.273 | 0.4761 | no | 1.5075 | 2.075 |
-| tt_hot | 0.2 | 70.97 | 1.3941 | 8.102 | 0.4965 | 7.456 | 0.8996 | 3.619 | 5.500 | 0.6580 | no | 1.5187 | 1.477 |
-| tt_hot | 0.6 | 70.96 | 1.3941 | 8.101 | 0.4938 | 7.455 | 0.9004 | 3.602 | 5.453 | 0.6605 | no | 1.5187 | 1.480 |
-| tt_hot | 1.0 | 70.96 | 1.3941 | 8.100 | 0.4909 | 7.455 | 0.9013 | 3.584 | 5.408 | 0.6626 | no | 1.5186 | 1.486 |
-| ss_cold | 0.2 | 95.32 | 1.5319 | 9.903 | 0.4435 | 9.790 | 0.9238 | 4.057 | 10.205 | 0.3976 | no | 1.6534 | 2.456 |
-| ss_cold | 0.6 | 95.30 | 1.5319 | 9.901 | 0.4412 | 9.789 | 0.9244 | 4.038 | 10.130 | 0.3986 | no | 1.6534 | 2.456 |
-| ss_cold | 1.0 | 95.23 | 1.5319 | 9.894 | 0.4393 | 9.786 | 0.9250 | 4.020 | 10.059 | 0.3997 | no | 1.6535 | 2.459 |
-| ss_hot | 0.2 | 68.41 | 1.5329 | 7.103 | 0.4985 | 7.044 | 0.9095 | 3.220 | 5.589 | 0.5761 | no | 1.6656 | 1.556 |
-| ss_hot | 0.6 | 68.40 | 1.5329 | 7.102 | 0.4958 | 7.043 | 0.9102 | 3.205 | 5.536 | 0.5789 | no | 1.6655 | 1.558 |
-| ss_hot | 1.0 | 68.39 | 1.5329 | 7.101 | 0.4931 | 7.043 | 0.9109 | 3.190 | 5.489 | 0.5811 | no | 1.6655 | 1.563 |
-| ff_cold | 0.2 | 102.40 | 1.2547 | 12.990 | 0.4236 | 10.984 | 0.9099 | 5.006 | 8.700 | 0.5754 | no | 1.3625 | 1.876 |
-| ff_cold | 0.6 | 102.39 | 1.2547 | 12.988 | 0.4215 | 10.983 | 0.9106 | 4.985 | 8.632 | 0.5775 | no | 1.3625 | 1.879 |
-| ff_cold | 1.0 | 102.36 | 1.2547 | 12.985 | 0.4194 | 10.981 | 0.9113 | 4.962 | 8.568 | 0.5792 | no | 1.3625 | 1.885 |
-| ff_hot | 0.2 | 73.68 | 1.2554 | 9.341 | 0.4987 | 7.839 | 0.8850 | 4.123 | 5.512 | 0.7480 | no | 1.3759 | 1.418 |
-| ff_hot | 0.6 | 73.67 | 1.2554 | 9.340 | 0.4960 | 7.838 | 0.8859 | 4.104 | 5.470 | 0.7503 | yes | 1.3757 | 1.422 |
-| ff_hot | 1.0 | 73.67 | 1.2554 | 9.339 | 0.4926 | 7.837 | 0.8870 | 4.081 | 5.425 | 0.7522 | yes | 1.3757 | 1.429 |
+| Corner | Worst ratio | Common mode (V) | Headroom |
+|---|---|---|---|
+| tt | 1.1540 | 0.6 | +9.6% |
+| tt_cold | 1.1481 | 0.6 | +10.2% |
+| tt_hot | 1.1766 | 1.0 | +7.3% |
+| ss_cold | 1.1209 | 0.2 | +12.9% |
+| ss_hot | 1.1530 | 1.0 | +9.7% |
+| ff_cold | 1.1902 | 0.6 | +6.0% |
+| ff_hot | 1.2040 | 0.6 | +4.6% |
+
+### Misses
+
+No point misses.
+
+### Every point
+
+| Corner | Common mode (V) | gm1 (uS) | Cc (pF) | a | f1 (MHz) | Rz (kOhm) | gm2 (uS) | fz (MHz) | C1 (fF) | fp2 (MHz) | Predicted (MHz) | .ac UGB (MHz) | Ratio | Pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.2 | 85.17 | 1.2064 | 0.4389 | 4.931 | 69.43 | 358.4 | 3.959 | 47.38 | 11.301 | 10.056 | 8.721 | 1.1531 | yes |
+| tt | 0.6 | 85.16 | 1.2064 | 0.4362 | 4.901 | 69.43 | 358.4 | 3.959 | 47.38 | 11.300 | 9.947 | 8.620 | 1.1540 | yes |
+| tt | 1.0 | 85.15 | 1.2064 | 0.4335 | 4.869 | 69.43 | 358.3 | 3.959 | 47.38 | 11.299 | 9.834 | 8.531 | 1.1528 | yes |
+| tt_cold | 0.2 | 98.97 | 1.2061 | 0.4164 | 5.438 | 68.77 | 408.0 | 3.979 | 48.55 | 12.862 | 13.113 | 11.429 | 1.1473 | yes |
+| tt_cold | 0.6 | 98.95 | 1.2061 | 0.4138 | 5.403 | 68.77 | 407.9 | 3.979 | 48.55 | 12.860 | 12.971 | 11.298 | 1.1481 | yes |
+| tt_cold | 1.0 | 98.91 | 1.2061 | 0.4111 | 5.366 | 68.77 | 407.9 | 3.979 | 48.54 | 12.858 | 12.817 | 11.220 | 1.1423 | yes |
+| tt_hot | 0.2 | 71.18 | 1.2068 | 0.4735 | 4.445 | 70.85 | 299.3 | 3.907 | 46.13 | 9.439 | 7.554 | 6.424 | 1.1759 | yes |
+| tt_hot | 0.6 | 71.18 | 1.2068 | 0.4705 | 4.416 | 70.85 | 299.2 | 3.907 | 46.13 | 9.438 | 7.472 | 6.351 | 1.1765 | yes |
+| tt_hot | 1.0 | 71.17 | 1.2068 | 0.4672 | 4.385 | 70.85 | 299.2 | 3.907 | 46.13 | 9.437 | 7.385 | 6.276 | 1.1766 | yes |
+| ss_cold | 0.2 | 95.58 | 1.3261 | 0.4322 | 4.958 | 75.64 | 398.9 | 3.282 | 47.33 | 12.580 | 14.849 | 13.247 | 1.1209 | yes |
+| ss_cold | 0.6 | 95.56 | 1.3261 | 0.4294 | 4.925 | 75.64 | 398.9 | 3.282 | 47.33 | 12.578 | 14.692 | 13.111 | 1.1205 | yes |
+| ss_cold | 1.0 | 95.49 | 1.3261 | 0.4269 | 4.892 | 75.64 | 398.7 | 3.282 | 47.32 | 12.574 | 14.528 | 13.060 | 1.1124 | yes |
+| ss_hot | 0.2 | 68.60 | 1.3269 | 0.4768 | 3.923 | 77.93 | 289.6 | 3.221 | 45.01 | 9.137 | 7.829 | 6.801 | 1.1511 | yes |
+| ss_hot | 0.6 | 68.59 | 1.3269 | 0.4737 | 3.897 | 77.93 | 289.6 | 3.221 | 45.00 | 9.137 | 7.739 | 6.714 | 1.1526 | yes |
+| ss_hot | 1.0 | 68.58 | 1.3269 | 0.4706 | 3.871 | 77.93 | 289.6 | 3.221 | 45.00 | 9.136 | 7.648 | 6.633 | 1.1530 | yes |
+| ff_cold | 0.2 | 102.75 | 1.0861 | 0.4082 | 6.146 | 61.90 | 416.7 | 4.925 | 49.78 | 13.134 | 11.915 | 10.011 | 1.1901 | yes |
+| ff_cold | 0.6 | 102.74 | 1.0861 | 0.4057 | 6.108 | 61.90 | 416.7 | 4.925 | 49.78 | 13.132 | 11.791 | 9.907 | 1.1902 | yes |
+| ff_cold | 1.0 | 102.71 | 1.0861 | 0.4031 | 6.066 | 61.90 | 416.6 | 4.925 | 49.78 | 13.130 | 11.655 | 9.814 | 1.1876 | yes |
+| ff_hot | 0.2 | 73.95 | 1.0868 | 0.4756 | 5.151 | 63.77 | 305.6 | 4.841 | 47.20 | 9.637 | 7.494 | 6.225 | 1.2038 | yes |
+| ff_hot | 0.6 | 73.94 | 1.0868 | 0.4727 | 5.118 | 63.77 | 305.6 | 4.841 | 47.20 | 9.636 | 7.422 | 6.164 | 1.2040 | yes |
+| ff_hot | 1.0 | 73.94 | 1.0868 | 0.4690 | 5.078 | 63.77 | 305.6 | 4.841 | 47.20 | 9.635 | 7.335 | 6.095 | 1.2035 | yes |
+
+## Miller capacitance seen
+
+The deck also takes the Miller capacitance that the circuit shows at 100 kHz, gm1 abs(v(vip) - v(vin)) / (2 pi f abs(v(out))), and the swing of `gp` over that of `gn` at the crossing. Over all points the first lies between 1.070 and 1.105 times Cc, the two plates' sum, and the swing of `gp` lies between 1.672 and 2.716 times that of `gn`. Neither enters the prediction.
