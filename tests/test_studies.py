@@ -88,8 +88,11 @@ def test_variant_plates_hold_the_capacitance(capacitance):
     sizes = plates(text)
     print(f"{capacitance:.4g} pF: " + ", ".join(f"{name} {width} x {length} um"
                                                 for name, (width, length) in sizes.items()))
-    assert set(sizes) == {"XFP", "XFN"}
-    for width, length in sizes.values():
+    # Change the feedforward plates and leave the up path's kick plates as drawn
+    kicks = {name: size for name, size in plates(CELL.read_text()).items() if name not in ("XFP", "XFN")}
+    assert set(sizes) == {"XFP", "XFN"} | set(kicks)
+    assert {name: sizes[name] for name in kicks} == kicks
+    for width, length in (sizes["XFP"], sizes["XFN"]):
         assert width == length
         assert width * length * feedforward.DENSITY * 1e12 == pytest.approx(capacitance, rel=0.005)
     # Keep the shift bars
@@ -101,7 +104,7 @@ def test_chosen_variant_reproduces_the_committed_plate():
     chosen = plates(feedforward.variant(feedforward.chosen_pf()))
     committed = plates(CELL.read_text())
     print(f"chosen {feedforward.chosen_pf():.4f} pF: {chosen}, committed {committed}")
-    assert set(chosen) == set(committed) == {"XFP", "XFN"}
+    assert set(chosen) == set(committed) == {"XFP", "XFN", "XKUP", "XKUN"}
     # The variant writes two decimals, 14.20u for 14.2u
     for name in committed:
         assert chosen[name] == pytest.approx(committed[name], abs=1e-9)

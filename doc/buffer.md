@@ -23,9 +23,10 @@ The buffer is a unity-gain amplifier for a 10-bit, 1 MS/s sample-and-hold on a 1
 |---|---|
 | `bias` | `ibias` into an NMOS diode, mirrored into the PMOS bias `vbp` and into two diodes that set the cascode gates `vcn` and `vcp`, so every bias tracks the process corner |
 | `vref_divider` | Vref of about 0.375 V from two rppd bars 0.5 um wide, with a filter capacitor |
-| `error_amplifier` | PMOS inputs on `vip` and `vin` against Vref, an NMOS mirror load, a series rppd and cap_cmim at its output `e` that form the common-mode loop's integrator and zero, and an NMOS follower with a mirrored pull-down that drives the shift sinks' gates `gx` |
-| `adapter` | the two 110 kOhm shift bars with a feedforward capacitor across each, the degenerated shift sinks, the input-node sources and sinks, and the up path, whose sources are degenerated too |
-| `folded_cascode` | PMOS pair with its n-well on its source, folding sinks on rppd source resistors with a diode of their own, NMOS cascodes, and a low-voltage PMOS cascode mirror whose two output nodes are the output gates `gp` and `gn` |
+| `error_amplifier` | PMOS inputs on `vip` and `vin` against Vref, an NMOS mirror load, a series rppd and cap_cmim at its output `e` that form the common-mode loop's integrator and zero, two kick plates from the integrator to `inp` and `inn`, and a class-AB follower that drives the shift sinks' gates `gx`: an NMOS follower, its mirrored pull-down, and a starvation detector that pulls `gx` down once the follower runs out of current |
+| `adapter` | the two 110 kOhm shift bars with a feedforward capacitor across each, the degenerated shift sinks, the input-node sources and sinks, and the up path, whose sources are degenerated too and whose gate is kicked from `inp` and `inn` by two plates |
+| `input_pair` | the PMOS pair, with its n-well on its source |
+| `folded_cascode` | the pair's tail, folding sinks on rppd source resistors with a diode of their own, NMOS cascodes, and a low-voltage PMOS cascode mirror whose two output nodes are the output gates `gp` and `gn` |
 | `class_ab_output` | output source and sink, a floating PMOS and NMOS between `gp` and `gn`, and two bias stacks that copy them, so that two translinear loops set the quiescent current |
 | `compensation` | a Miller cap_cmim in series with an rppd nulling resistor from `out` to each output gate |
 
@@ -36,6 +37,22 @@ Above Vref the adapter shifts down. The error amplifier raises `gx`, the shift s
 Below Vref the adapter shifts up. The up sources push current into `vip` and `vin`, and NMOS input-node sinks, set by a quarter replica, take it out of `inp` and `inn`. The up current is not switched on by a second control. It is four times the difference of one 1 uA bias unit and a quarter of the sink current, so it is largest when the sinks are off and fades out as they take over. The common-mode loop therefore has one control node and no dead band at Vref. Both paths conduct between about 0.05 V and 0.8 V at tt, and the up sources are off at the offset row's 1.0 V.
 
 The feedforward capacitor across each bar passes the fast part of each input step, so the bar's pole does not sit inside the main loop. It adds a pole-zero pair at 1 / (2 pi R (Cf + Cn)) and 1 / (2 pi R Cf), and it is also the shifted node's capacitance in the common-mode loop. The error amplifier's series resistor and capacitor place the loop's zero near that pole.
+
+### The common-mode loop's fast paths
+
+Each 1 V step of the buffer moves the inputs' common mode by 0.5 V within 1 ns, and the feedforward capacitors put about two thirds of it onto `vip` and `vin` at once. The error amplifier alone would take some hundreds of nanoseconds to bring them back, so three paths act within the edge.
+
+| Path | Devices | What it does |
+|---|---|---|
+| Integrator kick | `XKP`, `XKN`, 5.4 x 5.4 um from `zero` to `inp` and `inn` | moves the integrator with the common mode; the plates carry a tenth of the capacitance on `zero` |
+| Up-path kick | `XKUP`, `XKUN`, 10 x 10 um from `up_gate` to `inp` and `inn` | turns the up sources on within a falling edge and off within a rising one |
+| Class-AB follower | `XFD`, `XFL`, `XPN` beside the follower `XF` | `XFD` copies the follower at half its width into about 0.5 uA from `XFL`; once the follower starves, `starve` rises and `XPN` pulls `gx` down |
+
+Differential signals cancel on `zero` and on `up_gate`, and in the `adapter` bench's loop copy both inputs sit at AC ground, so the plates do not enter the small-signal common-mode loop. Without the class-AB follower the common-mode loop's margin falls to 50.0 deg at ff_cold (see `doc/sizing.md`, Closure).
+
+### The folding stage's balance
+
+At the hot corners the output NMOS gate `gn` sits low, so the output-side NMOS cascode `XCO` has less than its saturation voltage across it, while the diode-side cascode `XCD` works into the load's diode. The output-side folding node then sits a few tens of millivolts lower, its sink carries less, and the pair covers the difference with a systematic offset that is largest at ff_hot and 1.0 V. Two sizes move `gn` and the folding nodes apart. The output sink `XON` is 1.75/0.5 um, a W/L of 3.5 against 5 in the slew studies' netlist, whose higher gate voltage leaves the cascode more room, and the folding sinks have a W/L of 36 against 9, which lowers their saturation voltage. The rest is centred by the diode side's source resistor, `XRFD`, which is 108 um long against 107.5 um for `XRFO`. In operating points at zero mismatch, run outside the project on copies of the netlist with and without it, that 0.5% moved the offset by +0.37 mV at tt_cold and +0.50 mV at ff_hot, both at 1.0 V. With it the mean of 300 samples lies between -0.48 and +0.44 mV at every corner and input (see Offset).
 
 ## Benches
 
@@ -48,7 +65,8 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | `supply` | unity gain, DC sweep over the grid, `ibias` from the same supply | `idd_max_ua` |
 | `adapter` | both inputs of one buffer jump together, 0.1 to 0.6, 0.6 to 1.1, 1.1 to 0.6 and 0.6 to 0.1 V; a copy built of the buffer's subcircuits with probes between `vip`, `vin` and the error amplifier, at 0.05, 0.2, 1.0 and 1.15 V | `cm_settle_ns` once for each jump, `cm_pm_deg` once for each input |
 | `startup` | unity gain, supply and `ibias` ramped from zero in 10 us, inputs at 0.05, 0.6 and 1.15 V, no initial conditions | `startup_err_mv` once for each input |
-| `slew` | unity gain, 5 pF, the input steps from 0.1 to 1.1 V at 2 us and back at 5 us with 1 ns edges; the run is void unless the output sits within 10 mV of its level before each edge | `sr_rise_vus`, `sr_fall_vus`, 0.3 to 0.9 V |
+| `slew` | unity gain, 5 pF, the input steps from 0.1 to 1.1 V at 2 us and back at 5 us with 1 ns edges; the run is void unless, before each edge, the output sits within 50 mV of its level and moves by less than 1 mV over the last 200 ns | `sr_rise_vus`, `sr_fall_vus`, 0.3 to 0.9 V |
+| `drive` | the steps of `slew` on a copy built of the buffer's subcircuits, with zero-volt probes between the tail and the pair's sources and in both pair drains, beside the cell itself; the same voids | `tail_keep_pct`, the tail's least current during each slope over its current at rest before that edge, and `off_share_pct`, the greatest share of the tail that the pair's off device carries during each slope, once for each edge |
 | `offset` | unity gain at `{vcm}`, 0.2 and 1.0 V, an operating point for each of signoff's 30 mismatch samples | `vos_mv`, output less input |
 | `settle` | the steps of `slew`; each edge's time runs from the start of its input edge to where the output last leaves 2^-11 of 1 V, 488 uV, around its value at the end of the hold; the run is void if the output still moves by a quarter of that band over the last 500 ns of a hold | `t_settle_ns`, the slower edge |
 | `cmrr` | the setup of `openloop`, at 100 Hz, AC on `inp` alone and then on both inputs, over the grid | `cmrr_min_db` |
@@ -57,128 +75,148 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | `inbias` | unity gain, DC sweep over the grid | `iin_max_na`, the largest magnitude of the current into `inp` |
 | `noise` | unity gain at 0.05, 0.6 and 1.15 V, output noise from 1 kHz to 100 MHz | `out_rms_uv` once for each input |
 
-The adapter bench's loop copy repeats the top cell's wiring, and `tests/test_buffer_benches.py` fails when the two differ. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, a current-limited stage of known slope on each edge for `slew`, a 5 mV source in series with either input for `offset`, a pole whose time constant differs on the two edges for `settle`, known differential and common-mode gains for `cmrr`, a known coupling of the supply for `psrr`, a follower whose tracking error leaves the band at known levels for `swing`, a known current source on `inp` for `inbias`, a resistor's 4kTR through a known pole and gain for `noise`, and runs whose measure fails, which must void the run. Where a deck picks a least or greatest value, or the slower edge, two stand-ins put it at opposite ends.
+The adapter bench's loop copy and the drive bench's copy repeat the top cell's wiring, and `tests/test_buffer_benches.py` fails when either differs. The same file holds every bench against stand-in cells of known figures: a one-pole amplifier for `openloop`, a two-pole loop of known margin for `loop` and for the common-mode probe, an RC of known time constant for the settling, a current-limited stage of known slope on each edge for `slew`, and one whose output still drifts or sits 52 mV off, which must void the run, a pair that splits a known tail current for `drive`, with its off device on either side, a 5 mV source in series with either input for `offset`, a pole whose time constant differs on the two edges for `settle`, known differential and common-mode gains for `cmrr`, a known coupling of the supply for `psrr`, a follower whose tracking error leaves the band at known levels for `swing`, a known current source on `inp` for `inbias`, a resistor's 4kTR through a known pole and gain for `noise`, and runs whose measure fails, which must void the run. Where a deck picks a least or greatest value, or the slower edge, two stand-ins put it at opposite ends.
 
 ## Results
 
-This table is from the `signoff run signoff/buffer.toml` of this release, on the schematic. A row with several values prints one for each input or jump, in the order of the Benches table. The `offset` row gives the mean less and plus three sigma of the 30 samples, and signoff judges the larger magnitude. The two adapter rows and `startup` are the project's own rows in `signoff/buffer.toml`. The adapter rows come from each corner's `adapter` log of that run.
+This table is from the `signoff run signoff/buffer.toml` of this release, on the schematic. A row with several values prints one for each input, jump or edge, in the order of the Benches table. The `offset` row gives the mean less and plus three sigma of the 30 samples, and signoff judges the larger magnitude. The two adapter rows, `startup`, `pair_tail` and `pair_split` are the project's own rows in `signoff/buffer.toml`.
 
 | Row | Limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| `dc_gain` (dB) | at least 66 | 81.1 | 82.5 | 77.1 | 84.1 | 78.8 | 80.9 | 74.1 |
-| `ugb` (MHz) | at least 5 | 7.16 | 9.24 | 5.36 | 10.0 | 5.45 | 8.54 | 5.38 |
-| `phase_margin` (deg) | at least 55 | 66.4 | 63.3 | 65.7 | 62.5 | 71.5 | 59.9 | 57.8 |
-| `slew_rise` (V/us) | at least 8 | 6.40 | 6.80 | 5.73 | 5.43 | 4.78 | 8.62 | 7.41 |
-| `slew_fall` (V/us) | at least 8 | 7.69 | 8.04 | 5.68 | 7.14 | 5.26 | 9.07 | 6.17 |
-| `supply_current` (uA) | at most 80 | 69.0 | 67.8 | 70.8 | 63.1 | 66.5 | 72.6 | 75.4 |
-| `offset` at 0.2 V (mV) | -6 to 6 | -4.83 to 3.42 | -4.63 to 3.50 | -5.26 to 3.24 | -4.44 to 3.68 | -4.95 to 3.51 | -4.82 to 3.32 | -5.59 to 2.96 |
-| `offset` at 1.0 V (mV) | -6 to 6 | -4.63 to 3.33 | -4.41 to 3.42 | -5.12 to 3.03 | -4.13 to 3.51 | -4.71 to 3.25 | -4.68 to 3.31 | -5.59 to 2.72 |
-| `ugb_variation` (%, stretch) | at most 5 | 1.27 | 1.19 | 1.49 | 1.11 | 1.49 | 1.14 | 1.39 |
-| `cmrr` (dB, stretch) | at least 70 | 82.0 | 84.4 | 75.9 | 89.7 | 81.6 | 80.7 | 71.6 |
-| `psrr` (dB, stretch) | at least 50 | 55.0, 54.9, 55.6 | 57.0, 56.9, 57.4 | 52.6, 52.4, 54.4 | 56.2, 56.0, 56.2 | 51.7, 51.5, 52.7 | 58.3, 58.2, 59.1 | 53.7, 53.7, 57.8 |
-| `swing_low` (mV, stretch) | at most 80 | 16.3 | 6.4 | 48.5 | 5.2 | 36.9 | 10.9 | 57.6 |
-| `swing_high` (mV, stretch) | at most 80 | 17.4 | 10.9 | 39.3 | 9.5 | 32.8 | 14.3 | 51.6 |
-| `input_current` (nA, stretch) | at most 250 | 2348 | 2014 | 2839 | 1766 | 2486 | 2304 | 3382 |
-| `settling` (ns, stretch) | at most 500 | 553 | 484 | 648 | 484 | 587 | 451 | 594 |
-| `noise` (uV, stretch) | at most 155 | 235, 463, 212 | 254, 447, 216 | 215, 483, 205 | 258, 433, 224 | 225, 468, 217 | 253, 465, 218 | 212, 502, 202 |
+| `dc_gain` (dB) | at least 66 | 79.3 | 81.1 | 74.5 | 82.7 | 76.7 | 79.4 | 70.4 |
+| `ugb` (MHz) | at least 5 | 8.50 | 11.2 | 6.20 | 13.0 | 6.56 | 9.78 | 6.02 |
+| `phase_margin` (deg) | at least 55 | 68.5 | 65.0 | 67.3 | 62.2 | 74.1 | 61.6 | 58.0 |
+| `slew_rise` (V/us) | at least 8 | 11.1 | 11.2 | 10.9 | 9.96 | 9.49 | 12.5 | 12.4 |
+| `slew_fall` (V/us) | at least 8 | 10.5 | 10.6 | 9.72 | 9.76 | 9.10 | 11.6 | 10.4 |
+| `supply_current` (uA) | at most 80 | 72.5 | 71.8 | 73.9 | 67.4 | 69.9 | 76.4 | 78.5 |
+| `offset` at 0.2 V (mV) | -6 to 6 | -4.59 to 4.68 | -4.68 to 4.94 | -4.58 to 4.31 | -4.62 to 5.13 | -4.40 to 4.60 | -4.71 to 4.75 | -4.69 to 4.12 |
+| `offset` at 1.0 V (mV) | -6 to 6 | -5.35 to 5.04 | -5.31 to 5.23 | -5.52 to 4.67 | -5.19 to 5.42 | -5.26 to 5.00 | -5.44 to 5.08 | -5.81 to 4.41 |
+| `ugb_variation` (%, stretch) | at most 5 | 1.61 | 1.43 | 2.09 | 1.17 | 2.15 | 1.45 | 1.83 |
+| `cmrr` (dB, stretch) | at least 70 | 95.1 | 91.3 | 97.9 | 88.3 | 90.4 | 92.2 | 80.2 |
+| `psrr` (dB, stretch) | at least 50 | 56.4, 56.3, 56.9 | 59.8, 59.7, 60.3 | 52.6, 52.5, 53.6 | 58.9, 58.8, 59.1 | 52.0, 51.8, 52.5 | 60.8, 60.8, 61.7 | 53.2, 53.3, 55.7 |
+| `swing_low` (mV, stretch) | at most 80 | 9.4 | 4.0 | 35.7 | 3.9 | 28.2 | 4.9 | 48.1 |
+| `swing_high` (mV, stretch) | at most 80 | 10.3 | 5.8 | 28.0 | 5.3 | 21.6 | 8.6 | 44.0 |
+| `input_current` (nA, stretch) | at most 250 | 2337 | 1991 | 2839 | 1749 | 2486 | 2275 | 3381 |
+| `settling` (ns, stretch) | at most 500 | 502 | 475 | 541 | 415 | 581 | 389 | 471 |
+| `noise` (uV, stretch) | at most 155 | 285, 500, 267 | 297, 483, 271 | 259, 525, 260 | 299, 482, 268 | 261, 516, 256 | 297, 491, 279 | 264, 543, 268 |
 | `area` (um2, stretch) | at most 40000 | not measured, no layout | | | | | | |
-| `cm_settling` (ns) | at most 150 | 162, 257, 467, 507 | 126, 210, 410, 435 | void | 145, 232, 422, 432 | 366, 366, 587, 658 | 111, 193, 382, 442 | 221, 289, 553, 627 |
-| `cm_phase_margin` (deg) | at least 60 | 68.5, 67.3, 84.3, 86.2 | 67.4, 66.1, 84.5, 89.1 | void | 69.2, 67.5, 88.5, 93.4 | 73.1, 70.7, 85.7, 88.8 | 65.1, 64.4, 80.7, 84.5 | 123.6, 74.7, 82.7, 82.6 |
-| `startup` (mV) | at most 10 | 0.22, 0.61, 0.95 | 0.25, 0.46, 0.70 | 0.01, 0.96, 1.64 | 0.10, 0.27, 0.45 | 0.13, 0.64, 1.19 | 0.39, 0.66, 0.96 | 0.12, 1.31, 2.29 |
+| `cm_settling` (ns) | at most 150 | 99, 71, 124, 287 | 98, 68, 104, 261 | 80, 82, 151, 147 | 108, 81, 95, 253 | 86, 91, 155, 269 | 89, 60, 103, 282 | 78, 77, 146, 210 |
+| `cm_phase_margin` (deg) | at least 60 | 73.3, 73.8, 74.1, 82.3 | 75.1, 72.6, 77.5, 90.7 | 75.3, 72.2, 74.3, 76.2 | 76.7, 73.5, 83.1, 95.1 | 72.6, 74.1, 76.1, 78.8 | 72.5, 71.4, 73.6, 86.6 | 102.4, 76.7, 71.9, 73.7 |
+| `startup` (mV) | at most 10 | 0.34, 0.10, 0.16 | 0.32, 0.19, 0.01 | 0.58, 0.09, 0.64 | 0.41, 0.30, 0.16 | 0.68, 0.16, 0.27 | 0.25, 0.08, 0.14 | 0.67, 0.28, 1.13 |
+| `pair_tail` (%) | at least 80 | 89.1, 101.6 | 90.0, 102.8 | 89.1, 102.3 | 86.4, 103.1 | 81.6, 102.2 | 92.1, 102.2 | 92.9, 102.6 |
+| `pair_split` (%) | at most 20 | 0.8, 3.2 | 0.5, 0.6 | 2.4, 10.0 | 0.3, 0.7 | 2.9, 9.2 | 0.5, 0.4 | 1.6, 11.5 |
 
-Gain, UGB, phase margin, supply current and offset are met at every corner on the schematic. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.11 to 1.49%. It is not a limit. Start-up finds no second operating point. Both slew rows miss, see Slew. The common-mode loop now meets its margin at the six corners where its run stands, with at least 64.4 deg. Its settling misses 150 ns on every jump but three, and at tt_hot the whole `adapter` run is void, because the common mode still moves by 0.58 mV in the last 1 us of the 0.6 to 0.1 V hold. The jumps down, from 1.1 and from 0.6 V, are the slow ones. Everything unmet stands in `signoff/pending`.
+Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.81 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 8 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.17 to 2.15%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
+
+### Design margins
+
+The plan asks every binding row to keep a design margin on the schematic, because extraction adds capacitance on the output, the Miller nodes and the shifted nodes. These are targets of the design, and the specification's limits stay as they are.
+
+| Row | Design margin | Worst on the schematic | Where | Margin kept |
+|---|---|---|---|---|
+| `supply_current` | at most 79 uA | 78.5 uA | ff_hot | yes, 0.5 uA to spare |
+| `phase_margin` | at least 57 deg | 58.0 deg | ff_hot | yes, 1.0 deg to spare |
+| `slew_rise`, `slew_fall` | at least 8.5 V/us | 9.49 and 9.10 V/us | ss_hot | yes |
+| `dc_gain` | at least 67 dB | 70.4 dB | ff_hot | yes |
+| `ugb` | at least 5.5 MHz | 6.02 MHz | ff_hot | yes |
+
+Every margin is kept. Supply current and phase margin at ff_hot are the tightest, and they trade against each other through the output stage's quiescent current (see `doc/sizing.md`, Closure).
 
 ### Slew
 
 ![Output, input and the pair's gates on both edges at tt and ss_cold](buffer_slew.svg)
 
-`python3 -m wrasse.study.slew_plot` (part of `make studies`) runs its own copy of `benches/buffer/slew.sp` at tt and ss_cold, saves the waveforms under `build/study/slew_plot/` and draws `buffer_slew.svg` from them. It prints the slew figures, which equal those of the signoff run, and how far each of the pair's gates moves from its level before the edge.
+`python3 -m wrasse.study.slew_plot` (part of `make studies`) runs its own copy of `benches/buffer/slew.sp` at tt and ss_cold, saves the waveforms under `build/study/slew_plot/` and draws `buffer_slew.svg` from them. The figures below are from its run of this release. Its slew figures equal those of the signoff run.
 
 | Corner | Edge | Slew (V/us) | `vip` moves by (mV) | `vin` moves by (mV) |
 |---|---|---|---|---|
-| tt | rising | 6.40 | +649 | +296 |
-| tt | falling | 7.69 | -413 | -322 |
-| ss_cold | rising | 5.43 | +643 | +239 |
-| ss_cold | falling | 7.14 | -445 | -313 |
+| tt | rising | 11.12 | +590 | +185 |
+| tt | falling | 10.55 | -438 | -149 |
+| ss_cold | rising | 9.96 | +603 | +158 |
+| ss_cold | falling | 9.76 | -499 | -140 |
 
-Both gates leave the pair's window of about 85 to 120 mV above Vref on every edge. The feedforward capacitors pass most of each 1 V step onto `vip` and `vin` at once, and the common-mode loop takes some hundreds of nanoseconds to bring them back. On a rising edge both gates rise by 0.24 to 0.65 V, so the tail node climbs towards `vdd` and the tail loses its current. On a falling edge `vip` falls to about 0 V and the conducting side of the pair runs out of drain voltage above the folding node. The first stage has a limit of its own. While it slews, the smaller of the tail and a folding sink, 9 uA at tt, charges both Miller capacitors, 2 x 0.70 pF, which gives about 6.5 V/us. That is short of 8 V/us before the adapter's loss, and short of the plan's Internal slew rule of 10 V/us. The hot corners are slowest, since the common-mode loop is slowest there.
+Both edges now meet 8 V/us at every corner, with 9.49 and 9.10 V/us at ss_hot. Three changes of the slew studies did it. The kick plates move the common-mode loop's integrator with the step, the output devices at L = 0.5 um move the output pole out, and 20 x 20 um Miller plates, smaller than the previous 21.5 um, raise the first stage's slew. `vip` still leaves the pair's window by 0.44 to 0.60 V on each edge, but the pair keeps its drive, as the `drive` bench shows.
+
+The `drive` bench runs the same steps with probes in the tail and in both pair drains. On the rising edge the tail keeps at least 81.6% of its current at rest (ss_hot), and on the falling edge it keeps all of it. The pair's off device carries at most 11.5% of the tail (ff_hot, falling edge). Both meet the plan's Pair drive rule, 80% and 20%. The bench also echoes the first stage's net current during each slope. At ss_hot it averages 10.44 uA rising and 11.29 uA falling, which over the drawn 1.21 pF of Cc is about 8.7 and 9.4 V/us, while the output slews at 9.49 and 9.10 V/us. This diagnostic is the plan's Internal slew rule, and the edge itself is judged by the `slew` row against the 8.5 V/us design margin (review F1).
 
 ### Settling
 
-The `settle` bench takes the slower edge of the slew steps to within 2^-11 of 1 V. In the run of the Results table the rising edge is the slower at six corners, and at ff_hot the falling edge takes 594 ns against 590 ns. The row misses 500 ns at tt, tt_hot, ss_hot and ff_hot, and the hot corners are slowest. Slewing through the 1 V takes only about 160 ns at tt. The rest is the recovery after the pair's gates have left its window, while the common-mode loop brings `vip` and `vin` back, so the settling misses for the reason that the slew rows miss (see Slew).
+The `settle` bench takes the slower edge of the slew steps to within 2^-11 of 1 V. In the run of the Results table the falling edge is the slower at six corners, and the row misses 500 ns at tt (502 ns), tt_hot (541 ns) and ss_hot (581 ns). The falling edge's tail is the common-mode loop's 0.6 V to 0.1 V jump, which the up sources hold (see Common-mode loop).
 
-Review T1 judges the small-step settling instead, a 10 mV step at 0.3 V. For comparison, the feedforward study gives 318 ns at tt, 410 ns at ss_cold and 384 ns at ff_hot for that step on the chosen netlist, 0.95, 1.02 and 1.62 times the core with its bars shorted (see Feedforward capacitor).
+Review T1 judges the small-step settling instead, a 10 mV step at 0.3 V. The feedforward study gives 313 ns at tt, 386 ns at ss_cold and 325 ns at ff_hot for that step on the chosen netlist, 1.07, 1.14 and 1.53 times the core with its bars shorted (see Feedforward capacitor).
+
+### Common-mode loop
+
+The `adapter` bench's four jumps settle in 60 to 287 ns. The rising jumps settle within 150 ns at every corner, and so does the 1.1 V to 0.6 V jump except at tt_hot (151 ns) and ss_hot (155 ns). The 0.6 V to 0.1 V jump takes 210 to 287 ns at six corners and 147 ns at tt_hot, so 8 of the 28 values miss the 150 ns row. No run is void, and the loop's phase margin is at least 71.4 deg (ff_cold, 0.2 V). On the falling jump the sinks turn off within the edge and the up sources must lift the shifted common mode on their own, as the class-AB study outside the project traced, and no lever tried here moved that jump below 210 ns at the six corners. This is the row's third recorded attempt, and `doc/sizing.md`, Closure, gives each lever with its figures. The row stands as `miss:cm_settling` with that analysis.
 
 ### Rejection and swing
 
-CMRR is lowest at 0.05 V at tt and the cold corners, and at 1.15 V at the hot corners, where it falls to 71.6 dB at ff_hot. That is still within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.5 dB at ss_hot and 0.6 V. The output comes within 5 to 58 mV of either rail before its tracking error moves by 1 mV, and the hot corners are worst.
+CMRR is lowest at ff_hot, 80.2 dB, well within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.8 dB at ss_hot and 0.6 V. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
 
 ### Input current
 
-The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have only about 50 mV across them and fall short of the shift sinks, and the rest flows in from `inp`. At tt the bench's sweep prints -1.33 uA at 0.05 V, where the input-node sinks take less than the up sources push through the bars, and +2.35 uA at 1.15 V. Between 0.35 and 1.05 V the current stays within 260 nA. The row misses by a factor of 7 to 14 at every corner. The plan's Input current section has the remedy, replica servos of the input-node devices, which are not drawn yet.
+The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have only about 50 mV across them and fall short of the shift sinks, and the rest flows in from `inp`. The row misses by a factor of 7 to 14 at every corner, 1749 to 3381 nA against 250 nA. The plan's Input current section has the remedy, replica servos of the input-node devices, which are not drawn yet.
 
 ### Noise
 
-The `noise` bench runs at 0.05 V, below Vref, where the up path shifts, at 0.6 V, where both adapter paths conduct, and at 1.15 V, where the shift current is largest (review cases S2 and R5). Every value misses the 155 uV row, as review case R4 expects. The figure at 0.6 V is 1.7 to 2.4 times the others at every corner.
+The `noise` bench runs at 0.05 V, below Vref, where the up path shifts, at 0.6 V, where both adapter paths conduct, and at 1.15 V, where the shift current is largest (review cases S2 and R5). Every value misses the 155 uV row, as review case R4 expects. The figure at 0.6 V is 1.6 to 2.1 times the others at every corner.
 
 | Input | Least over the corners (uV) | Greatest over the corners (uV) |
 |---|---|---|
-| 0.05 V | 212 at ff_hot | 258 at ss_cold |
-| 0.6 V | 433 at ss_cold | 502 at ff_hot |
-| 1.15 V | 202 at ff_hot | 224 at ss_cold |
+| 0.05 V | 259 at tt_hot | 299 at ss_cold |
+| 0.6 V | 482 at ss_cold | 543 at ff_hot |
+| 1.15 V | 256 at ss_hot | 279 at ff_cold |
 
-The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The buffer's 110 kOhm bars, chosen to save supply current (see Cost of the shift resistance), make it worse. With 502 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
+The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The figures lie 37 to 66 uV above those of the previous netlist, whose UGB was lower, and no split by device was run. With 543 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
 
-The sizing model predicts 207 to 246 uV over the corners (`doc/sizing.md`). That is near the bench's 202 to 258 uV at 0.05 and 1.15 V, but at 0.6 V the bench gives about twice the model. An uncommitted copy of `noise.sp` from 100 kHz gave 231, 461 and 207 uV at tt, so flicker noise below 100 kHz is not the cause. `tests/test_sizing.py::test_noise_against_the_bench` holds the model to 30% of the bench at tt and misses at 0.6 V, so it is listed as `miss:sizing_noise`.
+The sizing model predicts 215 to 259 uV over the corners (`doc/sizing.md`). At tt it gives 217, 237 and 225 uV at the three inputs against the bench's 285, 500 and 267 uV, so at 0.6 V, where both adapter paths conduct, the bench is about twice the model. `tests/test_sizing.py::test_noise_against_the_bench` holds the model to 30% of the bench at tt and misses, row `miss:sizing_noise`.
 
 ### UGB prediction
 
-The plan's proof holds gm1 / (2 pi Cc) against the `.ac` unity-gain frequency, within 25% once the known shifts of the adapter and of the output pole are applied. `make proof` runs `python3 -m wrasse.proof.ugb`, whose deck `benches/buffer/proof/ugb.sp` repeats the setup of `openloop` at each of the seven corners and at inputs of 0.2, 0.6 and 1.0 V. It writes the generated `doc/buffer_ugb_proof.md`, which gives every step with its value at tt and 0.6 V and every point's figures. The prediction is f = k a gm1 / (2 pi Cc), with these terms.
+The plan's proof holds the `.ac` unity-gain frequency against a prediction from the operating point and the drawn values. `make proof` runs `python3 -m wrasse.proof.ugb`, whose deck `benches/buffer/proof/ugb.sp` repeats the setup of `openloop` at each of the seven corners and at inputs of 0.2, 0.6 and 1.0 V, and writes the generated `doc/buffer_ugb_proof.md` with every step and every point. The prediction solves the two-pole, one-zero magnitude a gm1 / (w Cc) x sqrt(1 + (w / wz)^2) / sqrt(1 + (w / wp2)^2) = 1, with these terms.
 
 | Term | Equation |
 |---|---|
 | gm1 | gm of `XA` at the operating point |
 | Cc | C(`XCP`) + C(`XCN`), two lone plates of the drawn size in the same `.ac` |
-| adapter attenuation a | abs(v(vip) - v(vin)) / abs(v(inp)) at the `.ac` crossing |
-| output pole | fp2 = (gm(`XOP`) + gm(`XON`)) / (2 pi CL) |
-| its shift of the crossing k | sqrt((sqrt(1 + 4 x^2) - 1) / (2 x^2)), with x = a gm1 / (2 pi Cc fp2) |
+| a | the adapter's attenuation, abs(v(vip) - v(vin)) / abs(v(inp)) at the `.ac` crossing |
+| wz | 1 / (Cplate (Rz - 1 / gm2)), with one plate and its own nulling bar, each measured alone at its drawn size |
+| wp2 | gm2 / (CL + C1), gm2 the sum of the gm of `XOP` and `XON`, C1 their gate capacitance at the operating point |
 
-Each cell gives the `.ac` UGB and the prediction in MHz, and their ratio, from the run of `make proof` that wrote the committed report.
+Every point lies within the 25% tolerance. The corner's worst ratio and its headroom, from the run of `make proof` that wrote the committed report:
 
-| Corner | 0.2 V | 0.6 V | 1.0 V |
-|---|---|---|---|
-| tt | 7.308 / 4.043 (0.55) | 7.245 / 4.025 (0.56) | 7.189 / 4.008 (0.56) |
-| tt_cold | 9.420 / 4.455 (0.47) | 9.344 / 4.435 (0.47) | 9.273 / 4.415 (0.48) |
-| tt_hot | 5.500 / 3.619 (0.66) | 5.453 / 3.602 (0.66) | 5.408 / 3.584 (0.66) |
-| ss_cold | 10.205 / 4.057 (0.40) | 10.130 / 4.038 (0.40) | 10.059 / 4.020 (0.40) |
-| ss_hot | 5.589 / 3.220 (0.58) | 5.536 / 3.205 (0.58) | 5.489 / 3.190 (0.58) |
-| ff_cold | 8.700 / 5.006 (0.58) | 8.632 / 4.985 (0.58) | 8.568 / 4.962 (0.58) |
-| ff_hot | 5.512 / 4.123 (0.75) | 5.470 / 4.104 (0.75) | 5.425 / 4.081 (0.75) |
+| Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Worst ratio | 1.154 | 1.148 | 1.177 | 1.121 | 1.153 | 1.190 | 1.204 |
+| Headroom (%) | 9.6 | 10.2 | 7.3 | 12.9 | 9.7 | 6.0 | 4.6 |
 
-Only ff_hot at 0.6 and 1.0 V lies within 25%, so the proof does not hold and stands in `signoff/pending`. The two Miller capacitors do add. The capacitance that the first stage sees at 100 kHz is 1.08 to 1.10 times their sum at every point. The attenuation a at tt and 0.6 V, 0.455, lies within 5% of the sizing model's bar with its feedforward capacitor at the crossing, 0.475 (`tests/test_sizing.py::test_adapter_attenuation_against_the_proof`), and the drawn Cc within 0.1% of two plates at the density of the feedforward study (`tests/test_ugb_proof.py`).
+The prediction lies 11 to 20% above the `.ac` figure at every point, and ff_hot has the least headroom (review F5). Between the nulling zero and the output pole the magnitude rests near a gm1 (Rz - 1 / gm2) / 2, which does not depend on Cc. A halved gm1 therefore takes the ratio at tt and 0.6 V from 1.15 to 0.34 and fails, but doubled Miller plates move it by only 11%, so that planted error is not caught on its own. That test is the listed miss `miss:ugb_prediction_doubled_miller`. The drawn Cc lies within 0.1% of two plates at the plate density, Rz within 5% of 270 squares at the kit's sheet resistance, and C1 within 2% of lone copies of the output devices (`tests/test_ugb_proof.py`).
 
-The shift that the plan's two terms leave out is the nulling resistors' zero. Each nulling bar is 270 squares of rppd, 69.4 kOhm at tt by the sizing's rppd model, so 1 / (2 pi x 0.697 pF x 69.4 kOhm) puts a zero at 3.3 MHz, below the crossing. Above it each Miller branch looks like its resistor, and the gain falls more slowly. Adding this zero to the two-pole estimate at tt and 0.6 V moves the predicted crossing from 4.0 MHz to 9.1 MHz, past the `.ac` figure of 7.2 MHz (a hand calculation). `tests/test_ugb_proof.py` shorts both nulling bars in a copy of the netlist at that point. The `.ac` UGB then falls to 4.23 MHz, below the `ugb` row, and the prediction lies within 9% of it. The same zero makes the UGB depend only weakly on Cc. With both plates doubled in area the `.ac` UGB at tt and 0.6 V falls only from 7.245 to 6.799 MHz, and the ratio moves by 8%. That planted error therefore fails the comparison only because the clean point fails it too, and the test that asks for a shift past the tolerance is a listed miss. A halved gm1 takes the ratio from 0.556 to 0.296 and fails.
+### Offset
 
-### Offset budget
+The `offset` row judges 30 samples at each corner and input, and it is met at every one, with -5.81 mV at ff_hot and 1.0 V closest to the limit. Any change of the netlist's device order draws other samples, so the plan's rule Offset on 300 samples asks for a mean within 0.5 mV and a sigma of at most 1.4 mV on 300 samples. `signoff sim signoff/buffer.toml offset --schematic --samples 300` on the netlist of this release gives the following, as mean and sigma in mV.
 
-`python3 -m wrasse.study.offset` (part of `make studies`) runs `benches/buffer/offset.sp` at tt with the kit's mismatch models and signoff's seeds 1 to 30. It switches mismatch off with `mm_ok=0` on every device outside one part at a time. Its run on all devices gives the same figures as the signoff run at tt. The table is from its run of this release. The plan's column is the section Offset budget of the plan, at 3 sigma.
+| Input | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 0.2 V | +0.28, 1.34 | +0.32, 1.38 | +0.13, 1.31 | +0.44, 1.39 | +0.37, 1.32 | +0.22, 1.37 | -0.02, 1.32 |
+| 1.0 V | -0.14, 1.47 | -0.13, 1.49 | -0.27, 1.45 | -0.03, 1.49 | -0.02, 1.45 | -0.22, 1.50 | -0.48, 1.47 |
+
+The mean meets the rule at every corner and input, the fold degeneration's skew having centred it (see The folding stage's balance). The sigma meets 1.4 mV at 0.2 V but not at 1.0 V, where it is 1.45 to 1.50 mV, so the worst mean less 3 sigma is -4.86 mV at ff_hot and 1.0 V against the rule's 4.7 mV. The next issue closes it.
+
+`python3 -m wrasse.study.offset` (part of `make studies`) runs `benches/buffer/offset.sp` at tt with the kit's mismatch models and signoff's seeds 1 to 30. It switches mismatch off with `mm_ok=0` on every device outside one part at a time. The table is from its run of this release. The plan's column is the section Offset budget of the plan, at 3 sigma.
 
 | Part | Devices | 3 sigma at 0.2 V (mV) | 3 sigma at 1.0 V (mV) | Plan, 3 sigma (mV) |
 |---|---|---|---|---|
-| input pair | `XA`, `XB` | 1.26 | 1.29 | below 2.5 |
-| folding sinks | `XFD`, `XFO` and their bars | 2.40 | 2.49 | below 2 with the load |
-| load mirror and cascodes | `XLD`, `XLO`, `XCD`, `XCO`, `XKD`, `XKO` | 1.56 | 1.62 | as above |
-| shift bars | `XBP`, `XBN` | 0.33 | 1.11 | 4 for the adapter at 1.0 V |
-| shift sinks | `XSP`, `XSN` and their bars | 2.16 | 3.42 | as above |
-| up sources | `XUP`, `XUN` and their bars | 1.74 | 0.00 | 4 for the adapter at 0.2 V |
-| every other device | | 0.18 | 0.18 | |
-| whole buffer | | 4.11 | 3.99 | about 4.5 |
+| input pair | `XA`, `XB` | 1.33 | 1.32 | below 2.5 |
+| folding sinks | `XFD`, `XFO` and their bars | 1.37 | 1.32 | below 2 with the load |
+| load mirror and cascodes | `XLD`, `XLO`, `XCD`, `XCO`, `XKD`, `XKO` | 1.78 | 1.74 | as above |
+| shift bars | `XBP`, `XBN` | 0.43 | 1.30 | 4 for the adapter at 1.0 V |
+| shift sinks | `XSP`, `XSN` and their bars | 2.06 | 2.96 | as above |
+| up sources | `XUP`, `XUN` and their bars | 1.88 | 0.06 | 4 for the adapter at 0.2 V |
+| every other device | | 0.33 | 0.23 | |
+| whole buffer | | 4.68 | 5.35 | about 4.5 |
 
-The parts add in power to 4.20 mV at 0.2 V and 4.83 mV at 1.0 V, against 4.11 and 3.99 mV for the whole buffer. Each 30-sample sigma is uncertain by about 13%, and each part's run reuses the seeds of the others, so the sum is only a guide. The mean, about -0.7 mV at both inputs, comes on top. The adapter keeps to its share. The folding stage takes 2.97 mV at 1.0 V against the plan's 2 mV, and the shift sinks at 1.0 V remain the largest single part. Their area is held by the common-mode loop, whose settling already misses.
-
-The row's 30 seeds draw a low sigma. At tt_cold they give 1.30 mV at 1.0 V, while 300 samples give 1.69 mV (`doc/sizing.md`, Offset against the bench). Three sigma alone is then 5.07 mV of the 6 mV, so the margin is thinner than the 30-sample figures show.
-
-The netlist of the previous release had undegenerated up sources and folding sinks and a pair half as wide. On it the same bench gave -12.6 mV at tt, -13.6 mV at ss_cold and -11.9 mV at ff_hot, each at 0.2 V (`signoff sim signoff/buffer.toml offset --schematic` at commit 0d27a57's netlist). Its split put 8.6 mV of 3 sigma in the up sources at 0.2 V and 6.6 mV in the folding sinks.
+The parts' sigmas add in power to 1.17 mV at 0.2 V and 1.31 mV at 1.0 V, against 1.55 and 1.73 mV for the whole buffer. Each part's run reuses the seeds of the others, but `mm_ok=0` also removes a device's draw from ngspice's sequence, so every later device draws other values and the sum is only a guide. The shift sinks remain the largest part at 1.0 V, and their area is held by the common-mode loop, whose margin and settling the sinks' gates load.
 
 ### Branch currents at ff
 
@@ -188,22 +226,21 @@ The netlist of the previous release had undegenerated up sources and folding sin
 |---|---|---|---|---|
 | bias | `DP`, `PC`, `DK` | `vbp` diode and the two cascode bias diodes | 3.84 | 3.90 |
 | error amplifier | `T` | tail | 3.78 | 3.90 |
-| error amplifier | `F` | follower onto `gx` | 3.69 | 3.82 |
-| adapter | `DS` | sink replica's diode | 1.99 | 1.99 |
-| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.83 | 9.22 |
+| error amplifier | `F` | follower onto `gx`, with the pull-down `XPN` below it | 8.22 | 5.58 |
+| error amplifier | `FL` | starvation detector's load | 0.70 | 0.71 |
+| adapter | `DS` | sink replica's diode | 1.97 | 1.99 |
+| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.71 | 9.15 |
 | adapter | `US` | up path's share of the replica | 1.45 | 1.40 |
 | folded cascode | `T` | pair tail | 12.82 | 13.19 |
 | folded cascode | `FB` | feed of the folding sinks' diode | 1.32 | 1.34 |
-| folded cascode | `LD`, `LO` | cascode mirror load | 9.44 | 10.65 |
-| class-AB output | `OP` | output source | 16.23 | 16.83 |
-| class-AB output | `RP`, `BN` | the two bias stacks | 2.29 | 2.44 |
-| | | Vref divider and the up path, the rest of the supply | 2.24 | 2.20 |
+| folded cascode | `LD`, `LO` | cascode mirror load | 10.08 | 12.10 |
+| class-AB output | `OP` | output source | 17.53 | 18.79 |
+| class-AB output | `RP`, `BN` | the two bias stacks | 2.31 | 2.48 |
+| | | Vref divider and the up path, the rest of the supply | 0.75 | 0.75 |
 | | | `ibias` | 1.00 | 1.00 |
-| | | Supply | 70.90 | 71.89 |
+| | | Supply | 76.48 | 76.29 |
 
-The up path's devices now reach `vdd` through their source resistors, so the study counts them in the rest. At this input they are off.
-
-At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks' 7 to 8 uA. The rest, 2.30 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The `inbias` bench gives the same 2.30 and 3.38 uA at these corners (see Input current).
+At this input the follower carries more than its mirrored pull-down sets, because `XPN`'s gate sits a little above its threshold at rest at the high inputs. That costs 2 to 4 uA here, and the `supply_current` row's highest figure, 78.5 uA at ff_hot, lies at a lower input. At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks. The rest, 2.27 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The `inbias` bench gives 2.27 and 3.38 uA at these corners (see Input current).
 
 ### Feedforward capacitor
 
@@ -211,30 +248,29 @@ At 1.15 V the input-node sources have only 50 mV across them and fall short of t
 
 | Feedforward | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| shorted bars | 334 ns (1.00) | 402 ns (1.00) | 237 ns (1.00) |
-| chosen, 0.30 pF (14.2 x 14.2 um) | 318 ns (0.95) | 410 ns (1.02) | 384 ns (1.62) |
-| 0.3 pF | 315 ns (0.95) | 407 ns (1.01) | 381 ns (1.61) |
-| 0.5 pF | 426 ns (1.28) | 513 ns (1.28) | 456 ns (1.93) |
-| 0.75 pF | 553 ns (1.66) | 620 ns (1.54) | 384 ns (1.62) |
-| 1 pF | 654 ns (1.96) | 705 ns (1.75) | 440 ns (1.86) |
+| shorted bars | 292 ns (1.00) | 338 ns (1.00) | 213 ns (1.00) |
+| chosen, 0.30 pF (14.2 x 14.2 um) | 313 ns (1.07) | 386 ns (1.14) | 325 ns (1.53) |
+| 0.3 pF | 311 ns (1.06) | 383 ns (1.13) | 324 ns (1.52) |
+| 0.5 pF | 410 ns (1.40) | 483 ns (1.43) | 311 ns (1.46) |
+| 0.75 pF | 515 ns (1.76) | 585 ns (1.73) | 416 ns (1.96) |
+| 1 pF | 599 ns (2.05) | 664 ns (1.96) | 530 ns (2.49) |
 
-The chosen 0.30 pF, the smallest value that the plan allows, settles fastest at tt and ss_cold. At ff_hot it takes 1.62 times the shorted bars, against 1.5, so review T1's rule now misses there and stands in `signoff/pending`. The previous release, with a pair half as wide and 0.49 pF Miller capacitors, gave 1.34 at ff_hot. The wider pair adds gate capacitance to `vip` and `vin`, which pulls the pole of R (Cf + Cn) away from the zero of R Cf, and the slower core at ff_hot leaves the doublet's tail exposed. A smaller Cf also passes less of each input step onto `vip` and `vin`, which keeps the pair nearer its window during a large step.
+The chosen 0.30 pF settles fastest at tt and ss_cold. At ff_hot it takes 1.53 times the shorted bars, against 1.5, so review T1's rule still misses there, by less than on the previous netlist (1.62), and it stands in `signoff/pending`. A 0.5 pF plate would meet it, at 1.40 to 1.46 over the three corners, but it passes more of each large step onto `vip` and `vin`, and it was not run through the binding rows.
 
 ### Cost of the shift resistance
 
 The bars are 110 kOhm, twice the plan's first cut, which halves the shift current to about 7 uA a side at 1.15 V and pays for the output stage's quiescent current. The cost is in noise and in the common-mode loop.
 
-- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times the 7.16 MHz UGB at tt that is about 200 uV, and 140 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. The `noise` bench gives 202 to 502 uV against the 155 uV stretch row (see Noise).
-- The shifted node's pole, 1 / (2 pi R (Cf + Cn)), falls from about 5 MHz at 55 kOhm to about 2.5 MHz at 110 kOhm. The common-mode loop must cross below it or cancel it with the error amplifier's zero, which is why the loop's crossing lies at 1 to 3 MHz and its settling misses 150 ns.
+- The two bars alone give 2 x 4kTR, 3.6e-15 V^2/Hz at 27 C. Over pi/2 times the 8.50 MHz UGB at tt that is about 219 uV, and 155 uV at 55 kOhm (a hand calculation). The sinks' noise at a fixed shift voltage also grows with R, since gm R^2 = (gm/ID) V_shift R. The `noise` bench gives 256 to 543 uV against the 155 uV stretch row (see Noise).
+- The shifted node's pole, 1 / (2 pi R (Cf + Cn)), falls from about 5 MHz at 55 kOhm to about 2.5 MHz at 110 kOhm. The common-mode loop must cross near it or cancel it with the error amplifier's zero, which limits how fast the loop settles a jump.
 
 ## Open items
 
 | Item | State |
 |---|---|
 | Layout, extraction and every row after extraction | not drawn yet |
+| `cm_settling` | 8 of 28 jumps miss, worst 287 ns on the 0.6 V to 0.1 V jump at tt; its third attempt, see Common-mode loop |
+| Offset on 300 samples | mean met, sigma 1.45 to 1.50 mV at 1.0 V against 1.4 mV, see Offset |
 | `settling`, `input_current`, `noise` stretch rows | missed on the schematic, see Settling, Input current and Noise |
-| UGB prediction | 19 of 21 points outside 25%, see UGB prediction |
-| `slew_rise`, `slew_fall` | missed on the schematic, see Slew |
-| `cm_settling`, `cm_phase_margin` | settling missed, and the run at tt_hot void, see Results |
-| Review T1 at ff_hot | 1.62 times the shorted bars against 1.5, see Feedforward capacitor |
-| `tail_w_quarter` | planted, but it can catch nothing while `slew_fall` misses on the clean design |
+| Review T1 at ff_hot | 1.53 times the shorted bars against 1.5, see Feedforward capacitor |
+| UGB proof against doubled Miller plates | the ratio moves by 11%, see UGB prediction |
