@@ -5,8 +5,10 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= .venv/bin/python
+# ngspice runs at once in the long studies
+WORKERS ?= 2
 
-.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules studies proof test signoff clean
+.PHONY: all setup layouts primitives route netlists sizing cells check-layout check-rules studies proof offset-shares test signoff clean
 
 all: setup layouts netlists sizing
 
@@ -60,10 +62,10 @@ build/sizing/buffer.json: $(wildcard wrasse/sizing/*.py) wrasse/study/offset.py 
 cells: .venv/installed
 	$(PYTHON) -m wrasse.netlist cells
 
-# The buffer's branch currents at ff, offset split, slew plot and feedforward capacitor
+# The buffer's branch currents at ff, folding stage balance, slew plot and feedforward capacitor
 studies: .venv/installed
 	$(PYTHON) -m wrasse.study.branches build/study/branches
-	$(PYTHON) -m wrasse.study.offset build/study/offset
+	$(PYTHON) -m wrasse.study.balance build/study/balance
 	$(PYTHON) -m wrasse.study.slew_plot build/study/slew_plot doc/buffer_slew.svg
 	$(PYTHON) -m wrasse.study.feedforward build/study/feedforward
 
@@ -71,6 +73,10 @@ studies: .venv/installed
 # doc/buffer_ugb_proof.md; it exits 1 while a point misses
 proof: .venv/installed
 	$(PYTHON) -m wrasse.proof.ugb
+
+# The offset on 300 samples at seven corners and both inputs, and each device group's share
+offset-shares: .venv/installed
+	$(PYTHON) -m wrasse.study.shares build/study/shares --workers $(WORKERS)
 
 # Tests; pytest's exit 5 (nothing collected) fails too
 test: setup sizing
