@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -1225,3 +1226,65 @@ def test_committed_bench_figures_are_of_the_drawn_netlist():
     print(f"reading {report.BENCHES}")
     found = report.read_bench()
     assert set(found) == {rule.name for rule in ROWS}
+
+
+# The model's offset parts against the share table of make offset-shares
+SHARES = ROOT / "doc" / "buffer_offset_shares.toml"
+SHARE_CORNER = "tt_cold"
+SHARE_PARTS = [
+    # model parts, share groups, input
+    (("shift sinks",), ("shift sinks", "degeneration bars"), 1.0),
+    (("shift bars",), ("shift bars",), 1.0),
+    (("pair",), ("input pair",), 1.0),
+    (("folding sinks", "folding sink resistors"), ("folding sinks",), 1.0),
+    (("load",), ("cascode load",), 1.0),
+    (("up sources", "up resistors"), ("up sources",), 0.2),
+    (("whole",), None, 1.0),
+    (("whole",), None, 0.2),
+]
+
+
+def share_sigmas(path, corner):
+    """Each share group's sigma and the whole run's, in V, by input, at one corner; a stale file fails."""
+    data = tomllib.loads(Path(path).read_text())
+    if data.get("netlist_sha256") != report.netlist_hash():
+        raise SizingError(f"{path.name} holds shares of another netlist than the drawn buffer's: "
+                          "run make offset-shares")
+    found = {}
+    for point in data.get("point", []):
+        if point.get("corner") == corner:
+            groups = {entry["name"]: entry["sigma_mv"] * 1e-3 for entry in point["group"]}
+            found[point["input_v"]] = dict(groups, whole=point["sigma_mv"] * 1e-3)
+    if not found:
+        raise SizingError(f"{path.name} has no point at {corner}")
+    return found
+
+
+def test_offset_parts_against_the_share_table(drawn):
+    print(f"the model's offset parts at {SHARE_CORNER} against {SHARES.name}, within 25%")
+    measured = share_sigmas(SHARES, SHARE_CORNER)
+    model = drawn[0][SHARE_CORNER]["offset_sigma_by_part"]
+    far = []
+    for parts, groups, level in SHARE_PARTS:
+        predicted = math.sqrt(sum(model[str(level)][part] ** 2 for part in parts))
+        bench = math.sqrt(sum(measured[level][group] ** 2 for group in (groups or ("whole",))))
+        print(f"{' and '.join(parts)} at {level:g} V: model {predicted * 1e3:.3f} mV, "
+              f"shares {bench * 1e3:.3f} mV ({predicted / bench:.2f} times)")
+        if not 0.75 <= predicted / bench <= 1.25:
+            far.append(f"{' and '.join(parts)} at {level:g} V")
+    assert not far, f"further than 25% from the share table: {', '.join(far)}"
+
+
+def test_stale_share_table_fails(tmp_path):
+    stale = tmp_path / "shares.toml"
+    stale.write_text('netlist_sha256 = "0"\n')
+    with pytest.raises(SizingError, match="another netlist"):
+        share_sigmas(stale, SHARE_CORNER)
+
+
+def test_share_table_without_the_corner_fails(tmp_path):
+    other = tmp_path / "shares.toml"
+    other.write_text(f'netlist_sha256 = "{report.netlist_hash()}"\n\n[[point]]\ncorner = "tt"\ninput_v = 1.0\n'
+                     'sigma_mv = 1.0\n\n[[point.group]]\nname = "input pair"\nsigma_mv = 0.5\n')
+    with pytest.raises(SizingError, match="no point at tt_cold"):
+        share_sigmas(other, SHARE_CORNER)

@@ -447,8 +447,8 @@ def test_doubled_miller_fails(clean, doubled):
 
 
 @pytest.mark.xfail(strict=True, reason="miss:ugb_prediction_doubled_miller: doubling both Miller plates "
-                   "lowers the .ac UGB at tt and 0.6 V only from 8.62 to 7.96 MHz, so the ratio moves "
-                   "from 1.154 to 1.284, by 11%, because between the nulling zero and the output pole "
+                   "lowers the .ac UGB at tt and 0.6 V only from 8.42 to 7.72 MHz, so the ratio moves "
+                   "from 1.153 to 1.297, by 12%, because between the nulling zero and the output pole "
                    "the gain does not depend on Cc")
 def test_doubled_miller_shifts_the_ratio_past_the_tolerance(clean, doubled):
     shift = doubled.ratio / clean.ratio

@@ -818,8 +818,8 @@ TEXT = {
         "| Folding sinks 10/2.5 um fingers on 5 um bars, the diode side's bar 0.5% longer | `offset`, its "
         "sigma and its mean |",
         "",
-        "The `signoff run signoff/buffer.toml` of this release meets every binding row at the seven "
-        "corners, and each keeps the plan's design margin: supply current 78.5 uA at most against 79, "
+        "The `signoff run signoff/buffer.toml` of attempt 3 (commit 3c6fef0) met every binding row at the "
+        "seven corners, and each kept the plan's design margin: supply current 78.5 uA at most against 79, "
         "phase margin 58.0 deg at least against 57, slew 9.49 and 9.10 V/us at least against 8.5, DC gain "
         "70.4 dB at least against 67 and UGB 6.02 MHz at least against 5.5. The offset's 30 samples give "
         "-5.81 mV at worst (ff_hot, 1.0 V), and 300 samples give -4.86 mV, with every mean within 0.5 mV "
@@ -853,11 +853,11 @@ TEXT = {
         "| Pull-down 0.6/1 um without the follower's changes | supply 79.75 uA at ff_hot, over the 79 uA "
         "margin | no |",
         "",
-        "The common-mode loop's levers were run on copies of the committed netlist, each with one change.",
+        "The common-mode loop's levers were run on copies of attempt 3's netlist, each with one change.",
         "",
         "| Lever | Change | Worst jump (ns) | Jumps over 150 ns | Least `cm_phase_margin` (deg) | Other rows |",
         "|---|---|---|---|---|---|",
-        "| none, this netlist | | 287 | 8 of 28 | 71.4 | every design margin kept |",
+        "| none, attempt 3's netlist | | 287 | 8 of 28 | 71.4 | every design margin kept |",
         "| Kick plates matched to the integrator's move per volt of common mode | a kick share of 0.35, plates "
         "10.18 um and the integrator 19.62 um, the area on `zero` kept | 431 | 28 of 28 | 71.5 | margins "
         "kept |",
@@ -887,6 +887,50 @@ TEXT = {
         "back, as the class-AB study outside the project found. A source path with a class-AB return "
         "was not drawn. The row stands unmet after this third attempt, as `miss:cm_settling` with this "
         "analysis and its best figure, 287 ns.",
+        "",
+        "The offset row then took its third attempt, on 300 samples. The plan's rule asks for a mean within "
+        "0.5 mV and a sigma of at most 1.4 mV at every corner and input, and attempt 3's netlist gave "
+        "sigmas of 1.45 to 1.50 mV at 1.0 V. The shift sinks carried 55% of the variance at tt and 1.0 V "
+        "in a reduced run of `make offset-shares` (100 samples), "
+        "and their degeneration already takes the headroom that Vref leaves at the top of the input "
+        "range, so their area is the lever. These levers were run on copies of attempt 3's netlist with "
+        "`signoff sim ... --schematic` at the seven corners, the offset on 300 samples, and each figure is "
+        "the worst of the seven corners unless a corner is named.",
+        "",
+        "| Lever | Offset sigma at worst (mV) | Other rows | Kept |",
+        "|---|---|---|---|",
+        "| Shift sinks 7/4.5 um fingers, 1.25 times the area, the replica in proportion | 1.421 at ff_cold "
+        "and 1.0 V | design margins kept, `cm_phase_margin` 68.5 deg, worst jump 367 ns | no |",
+        "| The same with Vref 0.40 V from the divider's ratio and the sinks' bars 12% longer | 1.346 | "
+        "`pair_tail` 75.4% at ss_hot, `slew_rise` 8.96 V/us at ss_hot, worst jump 418 ns | no |",
+        "| The same 1.25 times with folding sinks of 1.5 times the area | not run, the model gives 1.344 at "
+        "1.0 V | `phase_margin` 57.1 deg and `pair_tail` 80.6% at ss_hot | no |",
+        "| Shift sinks 8.4/4.5 um fingers, 1.5 times the area, the replica in proportion | 1.364 at ff_hot "
+        "and 1.0 V | design margins kept, `cm_phase_margin` 65.3 deg, `pair_tail` 80.4%, worst jump 378 ns "
+        "(1.1 V to 0.6 V at ss_hot) | yes |",
+        "| 1.5 times, with the pull-down 0.8/1 um | not run, the change lies in the error amplifier | supply "
+        "78.5 uA, worst jump 368 ns | no |",
+        "| 1.5 times, with the detector's load 2/2.5 um | not run, the change lies in the error amplifier | "
+        "`pair_tail` 79.7% at ss_hot | no |",
+        "| 1.5 times, with kick plates 4.8 or 6 um, the `adapter` bench alone at tt, ss_hot and ff_cold | not run, the "
+        "change lies in the error amplifier | 1.1 V to 0.6 V jump at ss_hot 368 and 388 ns | no |",
+        "| 1.5 times, with the loop's zero resistor 270 squares, the `adapter` bench alone at tt, ss_hot and "
+        "ff_cold | not run, the change lies in the error amplifier | 1.1 V to 0.6 V jump at ss_hot 407 ns | no |",
+        "| 1.5 times, with the loop's zero resistor 330 squares | this release, see "
+        "`doc/buffer_offset_shares.md` | worst jump 298 ns, "
+        "`cm_phase_margin` 63.4 deg, `pair_tail` 80.5% | yes |",
+        "| 1.5 times, zero resistor 330 squares and kick plates 4.8 um | not run, the change lies in the "
+        "error amplifier | `pair_tail` 79.9% at "
+        "ss_hot | no |",
+        "",
+        "The larger sinks load `gx` with half as much gate again. The 1.1 V to 0.6 V jump at ss_hot then "
+        "overshot by 10.8 mV after its fast recovery, just past the 10 mV band, and the integrator's slow "
+        "tail added 250 ns. The zero resistor of 330 squares keeps that overshoot inside the band. The "
+        "`signoff run signoff/buffer.toml` of this release meets every binding row at the seven corners "
+        "with the plan's design margins: supply current 78.0 uA at most, phase margin 57.8 deg, slew 9.41 "
+        "and 9.06 V/us, DC gain 70.4 dB and UGB 5.91 MHz at least. Its 30 offset samples give -5.46 mV at "
+        "worst (ff_hot, 1.0 V), and `make offset-shares` gives the 300-sample figures and each group's "
+        "share (`doc/buffer_offset_shares.md`).",
     ],
     "map": "The map is a study of the same circuit. It sweeps R over 55 to 140 kOhm, Vref over 0.325 "
            "to 0.425 V, Cc over 0.6 to 1.2 pF and the output quiescent current over 12 to 24 uA, scales "

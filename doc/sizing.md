@@ -29,10 +29,10 @@ Values at tt and 27 C. Resistors and capacitors come from the kit's models at th
 | Vref from the divider | 0.375 V |
 | Shift sink current at 1.15 V, up current at 0.05 V | 7.06 and 3.66 uA |
 | Error amplifier tail | 3.46 uA |
-| Common-mode loop zero resistor and integrator | 77.1 kOhm and 0.804 pF |
+| Common-mode loop zero resistor and integrator | 84.9 kOhm and 0.804 pF |
 | Kick plates from the integrator to each input, their share of a jump | 0.0446 pF, 0.0999 |
 | Up kick plates from the up gate to each input | 0.152 pF |
-| Follower, its pull-down and the detector's load at 0.6 V | 2.79, 1.71 and 0.605 uA |
+| Follower, its pull-down and the detector's load at 0.6 V | 2.59, 1.51 and 0.605 uA |
 | Input pair tail | 11.9 uA |
 | Folding sink, output side and diode side | 10.5 and 10.5 uA |
 | Folding sinks' source resistors, output side and diode side | 5.591 and 5.617 kOhm |
@@ -63,7 +63,7 @@ Every device of `wrasse/sizing/chosen.py`. MOS devices give the finger width, rp
 | `amplifier_input` | pmos | 1 | 4 | 1 | 1 | | error amplifier inputs on vip and vin |
 | `amplifier_reference` | pmos | 1 | 4 | 2 | 2 | | error amplifier input on Vref |
 | `amplifier_load` | nmos | 1 | 4 | 1 | 1 | | error amplifier mirror load |
-| `amplifier_zero` | rppd | 1 | 300 | | | 77.1 kOhm | resistor of the common-mode loop's zero |
+| `amplifier_zero` | rppd | 1 | 330 | | | 84.9 kOhm | resistor of the common-mode loop's zero |
 | `amplifier_integrator` | cap_cmim | 23.1 | 23.1 | | | 0.804 pF | capacitor of the common-mode loop's integrator |
 | `amplifier_kick` | cap_cmim | 5.4 | 5.4 | | | 0.0446 pF | plate from the integrator to inp and to inn |
 | `follower` | nmos | 4.5 | 1 | 1 | 4.5 | | follower that drives the shift sinks' gates |
@@ -73,9 +73,9 @@ Every device of `wrasse/sizing/chosen.py`. MOS devices give the finger width, rp
 | `follower_pull_down` | nmos | 0.6 | 1 | 1 | 0.6 | | pull-down of gx while the follower starves |
 | `shift` | rppd | 2 | 850 | | | 110 kOhm | shift resistor, inp to vip and inn to vin |
 | `feedforward` | cap_cmim | 14.2 | 14.2 | | | 0.305 pF | feedforward capacitor across each shift resistor |
-| `sink` | nmos | 5.6 | 4.5 | 8 | 44.8 | | shift sink on vip and on vin |
+| `sink` | nmos | 8.4 | 4.5 | 8 | 67.2 | | shift sink on vip and on vin |
 | `sink_degeneration` | rppd | 4 | 430 | | | 27.9 kOhm | source resistor of each shift sink |
-| `sink_replica` | nmos | 5.6 | 4.5 | 2 | 11.2 | | quarter replica of a shift sink |
+| `sink_replica` | nmos | 8.4 | 4.5 | 2 | 16.8 | | quarter replica of a shift sink |
 | `sink_replica_degeneration` | rppd | 2 | 860 | | | 111 kOhm | source resistor of the replica |
 | `input_source` | pmos | 4 | 1 | 4 | 16 | | source on inp and on inn, the sinks' current |
 | `input_source_diode` | pmos | 4 | 1 | 1 | 4 | | diode of the replica, and the up path's share |
@@ -114,13 +114,13 @@ Each binding row of `signoff/buffer.limits.toml`, predicted at every corner in t
 
 | Name | Limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|
-| `dc_gain` | at least 66 dB | 77.3 | 82.2 | 73.8 | 82.5 | 74.5 | 80.6 | 74.3 | 7.81 dB at tt_hot |
-| `ugb` | at least 5 MHz | 10.2 | 13.3 | 7.35 | 14.1 | 7.67 | 12.3 | 7.48 | 2.35 MHz at tt_hot |
-| `phase_margin` | at least 55 deg | 85.2 | 84.4 | 82.8 | 84.2 | 87.1 | 82.3 | 77 | 22 deg at ff_hot |
+| `dc_gain` | at least 66 dB | 77.3 | 82.2 | 73.9 | 82.5 | 74.5 | 80.6 | 74.3 | 7.86 dB at tt_hot |
+| `ugb` | at least 5 MHz | 9.88 | 12.8 | 7.15 | 13.7 | 7.44 | 11.9 | 7.3 | 2.15 MHz at tt_hot |
+| `phase_margin` | at least 55 deg | 85.4 | 84.9 | 82.6 | 84.9 | 87.1 | 82.4 | 76.7 | 21.7 deg at ff_hot |
 | `slew_rise` | at least 8 V/us | 9.88 | 9.78 | 9.95 | 8.6 | 8.89 | 11.2 | 11.7 | 0.599 V/us at ss_cold |
 | `slew_fall` | at least 8 V/us | 9.88 | 9.78 | 9.95 | 8.6 | 8.89 | 11.2 | 11.7 | 0.599 V/us at ss_cold |
-| `supply_current` | at most 80 uA | 72.8 | 73.3 | 72.4 | 68.1 | 68.2 | 78.8 | 78.8 | 1.17 uA at ff_cold |
-| `offset` | at most 6 mV | 4.52 | 4.38 | 4.33 | 4.51 | 4.24 | 4.43 | 4.38 | 1.48 mV at tt |
+| `supply_current` | at most 80 uA | 72 | 72.3 | 71.9 | 67.3 | 67.7 | 77.8 | 78.1 | 1.93 uA at ff_hot |
+| `offset` | at most 6 mV | 4.11 | 3.93 | 3.98 | 4.05 | 3.88 | 3.99 | 4.04 | 1.89 mV at tt |
 
 The model predicts that the design meets every binding row (`dc_gain`, `ugb`, `phase_margin`, `slew_rise`, `slew_fall`, `supply_current` and `offset`).
 
@@ -130,17 +130,17 @@ The budget rules of the plan (wrasse architecture, section Sizing, Budget rules)
 
 | Name | Limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|
-| `adapter_offset` | at most 4 mV | 3.52 | 3.69 | 3.28 | 3.7 | 3.28 | 3.69 | 3.27 | 0.302 mV at ss_cold |
-| `adapter_offset_up` | at most 4 mV | 3.1 | 3.32 | 2.84 | 3.4 | 2.93 | 3.23 | 2.78 | 0.6 mV at ss_cold |
-| `sink_saturation` | at least 100 mV | 39 | 64.1 | 0.355 | 65.2 | 1.91 | 63.1 | -1.23 | -101 mV at ff_hot |
-| `adapter_settling` | at most 150 ns | 225 | 178 | 318 | 191 | 325 | 170 | 320 | -175 ns at ss_hot |
-| `adapter_phase` | at least 60 deg | 73.5 | 73.4 | 70.5 | 75.7 | 74.6 | 71.2 | 61.4 | 1.38 deg at ff_hot |
-| `adapter_step` | at most 1.5 x | 1.58 | 1.66 | 1.52 | 1.55 | 1.4 | 1.8 | 1.7 | -0.296 x at ff_cold |
+| `adapter_offset` | at most 4 mV | 3.02 | 3.15 | 2.82 | 3.15 | 2.83 | 3.15 | 2.82 | 0.846 mV at ss_cold |
+| `adapter_offset_up` | at most 4 mV | 2.82 | 3.01 | 2.6 | 3.08 | 2.68 | 2.93 | 2.55 | 0.924 mV at ss_cold |
+| `sink_saturation` | at least 100 mV | 44.7 | 69 | 7.85 | 69.8 | 9.05 | 68.2 | 6.62 | -93.4 mV at ff_hot |
+| `adapter_settling` | at most 150 ns | 210 | 166 | 312 | 177 | 316 | 160 | 399 | -249 ns at ff_hot |
+| `adapter_phase` | at least 60 deg | 68.9 | 68.9 | 68.3 | 71 | 71.5 | 66.7 | 65.1 | 5.11 deg at ff_hot |
+| `adapter_step` | at most 1.5 x | 1.64 | 1.71 | 1.58 | 1.6 | 1.45 | 1.86 | 1.75 | -0.356 x at ff_cold |
 | `rising_slew` | at least 8 V/us | 35 | 40.4 | 30.7 | 35.4 | 26.7 | 46.5 | 35.5 | 18.7 V/us at ss_hot |
 | `internal_slew` | at least 8.5 V/us | 9.88 | 9.78 | 9.95 | 8.6 | 8.89 | 11.2 | 11.7 | 0.0995 V/us at ss_cold |
 | `offset_mean` | at most 0.5 mV | 0.259 | 0.0276 | 0.169 | 0.165 | 0.0948 | 0.0643 | 0.193 | 0.241 mV at tt |
-| `offset_sigma` | at most 1.4 mV | 1.42 | 1.45 | 1.39 | 1.45 | 1.38 | 1.46 | 1.39 | -0.0565 mV at ff_cold |
-| `noise` | at most 155 uV | 237 | 219 | 256 | 221 | 259 | 215 | 255 | -104 uV at ss_hot |
+| `offset_sigma` | at most 1.4 mV | 1.28 | 1.3 | 1.27 | 1.3 | 1.26 | 1.31 | 1.28 | 0.0911 mV at ff_cold |
+| `noise` | at most 155 uV | 235 | 217 | 254 | 219 | 257 | 213 | 253 | -102 uV at ss_hot |
 | `pair_range` | at least 0 mV | 176 | 180 | 193 | 136 | 144 | 227 | 237 | 136 mV at ss_cold |
 | `up_range` | at least 0 uA | 1.26 | 1.18 | 1.43 | 1.24 | 1.52 | 1.08 | 1.46 | 1.08 uA at ff_cold |
 
@@ -159,12 +159,12 @@ The plan's design margin asks every binding row to keep a margin on the schemati
 
 | Target | Value | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|
-| `design_supply` | at most 79 uA | 6.24 | 5.75 | 6.55 | 10.9 | 10.8 | 0.173 | 0.236 | 0.173 uA at ff_cold |
-| `design_phase` | at least 57 deg | 28.2 | 27.4 | 25.8 | 27.2 | 30.1 | 25.3 | 20 | 20 deg at ff_hot |
+| `design_supply` | at most 79 uA | 7 | 6.66 | 7.14 | 11.7 | 11.3 | 1.19 | 0.932 | 0.932 uA at ff_hot |
+| `design_phase` | at least 57 deg | 28.4 | 27.9 | 25.6 | 27.9 | 30.1 | 25.4 | 19.7 | 19.7 deg at ff_hot |
 | `design_slew_rise` | at least 8.5 V/us | 1.38 | 1.28 | 1.45 | 0.0995 | 0.388 | 2.71 | 3.23 | 0.0995 V/us at ss_cold |
 | `design_slew_fall` | at least 8.5 V/us | 1.38 | 1.28 | 1.45 | 0.0995 | 0.388 | 2.71 | 3.23 | 0.0995 V/us at ss_cold |
-| `design_gain` | at least 67 dB | 10.3 | 15.2 | 6.81 | 15.5 | 7.46 | 13.6 | 7.29 | 6.81 dB at tt_hot |
-| `design_ugb` | at least 5.5 MHz | 4.71 | 7.76 | 1.85 | 8.63 | 2.17 | 6.8 | 1.98 | 1.85 MHz at tt_hot |
+| `design_gain` | at least 67 dB | 10.3 | 15.2 | 6.86 | 15.5 | 7.5 | 13.6 | 7.35 | 6.86 dB at tt_hot |
+| `design_ugb` | at least 5.5 MHz | 4.38 | 7.33 | 1.65 | 8.19 | 1.94 | 6.41 | 1.8 | 1.65 MHz at tt_hot |
 
 The model predicts that every binding row keeps its design target at every corner.
 
@@ -174,13 +174,13 @@ Each binding row's worst figure as the model predicts it and as the `signoff run
 
 | Row | Limit | Model, worst | Bench, worst | Model over bench |
 |---|---|---|---|---|
-| `dc_gain` | at least 66 dB | 73.8 dB at tt_hot | 70.4 dB at ff_hot | 1.05 |
-| `ugb` | at least 5 MHz | 7.35 MHz at tt_hot | 6.02 MHz at ff_hot | 1.22 |
-| `phase_margin` | at least 55 deg | 77 deg at ff_hot | 58 deg at ff_hot | 1.33 |
-| `slew_rise` | at least 8 V/us | 8.6 V/us at ss_cold | 9.49 V/us at ss_hot | 0.91 |
-| `slew_fall` | at least 8 V/us | 8.6 V/us at ss_cold | 9.1 V/us at ss_hot | 0.94 |
-| `supply_current` | at most 80 uA | 78.8 uA at ff_cold | 78.5 uA at ff_hot | 1.00 |
-| `offset` | at most 6 mV | 4.52 mV at tt | 5.81 mV at ff_hot vcm=1.0 | 0.78 |
+| `dc_gain` | at least 66 dB | 73.9 dB at tt_hot | 70.4 dB at ff_hot | 1.05 |
+| `ugb` | at least 5 MHz | 7.15 MHz at tt_hot | 5.91 MHz at ff_hot | 1.21 |
+| `phase_margin` | at least 55 deg | 76.7 deg at ff_hot | 57.8 deg at ff_hot | 1.33 |
+| `slew_rise` | at least 8 V/us | 8.6 V/us at ss_cold | 9.41 V/us at ss_hot | 0.91 |
+| `slew_fall` | at least 8 V/us | 8.6 V/us at ss_cold | 9.06 V/us at ss_hot | 0.95 |
+| `supply_current` | at most 80 uA | 78.1 uA at ff_hot | 78 uA at ff_hot | 1.00 |
+| `offset` | at most 6 mV | 4.11 mV at tt | 5.46 mV at ff_hot vcm=1.0 | 0.75 |
 
 ## Offset against the bench
 
@@ -188,25 +188,25 @@ The offset bench (`benches/buffer/offset.sp`) measures the output less the input
 
 | Figure at tt_cold | Input (V) | Model sigma (mV) | Bench sigma, 300 samples (mV) | Model over bench | Bench sigma, first 30 samples (mV) |
 |---|---|---|---|---|---|
-| Whole offset | 1.0 | 1.45 | 1.49 | 0.97 | 1.76 |
-| Adapter, shift sinks and bars | 1.0 | 1.23 | 1.29 | 0.95 | 1.08 |
-| Whole offset | 0.2 | 1.35 | 1.38 | 0.98 | 1.6 |
+| Whole offset | 1.0 | 1.3 | 1.35 | 0.96 | 1.6 |
+| Adapter, shift sinks and bars | 1.0 | 1.05 | 1.11 | 0.95 | 0.93 |
+| Whole offset | 0.2 | 1.26 | 1.3 | 0.97 | 1.5 |
 | Adapter, up sources | 0.2 | 0.703 | 0.722 | 0.97 | 0.602 |
 
-The model lies within 13% of the bench's 300-sample sigma on every row. Against the first 30 seeds, whose sigma the offset row judges, the model's whole offset is 0.83 and 0.84 times the bench's at 1.0 and 0.2 V.
+The model lies within 13% of the bench's 300-sample sigma on every row. Against the first 30 seeds, whose sigma the offset row judges, the model's whole offset is 0.81 and 0.84 times the bench's at 1.0 and 0.2 V.
 
 Each group of the study against the model's parts at tt_cold, sigma in mV. The study's folding sinks and up sources hold their source resistors too, and its rest holds every device that the other groups leave out, which the model does not count. The model's load counts the load mirror without the cascodes, whose thresholds reach the output through the load's and the folding sinks' output conductance.
 
 | Part | Model at 0.2 V | Bench at 0.2 V | Model over bench | Model at 1.0 V | Bench at 1.0 V | Model over bench |
 |---|---|---|---|---|---|---|
-| all | 1.35 | 1.38 | 0.98 | 1.45 | 1.49 | 0.97 |
-| pair | 0.494 | 0.532 | 0.93 | 0.494 | 0.547 | 0.90 |
-| folding sinks | 0.449 | 0.383 | 1.17 | 0.449 | 0.394 | 1.14 |
-| load and cascodes | 0.382 | 0.463 | 0.83 | 0.382 | 0.477 | 0.80 |
-| shift bars | 0.0949 | 0.108 | 0.88 | 0.33 | 0.366 | 0.90 |
-| shift sinks | 0.849 | 0.857 | 0.99 | 1.19 | 1.24 | 0.96 |
-| up sources | 0.703 | 0.722 | 0.97 | 0 | 0.0002 | off |
-| rest | 0 | 0.0738 | not modelled | 0 | 0.0686 | not modelled |
+| all | 1.26 | 1.3 | 0.97 | 1.3 | 1.35 | 0.96 |
+| pair | 0.494 | 0.531 | 0.93 | 0.494 | 0.546 | 0.90 |
+| folding sinks | 0.449 | 0.382 | 1.17 | 0.449 | 0.393 | 1.14 |
+| load and cascodes | 0.382 | 0.462 | 0.83 | 0.382 | 0.476 | 0.80 |
+| shift bars | 0.0949 | 0.108 | 0.88 | 0.33 | 0.368 | 0.90 |
+| shift sinks | 0.707 | 0.715 | 0.99 | 0.998 | 1.05 | 0.95 |
+| up sources | 0.703 | 0.722 | 0.97 | 0 | 0.0001 | off |
+| rest | 0 | 0.0737 | not modelled | 0 | 0.0685 | not modelled |
 
 Of the groups, folding sinks at 0.2 V (1.17 times), folding sinks at 1.0 V (1.14 times), load and cascodes at 0.2 V (0.83 times) and load and cascodes at 1.0 V (0.80 times) lie further than 13% from the bench, and the others within it. A part marked off carries no current at that input.
 
@@ -218,7 +218,7 @@ Each branch's supply current in uA with both inputs at 1.15 V, the top of the gr
 |---|---|---|---|---|---|---|---|
 | ibias and its copies | 5.81 | 5.79 | 5.82 | 5.65 | 5.75 | 5.91 | 6.1 |
 | Vref divider | 0.665 | 0.671 | 0.651 | 0.61 | 0.592 | 0.746 | 0.724 |
-| error amplifier and follower | 10.2 | 12.1 | 8.56 | 11 | 7.81 | 13.2 | 9.3 |
+| error amplifier and follower | 9.46 | 11.2 | 7.98 | 10.2 | 7.29 | 12.2 | 8.61 |
 | starvation detector | 0.605 | 0.602 | 0.606 | 0.585 | 0.596 | 0.618 | 0.642 |
 | sink replica | 1.76 | 1.78 | 1.73 | 1.62 | 1.57 | 1.98 | 1.92 |
 | input-node sources | 12.4 | 12.7 | 11.7 | 11.5 | 10.7 | 14.1 | 13 |
@@ -226,7 +226,7 @@ Each branch's supply current in uA with both inputs at 1.15 V, the top of the gr
 | first stage | 21 | 20.5 | 22.5 | 19.8 | 21.5 | 21.7 | 24.4 |
 | output stage | 16.9 | 15.8 | 17.4 | 14.2 | 16.4 | 17.2 | 19 |
 | class-AB bias stacks | 2.2 | 2.12 | 2.28 | 1.99 | 2.2 | 2.25 | 2.46 |
-| Total | 72.8 | 73.3 | 72.4 | 68.1 | 68.2 | 78.8 | 78.8 |
+| Total | 72 | 72.3 | 71.9 | 67.3 | 67.7 | 77.8 | 78.1 |
 
 ## Loop details at tt
 
@@ -234,41 +234,41 @@ The terms behind the phase margin, the adapter's transfer and the common-mode lo
 
 | Figure | Value |
 |---|---|
-| Loop crossing at 0.05 V | 10.3 MHz |
-| Output pole, phase at the crossing | 10.3 MHz, 44.8 deg |
-| Pole of Rz into the first stage | 52.5 MHz, 11.1 deg |
-| Folding pole | 119 MHz, 4.91 deg |
-| Bar's zero and pole, net lag at the crossing | 4.75 and 2.32 MHz, 12.1 deg |
-| Nulling zero | 4.12 MHz, 68.1 deg |
-| Small-step settling to 2^-11, with the bars and with them shorted | 459 and 290 ns |
-| Common-mode loop crossing and phase margin at 0.05 V | 2.1 MHz, 76.2 deg |
-| Common-mode loop crossing and phase margin at 0.2 V | 2.95 MHz, 75.9 deg |
-| Common-mode loop crossing and phase margin at 1 V | 3.18 MHz, 73.5 deg |
-| Common-mode loop crossing and phase margin at 1.15 V | 3.18 MHz, 75.2 deg |
-| Common-mode jump 0.1 to 0.6 V | 178 ns |
-| Common-mode jump 0.6 to 1.1 V | 179 ns |
-| Common-mode jump 1.1 to 0.6 V | 179 ns |
-| Common-mode jump 0.6 to 0.1 V | 225 ns |
-| Adapter 3-sigma offset at 1.0 V and at 0.2 V | 3.52 and 3.1 mV |
+| Loop crossing at 0.05 V | 9.93 MHz |
+| Output pole, phase at the crossing | 10.3 MHz, 43.9 deg |
+| Pole of Rz into the first stage | 52.5 MHz, 10.7 deg |
+| Folding pole | 119 MHz, 4.76 deg |
+| Bar's zero and pole, net lag at the crossing | 4.75 and 2.25 MHz, 12.8 deg |
+| Nulling zero | 4.12 MHz, 67.5 deg |
+| Small-step settling to 2^-11, with the bars and with them shorted | 474 and 290 ns |
+| Common-mode loop crossing and phase margin at 0.05 V | 2.2 MHz, 77.4 deg |
+| Common-mode loop crossing and phase margin at 0.2 V | 3.19 MHz, 76 deg |
+| Common-mode loop crossing and phase margin at 1 V | 3.33 MHz, 68.9 deg |
+| Common-mode loop crossing and phase margin at 1.15 V | 3.32 MHz, 70.6 deg |
+| Common-mode jump 0.1 to 0.6 V | 166 ns |
+| Common-mode jump 0.6 to 1.1 V | 170 ns |
+| Common-mode jump 1.1 to 0.6 V | 167 ns |
+| Common-mode jump 0.6 to 0.1 V | 210 ns |
+| Adapter 3-sigma offset at 1.0 V and at 0.2 V | 3.02 and 2.82 mV |
 | Pair and folding stage 3-sigma offset | 1.48 and 1.88 mV |
 
 ## Feasibility map
 
 The map is a study of the same circuit. It sweeps R over 55 to 140 kOhm, Vref over 0.325 to 0.425 V, Cc over 0.6 to 1.2 pF and the output quiescent current over 12 to 24 uA, scales the drawn design to each point and predicts it at every corner. Each point keeps 2 um bars with R Cf of the drawn design, sinks at the drawn current density that take as much degeneration as the sink saturation rule allows at 125 C on bars of the drawn width, enough up-path units for 1.3 times the bar current at 0.05 V with up source resistors of the drawn I x R, Miller plates of Cc with the drawn Rz Cc, a tail of the drawn I_tail / Cc with the drawn folding branch current on folding source resistors of the drawn I x R, the diode side's bar as much longer as drawn, and output devices scaled with the quiescent current. The pair, the folding diode, the load mirror, the up sources, the error amplifier with its kick plates, the follower with its starvation detector, the up kick plates and the Vref divider's total resistance keep their drawn sizes at every point.
 
-The map holds 480 points. 96 could not be sized, 336 keep the shift sinks, the pair and the up path in range at every corner, and 38 of those close every binding row. The points that could not be sized have Vref of 0.325 V, and the first of them reports that Vref 0.325 V leaves 49 mV for the sinks' degeneration, under 50 mV.
+The map holds 480 points. 0 could not be sized, 432 keep the shift sinks, the pair and the up path in range at every corner, and 112 of those close every binding row.
 
-The feasible point with the largest least margin has R = 125 kOhm, Vref = 0.425 V, Cc = 1.2 pF and 12 uA of output current. Its least binding margin is 7.24% of its limit.
+The feasible point with the largest least margin has R = 110 kOhm, Vref = 0.375 V, Cc = 1.2 pF and 12 uA of output current. Its least binding margin is 8.06% of its limit.
 
 | Row | Best worst-corner margin | At R, Vref, Cc, output current |
 |---|---|---|
-| `dc_gain` | 8.14 dB | 125 kOhm, 0.425 V, 1.2 pF, 16 uA |
-| `ugb` | 10.3 MHz | 55 kOhm, 0.425 V, 0.6 pF, 24 uA |
-| `phase_margin` | 29.4 deg | 125 kOhm, 0.35 V, 1.2 pF, 24 uA |
-| `slew_rise` | 1.13 V/us | 55 kOhm, 0.35 V, 0.8 pF, 12 uA |
-| `slew_fall` | 1.13 V/us | 55 kOhm, 0.35 V, 0.8 pF, 12 uA |
-| `supply_current` | 18.1 uA | 140 kOhm, 0.375 V, 0.6 pF, 12 uA |
-| `offset` | 1.24 mV | 55 kOhm, 0.425 V, 1.2 pF, 24 uA |
+| `dc_gain` | 8.16 dB | 140 kOhm, 0.425 V, 1.2 pF, 16 uA |
+| `ugb` | 9.76 MHz | 55 kOhm, 0.425 V, 0.6 pF, 24 uA |
+| `phase_margin` | 29.1 deg | 125 kOhm, 0.325 V, 1.2 pF, 24 uA |
+| `slew_rise` | 1.16 V/us | 55 kOhm, 0.325 V, 0.8 pF, 12 uA |
+| `slew_fall` | 1.16 V/us | 55 kOhm, 0.325 V, 0.8 pF, 12 uA |
+| `supply_current` | 18.4 uA | 140 kOhm, 0.425 V, 0.6 pF, 12 uA |
+| `offset` | 1.68 mV | 70 kOhm, 0.425 V, 1.2 pF, 24 uA |
 
 No two of the other binding rows exclude each other over the map.
 
@@ -313,7 +313,7 @@ Attempt 3 took the three changes of the slew studies and the common-mode loop's 
 | Shift sinks 5.6/4.5 um fingers instead of 5/4 um, their bars 4 um wide at the same squares | `offset` |
 | Folding sinks 10/2.5 um fingers on 5 um bars, the diode side's bar 0.5% longer | `offset`, its sigma and its mean |
 
-The `signoff run signoff/buffer.toml` of this release meets every binding row at the seven corners, and each keeps the plan's design margin: supply current 78.5 uA at most against 79, phase margin 58.0 deg at least against 57, slew 9.49 and 9.10 V/us at least against 8.5, DC gain 70.4 dB at least against 67 and UGB 6.02 MHz at least against 5.5. The offset's 30 samples give -5.81 mV at worst (ff_hot, 1.0 V), and 300 samples give -4.86 mV, with every mean within 0.5 mV but a sigma of 1.45 to 1.50 mV at 1.0 V against the plan's 1.4 mV (`doc/buffer.md`, Offset).
+The `signoff run signoff/buffer.toml` of attempt 3 (commit 3c6fef0) met every binding row at the seven corners, and each kept the plan's design margin: supply current 78.5 uA at most against 79, phase margin 58.0 deg at least against 57, slew 9.49 and 9.10 V/us at least against 8.5, DC gain 70.4 dB at least against 67 and UGB 6.02 MHz at least against 5.5. The offset's 30 samples give -5.81 mV at worst (ff_hot, 1.0 V), and 300 samples give -4.86 mV, with every mean within 0.5 mV but a sigma of 1.45 to 1.50 mV at 1.0 V against the plan's 1.4 mV (`doc/buffer.md`, Offset).
 
 These levers were tried on the way, on copies of the netlist as it stood then, and each figure is the worst of the seven corners unless a corner is named.
 
@@ -331,11 +331,11 @@ These levers were tried on the way, on copies of the netlist as it stood then, a
 | The diode side's fold bar 0.5% longer | mean within -0.48 to +0.44 mV at every corner and input, 300-sample offset -4.83 mV | yes |
 | Pull-down 0.6/1 um without the follower's changes | supply 79.75 uA at ff_hot, over the 79 uA margin | no |
 
-The common-mode loop's levers were run on copies of the committed netlist, each with one change.
+The common-mode loop's levers were run on copies of attempt 3's netlist, each with one change.
 
 | Lever | Change | Worst jump (ns) | Jumps over 150 ns | Least `cm_phase_margin` (deg) | Other rows |
 |---|---|---|---|---|---|
-| none, this netlist | | 287 | 8 of 28 | 71.4 | every design margin kept |
+| none, attempt 3's netlist | | 287 | 8 of 28 | 71.4 | every design margin kept |
 | Kick plates matched to the integrator's move per volt of common mode | a kick share of 0.35, plates 10.18 um and the integrator 19.62 um, the area on `zero` kept | 431 | 28 of 28 | 71.5 | margins kept |
 | No class-AB output | detector, its load and the pull-down removed, the follower 4/1 um over two 1/4 um fingers | 403 | 27 of 28 | 50.0 at ff_cold | `slew_fall` 8.72 V/us at ss_hot |
 | Faster shifted node | bars 1 x 425 um, half the capacitance at the same squares | 274 | 10 of 28 | 73.8 | `phase_margin` 57.0 deg at ss_cold, and the bars' offset share doubles with their area |
@@ -345,6 +345,23 @@ The common-mode loop's levers were run on copies of the committed netlist, each 
 The class-AB output is the lever that the loop's margin needs. Without it the margin falls to 50.0 deg, and with it every jump but one settles faster. A deck outside the project, the `adapter` bench's four jumps with the follower's device currents saved, gave peaks of 10.4 uA or more into and out of `gx` at every corner, the plan's 10 uA. The kick matched to the integrator's move overdrives the integrator on the rising jumps, as the common-mode loop study found. The faster shifted node and the smaller integrator each trade one jump against another.
 
 `cm_settling` misses on 8 of 28 jumps, 6 of them the 0.6 V to 0.1 V jump at 210 to 287 ns. On that jump the sinks turn off within the edge, and the up sources alone must lift the shifted common mode by about 0.3 V through the shifted node's capacitance. The up kick plates turn them on within the edge, but their current rises only to a few times the 1 uA unit that sets them. Doubling their reach costs no supply, since the supply peaks at high inputs where the sources are off, but it makes the 0.6 V to 0.1 V jump slower at the hot corners (329 to 387 ns) and the other jumps slower too, because the sources overshoot and only their diode brings `up_gate` back, as the class-AB study outside the project found. A source path with a class-AB return was not drawn. The row stands unmet after this third attempt, as `miss:cm_settling` with this analysis and its best figure, 287 ns.
+
+The offset row then took its third attempt, on 300 samples. The plan's rule asks for a mean within 0.5 mV and a sigma of at most 1.4 mV at every corner and input, and attempt 3's netlist gave sigmas of 1.45 to 1.50 mV at 1.0 V. The shift sinks carried 55% of the variance at tt and 1.0 V in a reduced run of `make offset-shares` (100 samples), and their degeneration already takes the headroom that Vref leaves at the top of the input range, so their area is the lever. These levers were run on copies of attempt 3's netlist with `signoff sim ... --schematic` at the seven corners, the offset on 300 samples, and each figure is the worst of the seven corners unless a corner is named.
+
+| Lever | Offset sigma at worst (mV) | Other rows | Kept |
+|---|---|---|---|
+| Shift sinks 7/4.5 um fingers, 1.25 times the area, the replica in proportion | 1.421 at ff_cold and 1.0 V | design margins kept, `cm_phase_margin` 68.5 deg, worst jump 367 ns | no |
+| The same with Vref 0.40 V from the divider's ratio and the sinks' bars 12% longer | 1.346 | `pair_tail` 75.4% at ss_hot, `slew_rise` 8.96 V/us at ss_hot, worst jump 418 ns | no |
+| The same 1.25 times with folding sinks of 1.5 times the area | not run, the model gives 1.344 at 1.0 V | `phase_margin` 57.1 deg and `pair_tail` 80.6% at ss_hot | no |
+| Shift sinks 8.4/4.5 um fingers, 1.5 times the area, the replica in proportion | 1.364 at ff_hot and 1.0 V | design margins kept, `cm_phase_margin` 65.3 deg, `pair_tail` 80.4%, worst jump 378 ns (1.1 V to 0.6 V at ss_hot) | yes |
+| 1.5 times, with the pull-down 0.8/1 um | not run, the change lies in the error amplifier | supply 78.5 uA, worst jump 368 ns | no |
+| 1.5 times, with the detector's load 2/2.5 um | not run, the change lies in the error amplifier | `pair_tail` 79.7% at ss_hot | no |
+| 1.5 times, with kick plates 4.8 or 6 um, the `adapter` bench alone at tt, ss_hot and ff_cold | not run, the change lies in the error amplifier | 1.1 V to 0.6 V jump at ss_hot 368 and 388 ns | no |
+| 1.5 times, with the loop's zero resistor 270 squares, the `adapter` bench alone at tt, ss_hot and ff_cold | not run, the change lies in the error amplifier | 1.1 V to 0.6 V jump at ss_hot 407 ns | no |
+| 1.5 times, with the loop's zero resistor 330 squares | this release, see `doc/buffer_offset_shares.md` | worst jump 298 ns, `cm_phase_margin` 63.4 deg, `pair_tail` 80.5% | yes |
+| 1.5 times, zero resistor 330 squares and kick plates 4.8 um | not run, the change lies in the error amplifier | `pair_tail` 79.9% at ss_hot | no |
+
+The larger sinks load `gx` with half as much gate again. The 1.1 V to 0.6 V jump at ss_hot then overshot by 10.8 mV after its fast recovery, just past the 10 mV band, and the integrator's slow tail added 250 ns. The zero resistor of 330 squares keeps that overshoot inside the band. The `signoff run signoff/buffer.toml` of this release meets every binding row at the seven corners with the plan's design margins: supply current 78.0 uA at most, phase margin 57.8 deg, slew 9.41 and 9.06 V/us, DC gain 70.4 dB and UGB 5.91 MHz at least. Its 30 offset samples give -5.46 mV at worst (ff_hot, 1.0 V), and `make offset-shares` gives the 300-sample figures and each group's share (`doc/buffer_offset_shares.md`).
 
 ## Model
 
