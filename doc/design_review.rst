@@ -29,7 +29,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - The offset at 1.0 V is 0.65 V times the difference of two independent I x R products. At 0.1% for the resistor and 0.2% for the sink the adapter alone reaches 6.2 mV at 3 sigma.
      - The budget is set on the difference, 0.17% for each product at most and 0.13% as the target.
-     - The sizing's ``adapter_offset`` rule takes the difference of the two products. ``tests/test_devices.py::test_offset_matches_monte_carlo`` holds it against a 30-sample Monte Carlo run of one bar and sink, in a window of 0.78 to 1.30 that a missing or an extra sqrt(2) falls outside. The ``offset`` bench of the ``signoff run signoff/buffer.toml`` of this release meets the row at all seven corners on the schematic, worst -5.81 mV at ff_hot and 1.0 V, and ``python3 -m wrasse.study.offset`` splits it by part at tt (``doc/buffer.md``, Offset). The sinks with their bars and the shift bars at 1.0 V take 2.96 and 1.30 mV of 3 sigma, 3.2 mV together in power, within the plan's 4 mV for the adapter.
+     - The sizing's ``adapter_offset`` rule takes the difference of the two products. ``tests/test_devices.py::test_offset_matches_monte_carlo`` holds it against a 30-sample Monte Carlo run of one bar and sink, in a window of 0.78 to 1.30 that a missing or an extra sqrt(2) falls outside. The ``offset`` bench of the ``signoff run signoff/buffer.toml`` of this release meets the row at all seven corners on the schematic, worst -5.46 mV at ff_hot and 1.0 V, and ``make offset-shares`` splits it into device groups on 300 samples at every corner (``doc/buffer.md``, Offset). At tt and 1.0 V the sinks with their bars and the shift bars take 2.76 and 1.06 mV of 3 sigma, 2.95 mV together in power, within the plan's 4 mV for the adapter.
    * - 3
      - The input current is large at the ends of the common-mode range.
      - serious
@@ -41,7 +41,7 @@ The eleven findings of the review of the architecture, made before any design wo
      - serious
      - The output source charges 5.9 pF at ss with a current that falls at Vsd = 0.3 V, and 48 uA gives 8.0 to 8.1 V/us.
      - A class-AB output stage, and a budget rule on I(Vsd = 0.3 V) / (CL + Cc + C_par).
-     - The sizing predicts ``slew_rise`` and ``slew_fall`` from the output device's current at 0.3 V across it over the load, Cc and its drains (``doc/sizing.md``, Model). ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests each slew row at its limit. The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release meets both rows at every corner, least 9.49 V/us rising and 9.10 V/us falling, both at ss_hot (``doc/buffer.md``, Slew). The class-AB output was not the limit of the previous netlist, whose rows missed. The first stage and the adapter's common-mode loop were, and F1 and F2 take the case further.
+     - The sizing predicts ``slew_rise`` and ``slew_fall`` from the output device's current at 0.3 V across it over the load, Cc and its drains (``doc/sizing.md``, Model). ``tests/test_sizing.py::test_rule_just_inside_and_just_past`` tests each slew row at its limit. The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release meets both rows at every corner, least 9.41 V/us rising and 9.06 V/us falling, both at ss_hot (``doc/buffer.md``, Slew). The class-AB output was not the limit of the previous netlist, whose rows missed. The first stage and the adapter's common-mode loop were, and F1 and F2 take the case further.
    * - 5
      - The adapter cannot follow a step across Vref.
      - serious
@@ -191,7 +191,7 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
      - serious
      - Cf moves the loop's pole to 1 / (2 pi R (Cf + Cn)), and a 3 uA class-A output takes about 130 ns to move the sinks' gates by 0.2 V.
      - A class-AB or follower output of at least 10 uA peak, and the loop budgeted with R (Cf + Cn).
-     - The ``adapter`` bench in ``signoff run signoff/buffer.toml``. The error amplifier drives the sinks' gates through a class-AB follower: the NMOS follower pulls up, and a starvation detector turns on a pull-down once the follower starves. A deck outside the project, the bench's four jumps with the follower's device currents saved, gave peaks of 10.4 uA or more into and out of ``gx`` at every corner. A series RC at the amplifier's output places the loop's zero near the shifted node's pole, and kick plates from ``inp`` and ``inn`` move the integrator and the up sources' gate with each jump. The case holds for the 0.6 to 0.1 V jump only. In the ``signoff run signoff/buffer.toml`` of this release the jumps take 60 to 287 ns, 8 of 28 miss 150 ns, 6 of them the 0.6 to 0.1 V jump, which the up sources hold, and no run is void. The loop's margin is at least 71.4 deg. This is the row's third recorded attempt, row ``miss:cm_settling`` (``doc/buffer.md``, Common-mode loop; ``doc/sizing.md``, Closure).
+     - The ``adapter`` bench in ``signoff run signoff/buffer.toml``. The error amplifier drives the sinks' gates through a class-AB follower: the NMOS follower pulls up, and a starvation detector turns on a pull-down once the follower starves. A deck outside the project, the bench's four jumps with the follower's device currents saved, gave peaks of 10.4 uA or more into and out of ``gx`` at every corner. A series RC at the amplifier's output places the loop's zero near the shifted node's pole, and kick plates from ``inp`` and ``inn`` move the integrator and the up sources' gate with each jump. The case holds for the 0.6 to 0.1 V jump only. In the ``signoff run signoff/buffer.toml`` of this release the jumps take 59 to 298 ns, and 7 of 28 miss 150 ns, all of them the 0.6 to 0.1 V jump, which the up sources hold, and no run is void. The loop's margin is at least 63.4 deg. This is the row's third recorded attempt, row ``miss:cm_settling`` (``doc/buffer.md``, Common-mode loop; ``doc/sizing.md``, Closure).
    * - T3
      - The offset budget does not close at 1.0 V and -40 C.
      - serious
@@ -203,7 +203,7 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
      - serious
      - The bcs resistors raise the shift current, and the budget had dropped the input-node replicas, about 80.3 uA before any rise of the class-AB current.
      - Every branch is tabulated at ff, bcs and a 1.15 V input before the rows are run.
-     - ``python3 -m wrasse.study.branches`` (``make studies``) tabulates every device fed from ``vdd`` at ff_cold and ff_hot, 76.5 and 76.3 uA in all (``doc/buffer.md``, Branch currents at ff). The 110 kOhm bars halve the shift current of the case, and ``supply_current`` is met at all seven corners, greatest 78.5 uA at ff_hot, over the whole input range, within the 79 uA design margin. ``tests/test_studies.py`` holds the table's sum against the supply current.
+     - ``python3 -m wrasse.study.branches`` (``make studies``) tabulates every device fed from ``vdd`` at ff_cold and ff_hot, 75.6 and 75.6 uA in all (``doc/buffer.md``, Branch currents at ff). The 110 kOhm bars halve the shift current of the case, and ``supply_current`` is met at all seven corners, greatest 78.0 uA at ff_hot, over the whole input range, within the 79 uA design margin. ``tests/test_studies.py`` holds the table's sum against the supply current.
    * - T5
      - The ``adapter`` bench's figures were ill-defined.
      - minor
@@ -226,7 +226,7 @@ The plan's design review carries a third round, T1 to T7, on the adapter as redr
 Fourth review round
 -------------------
 
-The plan's design review carries a fourth round, F1 to F7, on the slew closure, the offset on 300 samples and the buffer layout. Each finding is shown here by the buffer's netlist (``cells/buffer.spice``) and the run or test named. The serious findings F1, F2 and F5 are covered by this release's runs. F3 is covered in part, and F4 waits for the layout.
+The plan's design review carries a fourth round, F1 to F7, on the slew closure, the offset on 300 samples and the buffer layout. Each finding is shown here by the buffer's netlist (``cells/buffer.spice``) and the run or test named. The serious findings F1, F2 and F5 are covered by this release's runs, F3 by ``make offset-shares``, and F4 waits for the layout.
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +243,19 @@ The plan's design review carries a fourth round, F1 to F7, on the slew closure, 
      - serious
      - At ss_hot the closure netlist's first stage carries 9.3 to 9.8 uA rising and 8.8 to 9.7 uA falling over 1.198 pF, 7.95 and 7.85 V/us against the rule's 10, while the output slews at 9.74 and 9.08 V/us.
      - Each edge is judged by the ``slew`` figure against the 8.5 V/us design margin, and I / Cc is a diagnostic.
-     - The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release gives at least 9.49 V/us rising and 9.10 V/us falling, both at ss_hot, above the design margin at every corner. The ``drive`` bench echoes the first stage's net current during each slope. At ss_hot it averages 10.44 uA rising and 11.29 uA falling, about 8.7 and 9.4 V/us over the drawn 1.21 pF, so the case shows again, the diagnostic lying under the output's own slew on the rising edge (``doc/buffer.md``, Slew). The sizing reports the tail over Cc as a diagnostic beside the slew rows (``doc/sizing.md``).
+     - The ``slew`` bench of the ``signoff run signoff/buffer.toml`` of this release gives at least 9.41 V/us rising and 9.06 V/us falling, both at ss_hot, above the design margin at every corner. The ``drive`` bench echoes the first stage's net current during each slope. At ss_hot it averages 10.39 uA rising and 11.26 uA falling, about 8.6 and 9.3 V/us over the drawn 1.21 pF, so the case shows again, the diagnostic lying under the output's own slew on the rising edge (``doc/buffer.md``, Slew). The sizing reports the tail over Cc as a diagnostic beside the slew rows (``doc/sizing.md``).
    * - F2
      - The pair window rule bounds the wrong voltage.
      - serious
      - ``vin`` moves by +214 and -276 mV at ss_hot on the closure netlist while every edge passes. The drive is set by the tail's voltage on the rising edge and by the pair's split on the falling edge.
      - The Pair drive rule: during each slope the tail keeps at least 80% of its current at rest, and the off device carries at most 20% of the tail.
-     - ``benches/buffer/drive.sp`` runs the slew steps with zero-volt probes in the tail and both pair drains, and the rows ``pair_tail`` and ``pair_split`` of ``signoff/buffer.toml`` judge it. In the ``signoff run signoff/buffer.toml`` of this release the tail keeps at least 81.6% (ss_hot, rising edge) and the off device carries at most 11.5% (ff_hot, falling edge), while ``vip`` moves by 0.44 to 0.60 V on each edge at tt and ss_cold (``doc/buffer.md``, Slew). ``tests/test_buffer_benches.py`` holds the deck against a pair of known split with its off device on either side, cases just inside and past 80% and 20%, void runs, and the tail current at rest against an operating point of the netlist, within 0.1% at tt.
+     - ``benches/buffer/drive.sp`` runs the slew steps with zero-volt probes in the tail and both pair drains, and the rows ``pair_tail`` and ``pair_split`` of ``signoff/buffer.toml`` judge it. In the ``signoff run signoff/buffer.toml`` of this release the tail keeps at least 80.5% (ss_hot, rising edge) and the off device carries at most 11.7% (ff_hot, falling edge), while ``vip`` moves by 0.45 to 0.59 V on each edge at tt and ss_cold (``doc/buffer.md``, Slew). ``tests/test_buffer_benches.py`` holds the deck against a pair of known split with its off device on either side, cases just inside and past 80% and 20%, void runs, and the tail current at rest against an operating point of the netlist, within 0.1% at tt.
    * - F3
      - The 300-sample target does not protect the 30-sample row.
      - serious
      - 0.5 mV plus 3 x 1.4 mV is 4.7 mV, not the 5.4 mV written, and a design at 5.4 mV fails a 30-sample row about 18% of the time at each judged point.
      - A mean within 0.5 mV and a sigma of at most 1.4 mV on 300 samples at every corner and input, so at most 4.7 mV.
-     - In part. ``signoff sim signoff/buffer.toml offset --schematic --samples 300`` on the netlist of this release gives means from -0.48 to +0.44 mV, within 0.5 mV at every corner and input, and sigmas of 1.31 to 1.39 mV at 0.2 V but 1.45 to 1.50 mV at 1.0 V, so the worst figure is -4.86 mV at ff_hot and 1.0 V against 4.7 mV (``doc/buffer.md``, Offset). The row's 30 samples pass at every corner, worst -5.81 mV. The share table of ``make offset-shares`` and the sigma come with the next issue.
+     - ``make offset-shares`` runs the ``offset`` bench on 300 samples at seven corners and both inputs on the netlist of this release, whose shift sinks have 1.5 times the area of the previous one. Means lie from -0.43 to +0.33 mV and sigmas from 1.259 to 1.364 mV, so every point meets the rule, and the worst figure is -4.52 mV at ff_hot and 1.0 V (``doc/buffer_offset_shares.md``, ``doc/buffer.md``, Offset). The run also gives each device group's share of the variance. The row's 30 samples pass at every corner, worst -5.46 mV.
    * - F4
      - The tail fault cannot be drawn in a shared PMOS array.
      - serious
@@ -267,7 +267,7 @@ The plan's design review carries a fourth round, F1 to F7, on the slew closure, 
      - moderate
      - With one plate's Cc in wz the closure netlist gives 1.18 to 1.24 times the ``.ac`` result, within 1.2% of the 25% tolerance, and a 10% change of gm1 moves the prediction by 17 to 19%.
      - wz = 1 / (Cplate (Rz - 1 / gm2)) is written out, and the proof reports each corner's ratio and headroom.
-     - ``make proof`` solves the two-pole, one-zero model at seven corners and three inputs on this netlist. Every point lies within 25%, at 1.12 to 1.20 times the ``.ac`` figure, and the least headroom is 4.6% at ff_hot (``doc/buffer_ugb_proof.md``, ``doc/buffer.md``, UGB prediction). ``tests/test_ugb_proof.py`` holds the solver against hand cases and its one- and two-pole limits, and fails a halved gm1. Doubled Miller plates move the ratio by only 11%, row ``miss:ugb_prediction_doubled_miller``.
+     - ``make proof`` solves the two-pole, one-zero model at seven corners and three inputs on this netlist. Every point lies within 25%, at 1.11 to 1.20 times the ``.ac`` figure, and the least headroom is 4.8% at ff_hot (``doc/buffer_ugb_proof.md``, ``doc/buffer.md``, UGB prediction). ``tests/test_ugb_proof.py`` holds the solver against hand cases and its one- and two-pole limits, and fails a halved gm1. Doubled Miller plates move the ratio by only 12%, row ``miss:ugb_prediction_doubled_miller``.
    * - F6
      - The offset paragraph quoted a sigma that the log does not print.
      - minor
@@ -311,9 +311,9 @@ A router that spaces its wires too closely passes extraction and lvs, so the kit
 Planted faults of the buffer
 ----------------------------
 
-``tests/faults/cc_quarter.patch`` cuts each Miller capacitor in ``wrasse/sizing/chosen.py`` from 20 x 20 um to 10 x 10 um, a quarter of the compensation capacitance, and its ``[[fault]]`` entry in ``signoff/buffer.toml`` rebuilds ``cells/buffer.spice`` and expects ``spec:phase_margin`` to fail. In the ``signoff run signoff/buffer.toml`` of this release the planted copy's phase margin fell to 8.9 to 24.7 deg over the seven corners, against 58.0 deg or more on the clean schematic, and the fault was caught.
+``tests/faults/cc_quarter.patch`` cuts each Miller capacitor in ``wrasse/sizing/chosen.py`` from 20 x 20 um to 10 x 10 um, a quarter of the compensation capacitance, and its ``[[fault]]`` entry in ``signoff/buffer.toml`` rebuilds ``cells/buffer.spice`` and expects ``spec:phase_margin`` to fail. In the ``signoff run signoff/buffer.toml`` of this release the planted copy's phase margin fell to 8.9 to 24.9 deg over the seven corners, against 57.8 deg or more on the clean schematic, and the fault was caught.
 
-``tests/faults/tail_w_quarter.patch`` cuts each finger of the input pair's tail from 4 um to 1 um wide, and its entry expects ``spec:slew_fall`` to fail. In the same run the planted copy's falling slew fell to 1.90 to 2.71 V/us, against 9.10 V/us or more on the clean schematic, and the fault was caught. The ``slew`` bench's voids had to allow the planted copy's own offset for that. At ff_hot its output sat 10.0 mV above 0.1 V before the rising edge, and the bench used to void any run more than 10 mV off, which left the row without a value there. The bench now asks for the output within 50 mV of its level and moving by less than 1 mV over the last 200 ns before each edge, which is what a settled start needs. It covers finding 10 and, on the schematic, F4.
+``tests/faults/tail_w_quarter.patch`` cuts each finger of the input pair's tail from 4 um to 1 um wide, and its entry expects ``spec:slew_fall`` to fail. In the same run the planted copy's falling slew fell to 1.89 to 2.71 V/us, against 9.06 V/us or more on the clean schematic, and the fault was caught. The ``slew`` bench's voids had to allow the planted copy's own offset for that. At ff_hot its output sat 10.0 mV above 0.1 V before the rising edge, and the bench used to void any run more than 10 mV off, which left the row without a value there. The bench now asks for the output within 50 mV of its level and moving by less than 1 mV over the last 200 ns before each edge, which is what a settled start needs. It covers finding 10 and, on the schematic, F4.
 
 Rules for parts not built yet
 -----------------------------

@@ -52,7 +52,21 @@ Differential signals cancel on `zero` and on `up_gate`, and in the `adapter` ben
 
 ### The folding stage's balance
 
-At the hot corners the output NMOS gate `gn` sits low, so the output-side NMOS cascode `XCO` has less than its saturation voltage across it, while the diode-side cascode `XCD` works into the load's diode. The output-side folding node then sits a few tens of millivolts lower, its sink carries less, and the pair covers the difference with a systematic offset that is largest at ff_hot and 1.0 V. Two sizes move `gn` and the folding nodes apart. The output sink `XON` is 1.75/0.5 um, a W/L of 3.5 against 5 in the slew studies' netlist, whose higher gate voltage leaves the cascode more room, and the folding sinks have a W/L of 36 against 9, which lowers their saturation voltage. The rest is centred by the diode side's source resistor, `XRFD`, which is 108 um long against 107.5 um for `XRFO`. In operating points at zero mismatch, run outside the project on copies of the netlist with and without it, that 0.5% moved the offset by +0.37 mV at tt_cold and +0.50 mV at ff_hot, both at 1.0 V. With it the mean of 300 samples lies between -0.48 and +0.44 mV at every corner and input (see Offset).
+At the hot corners the output NMOS gate `gn` sits low, so the output-side NMOS cascode `XCO` has less than its saturation voltage across it, while the diode-side cascode `XCD` works into the load's diode. The output-side folding node then sits a few tens of millivolts lower, its sink carries less, and the pair covers the difference with a systematic offset that is largest at ff_hot and 1.0 V. Two sizes move `gn` and the folding nodes apart. The output sink `XON` is 1.75/0.5 um, a W/L of 3.5 against 5 in the slew studies' netlist, whose higher gate voltage leaves the cascode more room, and the folding sinks have a W/L of 36 against 9, which lowers their saturation voltage. The rest is centred by the diode side's source resistor, `XRFD`, which is 108 um long against 107.5 um for `XRFO`. In operating points at zero mismatch, run outside the project on copies of the netlist with and without it, that 0.5% moved the offset by +0.37 mV at tt_cold and +0.50 mV at ff_hot, both at 1.0 V.
+
+`python3 -m wrasse.study.balance` (part of `make studies`) shows the balance at an operating point without mismatch at every corner and both of the offset row's inputs. The table gives its run of this release at 1.0 V, where the mean is largest. At ff_hot `XCO` has 125 mV across it, `fold_out` sits 20 mV below `fold_diode`, and `XFO` carries 49 nA less than `XFD`. The load's output side carries 28 nA less too, so the pair covers the rest, 21 nA, and the offset is -0.40 mV. At 0.2 V every corner lies between -0.10 and +0.34 mV.
+
+| Corner | Offset (mV) | `fold_out` less `fold_diode` (mV) | `XFO` less `XFD` (nA) | `XLO` less `XLD` (nA) | `XA` less `XB` (nA) | `gn` (V) | `XCO` drain-source (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.06 | -9.3 | -2.2 | -9.4 | +7.2 | 0.436 | 246 |
+| tt_cold | +0.15 | -6.8 | +8.3 | -7.9 | +16.2 | 0.454 | 296 |
+| tt_hot | -0.16 | -14.6 | -22.1 | -16.0 | -6.6 | 0.409 | 167 |
+| ss_cold | +0.28 | -3.5 | +20.2 | -5.3 | +25.6 | 0.506 | 345 |
+| ss_hot | +0.10 | -9.3 | -1.8 | -10.8 | +8.5 | 0.461 | 214 |
+| ff_cold | +0.04 | -10.0 | -4.9 | -12.2 | +7.3 | 0.403 | 249 |
+| ff_hot | -0.40 | -20.4 | -48.6 | -28.3 | -20.8 | 0.358 | 125 |
+
+The spread over the corners, 0.68 mV, is what the skew cannot remove, so the mean of 300 samples stays within 0.5 mV at every corner and input only with the skew placed in the middle of it (see Offset).
 
 ## Benches
 
@@ -83,30 +97,30 @@ This table is from the `signoff run signoff/buffer.toml` of this release, on the
 
 | Row | Limit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| `dc_gain` (dB) | at least 66 | 79.3 | 81.1 | 74.5 | 82.7 | 76.7 | 79.4 | 70.4 |
-| `ugb` (MHz) | at least 5 | 8.50 | 11.2 | 6.20 | 13.0 | 6.56 | 9.78 | 6.02 |
-| `phase_margin` (deg) | at least 55 | 68.5 | 65.0 | 67.3 | 62.2 | 74.1 | 61.6 | 58.0 |
-| `slew_rise` (V/us) | at least 8 | 11.1 | 11.2 | 10.9 | 9.96 | 9.49 | 12.5 | 12.4 |
-| `slew_fall` (V/us) | at least 8 | 10.5 | 10.6 | 9.72 | 9.76 | 9.10 | 11.6 | 10.4 |
-| `supply_current` (uA) | at most 80 | 72.5 | 71.8 | 73.9 | 67.4 | 69.9 | 76.4 | 78.5 |
-| `offset` at 0.2 V (mV) | -6 to 6 | -4.59 to 4.68 | -4.68 to 4.94 | -4.58 to 4.31 | -4.62 to 5.13 | -4.40 to 4.60 | -4.71 to 4.75 | -4.69 to 4.12 |
-| `offset` at 1.0 V (mV) | -6 to 6 | -5.35 to 5.04 | -5.31 to 5.23 | -5.52 to 4.67 | -5.19 to 5.42 | -5.26 to 5.00 | -5.44 to 5.08 | -5.81 to 4.41 |
-| `ugb_variation` (%, stretch) | at most 5 | 1.61 | 1.43 | 2.09 | 1.17 | 2.15 | 1.45 | 1.83 |
-| `cmrr` (dB, stretch) | at least 70 | 95.1 | 91.3 | 97.9 | 88.3 | 90.4 | 92.2 | 80.2 |
-| `psrr` (dB, stretch) | at least 50 | 56.4, 56.3, 56.9 | 59.8, 59.7, 60.3 | 52.6, 52.5, 53.6 | 58.9, 58.8, 59.1 | 52.0, 51.8, 52.5 | 60.8, 60.8, 61.7 | 53.2, 53.3, 55.7 |
-| `swing_low` (mV, stretch) | at most 80 | 9.4 | 4.0 | 35.7 | 3.9 | 28.2 | 4.9 | 48.1 |
-| `swing_high` (mV, stretch) | at most 80 | 10.3 | 5.8 | 28.0 | 5.3 | 21.6 | 8.6 | 44.0 |
-| `input_current` (nA, stretch) | at most 250 | 2337 | 1991 | 2839 | 1749 | 2486 | 2275 | 3381 |
-| `settling` (ns, stretch) | at most 500 | 502 | 475 | 541 | 415 | 581 | 389 | 471 |
-| `noise` (uV, stretch) | at most 155 | 285, 500, 267 | 297, 483, 271 | 259, 525, 260 | 299, 482, 268 | 261, 516, 256 | 297, 491, 279 | 264, 543, 268 |
+| `dc_gain` (dB) | at least 66 | 79.3 | 81.1 | 74.5 | 82.7 | 76.7 | 79.5 | 70.4 |
+| `ugb` (MHz) | at least 5 | 8.26 | 10.9 | 6.06 | 12.7 | 6.37 | 9.54 | 5.91 |
+| `phase_margin` (deg) | at least 55 | 68.7 | 65.6 | 67.2 | 63.1 | 74.2 | 61.7 | 57.8 |
+| `slew_rise` (V/us) | at least 8 | 11.1 | 11.2 | 10.8 | 10.0 | 9.41 | 12.5 | 12.4 |
+| `slew_fall` (V/us) | at least 8 | 10.5 | 10.6 | 9.65 | 9.72 | 9.06 | 11.5 | 10.3 |
+| `supply_current` (uA) | at most 80 | 72.0 | 71.2 | 73.6 | 67.1 | 69.6 | 75.6 | 78.0 |
+| `offset` at 0.2 V (mV) | -6 to 6 | -4.34 to 4.41 | -4.38 to 4.64 | -4.37 to 4.10 | -4.30 to 4.81 | -4.17 to 4.37 | -4.43 to 4.47 | -4.52 to 3.94 |
+| `offset` at 1.0 V (mV) | -6 to 6 | -4.93 to 4.62 | -4.86 to 4.77 | -5.15 to 4.31 | -4.73 to 4.95 | -4.89 to 4.62 | -4.99 to 4.63 | -5.46 to 4.06 |
+| `ugb_variation` (%, stretch) | at most 5 | 2.03 | 1.76 | 2.26 | 1.39 | 2.57 | 1.78 | 1.99 |
+| `cmrr` (dB, stretch) | at least 70 | 96.3 | 92.0 | 89.8 | 88.6 | 92.3 | 95.3 | 75.0 |
+| `psrr` (dB, stretch) | at least 50 | 56.4, 56.3, 56.9 | 59.8, 59.7, 60.3 | 52.6, 52.5, 53.6 | 58.9, 58.8, 59.2 | 52.0, 51.8, 52.5 | 60.8, 60.8, 61.7 | 53.2, 53.3, 55.6 |
+| `swing_low` (mV, stretch) | at most 80 | 9.4 | 4.0 | 35.7 | 3.9 | 28.1 | 4.9 | 47.8 |
+| `swing_high` (mV, stretch) | at most 80 | 10.4 | 5.9 | 28.0 | 5.4 | 21.7 | 8.6 | 43.8 |
+| `input_current` (nA, stretch) | at most 250 | 2359 | 2028 | 2849 | 1788 | 2497 | 2311 | 3392 |
+| `settling` (ns, stretch) | at most 500 | 509 | 488 | 546 | 479 | 594 | 394 | 477 |
+| `noise` (uV, stretch) | at most 155 | 285, 502, 269 | 298, 485, 273 | 260, 528, 262 | 300, 483, 270 | 261, 518, 257 | 298, 493, 281 | 267, 546, 270 |
 | `area` (um2, stretch) | at most 40000 | not measured, no layout | | | | | | |
-| `cm_settling` (ns) | at most 150 | 99, 71, 124, 287 | 98, 68, 104, 261 | 80, 82, 151, 147 | 108, 81, 95, 253 | 86, 91, 155, 269 | 89, 60, 103, 282 | 78, 77, 146, 210 |
-| `cm_phase_margin` (deg) | at least 60 | 73.3, 73.8, 74.1, 82.3 | 75.1, 72.6, 77.5, 90.7 | 75.3, 72.2, 74.3, 76.2 | 76.7, 73.5, 83.1, 95.1 | 72.6, 74.1, 76.1, 78.8 | 72.5, 71.4, 73.6, 86.6 | 102.4, 76.7, 71.9, 73.7 |
-| `startup` (mV) | at most 10 | 0.34, 0.10, 0.16 | 0.32, 0.19, 0.01 | 0.58, 0.09, 0.64 | 0.41, 0.30, 0.16 | 0.68, 0.16, 0.27 | 0.25, 0.08, 0.14 | 0.67, 0.28, 1.13 |
-| `pair_tail` (%) | at least 80 | 89.1, 101.6 | 90.0, 102.8 | 89.1, 102.3 | 86.4, 103.1 | 81.6, 102.2 | 92.1, 102.2 | 92.9, 102.6 |
-| `pair_split` (%) | at most 20 | 0.8, 3.2 | 0.5, 0.6 | 2.4, 10.0 | 0.3, 0.7 | 2.9, 9.2 | 0.5, 0.4 | 1.6, 11.5 |
+| `cm_settling` (ns) | at most 150 | 99, 95, 122, 298 | 89, 59, 66, 272 | 111, 122, 137, 164 | 98, 70, 71, 263 | 118, 124, 134, 277 | 82, 76, 105, 293 | 105, 121, 138, 244 |
+| `cm_phase_margin` (deg) | at least 60 | 73.6, 72.2, 66.0, 70.6 | 75.2, 70.0, 66.5, 79.4 | 83.0, 72.6, 67.8, 68.0 | 76.2, 70.7, 72.5, 85.1 | 73.0, 73.2, 70.2, 70.2 | 72.9, 69.2, 63.4, 74.7 | 140.7, 83.4, 65.2, 65.9 |
+| `startup` (mV) | at most 10 | 0.34, 0.10, 0.16 | 0.32, 0.19, 0.01 | 0.58, 0.09, 0.64 | 0.41, 0.30, 0.16 | 0.68, 0.15, 0.27 | 0.25, 0.08, 0.14 | 0.67, 0.28, 1.13 |
+| `pair_tail` (%) | at least 80 | 88.9, 101.8 | 89.7, 102.6 | 88.8, 102.2 | 86.0, 102.6 | 80.5, 102.0 | 91.8, 101.9 | 92.9, 102.5 |
+| `pair_split` (%) | at most 20 | 0.6, 3.0 | 0.5, 0.7 | 2.4, 9.7 | 0.4, 0.8 | 3.0, 8.9 | 0.7, 0.5 | 1.6, 11.7 |
 
-Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.81 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 8 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.17 to 2.15%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
+Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.46 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 7 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.39 to 2.57%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
 
 ### Design margins
 
@@ -114,11 +128,11 @@ The plan asks every binding row to keep a design margin on the schematic, becaus
 
 | Row | Design margin | Worst on the schematic | Where | Margin kept |
 |---|---|---|---|---|
-| `supply_current` | at most 79 uA | 78.5 uA | ff_hot | yes, 0.5 uA to spare |
-| `phase_margin` | at least 57 deg | 58.0 deg | ff_hot | yes, 1.0 deg to spare |
-| `slew_rise`, `slew_fall` | at least 8.5 V/us | 9.49 and 9.10 V/us | ss_hot | yes |
+| `supply_current` | at most 79 uA | 78.0 uA | ff_hot | yes, 1.0 uA to spare |
+| `phase_margin` | at least 57 deg | 57.8 deg | ff_hot | yes, 0.8 deg to spare |
+| `slew_rise`, `slew_fall` | at least 8.5 V/us | 9.41 and 9.06 V/us | ss_hot | yes |
 | `dc_gain` | at least 67 dB | 70.4 dB | ff_hot | yes |
-| `ugb` | at least 5.5 MHz | 6.02 MHz | ff_hot | yes |
+| `ugb` | at least 5.5 MHz | 5.91 MHz | ff_hot | yes |
 
 Every margin is kept. Supply current and phase margin at ff_hot are the tightest, and they trade against each other through the output stage's quiescent current (see `doc/sizing.md`, Closure).
 
@@ -130,32 +144,34 @@ Every margin is kept. Supply current and phase margin at ff_hot are the tightest
 
 | Corner | Edge | Slew (V/us) | `vip` moves by (mV) | `vin` moves by (mV) |
 |---|---|---|---|---|
-| tt | rising | 11.12 | +590 | +185 |
-| tt | falling | 10.55 | -438 | -149 |
-| ss_cold | rising | 9.96 | +603 | +158 |
-| ss_cold | falling | 9.76 | -499 | -140 |
+| tt | rising | 11.12 | +586 | +192 |
+| tt | falling | 10.52 | -445 | -152 |
+| ss_cold | rising | 10.00 | +589 | +164 |
+| ss_cold | falling | 9.72 | -502 | -151 |
 
-Both edges now meet 8 V/us at every corner, with 9.49 and 9.10 V/us at ss_hot. Three changes of the slew studies did it. The kick plates move the common-mode loop's integrator with the step, the output devices at L = 0.5 um move the output pole out, and 20 x 20 um Miller plates, smaller than the previous 21.5 um, raise the first stage's slew. `vip` still leaves the pair's window by 0.44 to 0.60 V on each edge, but the pair keeps its drive, as the `drive` bench shows.
+Both edges now meet 8 V/us at every corner, with 9.41 and 9.06 V/us at ss_hot. Three changes of the slew studies did it. The kick plates move the common-mode loop's integrator with the step, the output devices at L = 0.5 um move the output pole out, and 20 x 20 um Miller plates, smaller than the previous 21.5 um, raise the first stage's slew. `vip` still leaves the pair's window by 0.45 to 0.59 V on each edge, but the pair keeps its drive, as the `drive` bench shows.
 
-The `drive` bench runs the same steps with probes in the tail and in both pair drains. On the rising edge the tail keeps at least 81.6% of its current at rest (ss_hot), and on the falling edge it keeps all of it. The pair's off device carries at most 11.5% of the tail (ff_hot, falling edge). Both meet the plan's Pair drive rule, 80% and 20%. The bench also echoes the first stage's net current during each slope. At ss_hot it averages 10.44 uA rising and 11.29 uA falling, which over the drawn 1.21 pF of Cc is about 8.7 and 9.4 V/us, while the output slews at 9.49 and 9.10 V/us. This diagnostic is the plan's Internal slew rule, and the edge itself is judged by the `slew` row against the 8.5 V/us design margin (review F1).
+The `drive` bench runs the same steps with probes in the tail and in both pair drains. On the rising edge the tail keeps at least 80.5% of its current at rest (ss_hot), and on the falling edge it keeps all of it. The pair's off device carries at most 11.7% of the tail (ff_hot, falling edge). Both meet the plan's Pair drive rule, 80% and 20%. The bench also echoes the first stage's net current during each slope. At ss_hot it averages 10.39 uA rising and 11.26 uA falling, which over the drawn 1.21 pF of Cc is about 8.6 and 9.3 V/us, while the output slews at 9.41 and 9.06 V/us. This diagnostic is the plan's Internal slew rule, and the edge itself is judged by the `slew` row against the 8.5 V/us design margin (review F1).
 
 ### Settling
 
-The `settle` bench takes the slower edge of the slew steps to within 2^-11 of 1 V. In the run of the Results table the falling edge is the slower at six corners, and the row misses 500 ns at tt (502 ns), tt_hot (541 ns) and ss_hot (581 ns). The falling edge's tail is the common-mode loop's 0.6 V to 0.1 V jump, which the up sources hold (see Common-mode loop).
+The `settle` bench takes the slower edge of the slew steps to within 2^-11 of 1 V. In the run of the Results table the falling edge is the slower at every corner, and the row misses 500 ns at tt (509 ns), tt_hot (546 ns) and ss_hot (594 ns). The falling edge's tail is the common-mode loop's 0.6 V to 0.1 V jump, which the up sources hold (see Common-mode loop).
 
 Review T1 judges the small-step settling instead, a 10 mV step at 0.3 V. The feedforward study gives 313 ns at tt, 386 ns at ss_cold and 325 ns at ff_hot for that step on the chosen netlist, 1.07, 1.14 and 1.53 times the core with its bars shorted (see Feedforward capacitor).
 
 ### Common-mode loop
 
-The `adapter` bench's four jumps settle in 60 to 287 ns. The rising jumps settle within 150 ns at every corner, and so does the 1.1 V to 0.6 V jump except at tt_hot (151 ns) and ss_hot (155 ns). The 0.6 V to 0.1 V jump takes 210 to 287 ns at six corners and 147 ns at tt_hot, so 8 of the 28 values miss the 150 ns row. No run is void, and the loop's phase margin is at least 71.4 deg (ff_cold, 0.2 V). On the falling jump the sinks turn off within the edge and the up sources must lift the shifted common mode on their own, as the class-AB study outside the project traced, and no lever tried here moved that jump below 210 ns at the six corners. This is the row's third recorded attempt, and `doc/sizing.md`, Closure, gives each lever with its figures. The row stands as `miss:cm_settling` with that analysis.
+The `adapter` bench's four jumps settle in 59 to 298 ns. The rising jumps and the 1.1 V to 0.6 V jump settle within 150 ns at every corner. The 0.6 V to 0.1 V jump takes 244 to 298 ns at six corners and 164 ns at tt_hot, so 7 of the 28 values miss the 150 ns row. No run is void, and the loop's phase margin is at least 63.4 deg (ff_cold, 1.0 V). On the falling jump the sinks turn off within the edge and the up sources must lift the shifted common mode on their own, as the class-AB study outside the project traced, and no lever tried here moved that jump below 210 ns at the six corners. This is the row's third recorded attempt, and `doc/sizing.md`, Closure, gives each lever with its figures. The row stands as `miss:cm_settling` with that analysis.
+
+The shift sinks of 1.5 times the area that close the offset on 300 samples (see Offset) load `gx` with half as much gate again. On their own they took the worst jump from 287 to 378 ns, because the 1.1 V to 0.6 V jump at ss_hot overshot by 10.8 mV after its fast recovery, just past the 10 mV band, and the integrator's slow tail then took 250 ns more to bring it back. The common-mode loop's zero resistor of 330 squares instead of 300 keeps that overshoot inside the band (134 ns at ss_hot) and costs 2 deg of the loop's margin. Against the netlist of attempt 3 the worst jump moves from 287 to 298 ns and one jump fewer misses. A random draw on an earlier netlist left one survivor, the follower's pull-down `XFS` with its length multiplied by four, which no row caught while slew and `cm_settling` missed. On this netlist it takes `cm_phase_margin` to 59.6 deg at ff_cold, under the row's 60 deg, so that row now catches it (`signoff sim signoff/buffer.toml slew adapter --schematic` on a copy with that change, where `slew_fall` stays at 8.90 V/us and the worst jump takes 356 ns).
 
 ### Rejection and swing
 
-CMRR is lowest at ff_hot, 80.2 dB, well within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.8 dB at ss_hot and 0.6 V. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
+CMRR is lowest at ff_hot, 75.0 dB, within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.8 dB at ss_hot and 0.6 V. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
 
 ### Input current
 
-The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have only about 50 mV across them and fall short of the shift sinks, and the rest flows in from `inp`. The row misses by a factor of 7 to 14 at every corner, 1749 to 3381 nA against 250 nA. The plan's Input current section has the remedy, replica servos of the input-node devices, which are not drawn yet.
+The `inbias` figure is largest at 1.15 V, where the input-node PMOS sources have only about 50 mV across them and fall short of the shift sinks, and the rest flows in from `inp`. The row misses by a factor of 7 to 14 at every corner, 1788 to 3392 nA against 250 nA. The plan's Input current section has the remedy, replica servos of the input-node devices, which are not drawn yet.
 
 ### Noise
 
@@ -163,13 +179,13 @@ The `noise` bench runs at 0.05 V, below Vref, where the up path shifts, at 0.6 V
 
 | Input | Least over the corners (uV) | Greatest over the corners (uV) |
 |---|---|---|
-| 0.05 V | 259 at tt_hot | 299 at ss_cold |
-| 0.6 V | 482 at ss_cold | 543 at ff_hot |
-| 1.15 V | 256 at ss_hot | 279 at ff_cold |
+| 0.05 V | 260 at tt_hot | 300 at ss_cold |
+| 0.6 V | 483 at ss_cold | 546 at ff_hot |
+| 1.15 V | 257 at ss_hot | 281 at ff_cold |
 
-The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The figures lie 37 to 66 uV above those of the previous netlist, whose UGB was lower, and no split by device was run. With 543 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
+The analysis of review R4 stands beside the row. A sink of gm/ID about 8 that shifts by V_shift through R adds 4kT x 2/3 x gm x R^2 at the shifted node, and gm R^2 = (gm/ID) x V_shift x R. At a fixed shift the sinks' noise therefore grows with R, and the two bars add 2 x 4kTR. R4 finds that meeting 155 uV needs bars of 17.5 kOhm or less and about 2 x 46 uA of shift current, against the 80 uA `supply_current` row, so the row cannot close in this plan. The figures lie within 3 uV of those of attempt 3's netlist and 37 to 66 uV above those of the netlist before it, whose UGB was lower, and no split by device was run. With 546 uV against the 310 uV of quantisation noise of 10 bits over 1.1 V, the front end loses about 0.9 bit of resolution (a hand calculation), and its SNDR budget must carry this.
 
-The sizing model predicts 215 to 259 uV over the corners (`doc/sizing.md`). At tt it gives 217, 237 and 225 uV at the three inputs against the bench's 285, 500 and 267 uV, so at 0.6 V, where both adapter paths conduct, the bench is about twice the model. `tests/test_sizing.py::test_noise_against_the_bench` holds the model to 30% of the bench at tt and misses, row `miss:sizing_noise`.
+The sizing model predicts 213 to 257 uV over the corners (`doc/sizing.md`). At tt it gives 214, 235 and 223 uV at the three inputs against the bench's 285, 502 and 269 uV, so at 0.6 V, where both adapter paths conduct, the bench is about twice the model. `tests/test_sizing.py::test_noise_against_the_bench` holds the model to 30% of the bench at tt and misses, row `miss:sizing_noise`.
 
 ### UGB prediction
 
@@ -187,36 +203,47 @@ Every point lies within the 25% tolerance. The corner's worst ratio and its head
 
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Worst ratio | 1.154 | 1.148 | 1.177 | 1.121 | 1.153 | 1.190 | 1.204 |
-| Headroom (%) | 9.6 | 10.2 | 7.3 | 12.9 | 9.7 | 6.0 | 4.6 |
+| Worst ratio | 1.153 | 1.146 | 1.176 | 1.115 | 1.154 | 1.188 | 1.202 |
+| Headroom (%) | 9.7 | 10.5 | 7.4 | 13.5 | 9.6 | 6.2 | 4.8 |
 
-The prediction lies 11 to 20% above the `.ac` figure at every point, and ff_hot has the least headroom (review F5). Between the nulling zero and the output pole the magnitude rests near a gm1 (Rz - 1 / gm2) / 2, which does not depend on Cc. A halved gm1 therefore takes the ratio at tt and 0.6 V from 1.15 to 0.34 and fails, but doubled Miller plates move it by only 11%, so that planted error is not caught on its own. That test is the listed miss `miss:ugb_prediction_doubled_miller`. The drawn Cc lies within 0.1% of two plates at the plate density, Rz within 5% of 270 squares at the kit's sheet resistance, and C1 within 2% of lone copies of the output devices (`tests/test_ugb_proof.py`).
+The prediction lies 11 to 20% above the `.ac` figure at every point, and ff_hot has the least headroom (review F5). Between the nulling zero and the output pole the magnitude rests near a gm1 (Rz - 1 / gm2) / 2, which does not depend on Cc. A halved gm1 therefore takes the ratio at tt and 0.6 V from 1.15 to 0.34 and fails, but doubled Miller plates move it by only 12%, so that planted error is not caught on its own. That test is the listed miss `miss:ugb_prediction_doubled_miller`. The drawn Cc lies within 0.1% of two plates at the plate density, Rz within 5% of 270 squares at the kit's sheet resistance, and C1 within 2% of lone copies of the output devices (`tests/test_ugb_proof.py`).
 
 ### Offset
 
-The `offset` row judges 30 samples at each corner and input, and it is met at every one, with -5.81 mV at ff_hot and 1.0 V closest to the limit. Any change of the netlist's device order draws other samples, so the plan's rule Offset on 300 samples asks for a mean within 0.5 mV and a sigma of at most 1.4 mV on 300 samples. `signoff sim signoff/buffer.toml offset --schematic --samples 300` on the netlist of this release gives the following, as mean and sigma in mV.
+The `offset` row judges 30 samples at each corner and input, and it is met at every one, with -5.46 mV at ff_hot and 1.0 V closest to the limit. Any change of the netlist's device order draws other samples, so the plan's rule Offset on 300 samples asks for a mean within 0.5 mV and a sigma of at most 1.4 mV on 300 samples at every corner and input, which keeps the mean's magnitude plus 3 sigma at most 4.7 mV.
+
+`make offset-shares` runs `python3 -m wrasse.study.shares`, which runs the `offset` bench on 300 samples, seeds 1 to 300, at every corner and both inputs, on the whole netlist and with mismatch in each device group alone. It writes the generated `doc/buffer_offset_shares.md` and `doc/buffer_offset_shares.toml`. Its whole runs draw the samples of `signoff sim signoff/buffer.toml offset --schematic --samples 300`: at tt and 1.0 V its first 30 seeds lie within 0.00001 mV of the `signoff run` of this release. The table is from its run of this release, which took 72 minutes on five workers, as mean and sigma in mV.
 
 | Input | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| 0.2 V | +0.28, 1.34 | +0.32, 1.38 | +0.13, 1.31 | +0.44, 1.39 | +0.37, 1.32 | +0.22, 1.37 | -0.02, 1.32 |
-| 1.0 V | -0.14, 1.47 | -0.13, 1.49 | -0.27, 1.45 | -0.03, 1.49 | -0.02, 1.45 | -0.22, 1.50 | -0.48, 1.47 |
+| 0.2 V | +0.15, 1.273 | +0.23, 1.301 | +0.01, 1.259 | +0.33, 1.311 | +0.23, 1.264 | +0.13, 1.291 | -0.12, 1.266 |
+| 1.0 V | +0.05, 1.341 | +0.14, 1.351 | -0.18, 1.339 | +0.27, 1.347 | +0.09, 1.332 | +0.03, 1.361 | -0.43, 1.364 |
 
-The mean meets the rule at every corner and input, the fold degeneration's skew having centred it (see The folding stage's balance). The sigma meets 1.4 mV at 0.2 V but not at 1.0 V, where it is 1.45 to 1.50 mV, so the worst mean less 3 sigma is -4.86 mV at ff_hot and 1.0 V against the rule's 4.7 mV. The next issue closes it.
+Every corner and input meets the rule. The largest sigma is 1.364 mV and the largest mean -0.43 mV, both at ff_hot and 1.0 V, so the worst figure is -4.52 mV against the rule's 4.7 mV.
 
-`python3 -m wrasse.study.offset` (part of `make studies`) runs `benches/buffer/offset.sp` at tt with the kit's mismatch models and signoff's seeds 1 to 30. It switches mismatch off with `mm_ok=0` on every device outside one part at a time. The table is from its run of this release. The plan's column is the section Offset budget of the plan, at 3 sigma.
+Each group's share is its variance with mismatch in that group alone over the whole run's variance. The runs use a copy of the kit's models in which each mismatch draw is made whatever `mm_ok` says, so every device takes the same deviates in every run and the groups add up sample by sample. The shares at 1.0 V, in percent:
 
-| Part | Devices | 3 sigma at 0.2 V (mV) | 3 sigma at 1.0 V (mV) | Plan, 3 sigma (mV) |
-|---|---|---|---|---|
-| input pair | `XA`, `XB` | 1.33 | 1.32 | below 2.5 |
-| folding sinks | `XFD`, `XFO` and their bars | 1.37 | 1.32 | below 2 with the load |
-| load mirror and cascodes | `XLD`, `XLO`, `XCD`, `XCO`, `XKD`, `XKO` | 1.78 | 1.74 | as above |
-| shift bars | `XBP`, `XBN` | 0.43 | 1.30 | 4 for the adapter at 1.0 V |
-| shift sinks | `XSP`, `XSN` and their bars | 2.06 | 2.96 | as above |
-| up sources | `XUP`, `XUN` and their bars | 1.88 | 0.06 | 4 for the adapter at 0.2 V |
-| every other device | | 0.33 | 0.23 | |
-| whole buffer | | 4.68 | 5.35 | about 4.5 |
+| Group | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| input pair | 18.0 | 17.2 | 18.9 | 17.4 | 19.2 | 16.9 | 18.1 |
+| folding sinks | 13.7 | 11.4 | 16.5 | 10.5 | 15.6 | 12.4 | 17.4 |
+| cascode load | 13.8 | 12.4 | 17.0 | 12.0 | 16.2 | 12.9 | 18.6 |
+| tail and bias mirrors | 0.3 | 0.2 | 0.4 | 0.2 | 0.3 | 0.4 | 0.4 |
+| shift bars | 6.9 | 6.7 | 7.1 | 6.7 | 7.1 | 6.7 | 6.8 |
+| degeneration bars | 3.5 | 3.7 | 3.2 | 3.7 | 3.3 | 3.6 | 3.1 |
+| shift sinks | 43.5 | 46.9 | 37.9 | 47.1 | 38.4 | 46.2 | 36.5 |
+| up sources | 0.0 | 0.0 | 0.0 | 0.2 | 0.2 | 0.0 | 0.0 |
+| input-node devices | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| error amplifier | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| output stage | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| sum | 99.7 | 98.5 | 101.0 | 97.7 | 100.4 | 99.0 | 101.0 |
+| linearity | 99.5 | 99.3 | 99.6 | 99.1 | 99.6 | 99.5 | 99.6 |
 
-The parts' sigmas add in power to 1.17 mV at 0.2 V and 1.31 mV at 1.0 V, against 1.55 and 1.73 mV for the whole buffer. Each part's run reuses the seeds of the others, but `mm_ok=0` also removes a device's draw from ngspice's sequence, so every later device draws other values and the sum is only a guide. The shift sinks remain the largest part at 1.0 V, and their area is held by the common-mode loop, whose margin and settling the sinks' gates load.
+The linearity row is the variance of the sample-by-sample sum of the groups over the whole run's, and it shows that the offset is linear in the mismatch. The sums differ from 100% by the chance covariance of independent groups over 300 samples, and the run fails where any point's sum is more than 15% off. At 0.2 V the up sources and the shift sinks share the adapter's part, and the pair, the folding sinks and the load hold the rest (`doc/buffer_offset_shares.md`). The error amplifier, the output stage, the input-node devices and the bias add nothing that counts at either input.
+
+This closes the offset on 300 samples in the row's third recorded attempt. On attempt 3's netlist the sigma at 1.0 V was 1.45 to 1.50 mV, and the shift sinks carried about half of the variance. Their degeneration already takes the headroom that Vref leaves at the top of the input range, and a higher Vref took `pair_tail` to 75.4%, so the sinks were drawn at 1.5 times the area, 8.4/4.5 um fingers with the replica in proportion. Their gates load `gx`, and the common-mode loop's zero resistor of 330 squares keeps the loop's jumps where they were (see Common-mode loop). `doc/sizing.md`, Closure, lists each lever with its figures. `tests/test_sizing.py` holds the sizing model's offset parts against the share table at tt_cold within 25%.
+
+The mean is the operating point's own offset, which The folding stage's balance traces. The runs without mismatch give -0.40 to +0.34 mV over the corners and inputs, and the means of 300 samples lie within 0.03 mV of them.
 
 ### Branch currents at ff
 
@@ -226,21 +253,21 @@ The parts' sigmas add in power to 1.17 mV at 0.2 V and 1.31 mV at 1.0 V, against
 |---|---|---|---|---|
 | bias | `DP`, `PC`, `DK` | `vbp` diode and the two cascode bias diodes | 3.84 | 3.90 |
 | error amplifier | `T` | tail | 3.78 | 3.90 |
-| error amplifier | `F` | follower onto `gx`, with the pull-down `XPN` below it | 8.22 | 5.58 |
+| error amplifier | `F` | follower onto `gx`, with the pull-down `XPN` below it | 7.16 | 4.86 |
 | error amplifier | `FL` | starvation detector's load | 0.70 | 0.71 |
-| adapter | `DS` | sink replica's diode | 1.97 | 1.99 |
-| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.71 | 9.15 |
+| adapter | `DS` | sink replica's diode | 1.99 | 2.00 |
+| adapter | `IP`, `IN` | input-node sources on `inp` and `inn` | 10.80 | 9.17 |
 | adapter | `US` | up path's share of the replica | 1.45 | 1.40 |
-| folded cascode | `T` | pair tail | 12.82 | 13.19 |
+| folded cascode | `T` | pair tail | 12.83 | 13.20 |
 | folded cascode | `FB` | feed of the folding sinks' diode | 1.32 | 1.34 |
 | folded cascode | `LD`, `LO` | cascode mirror load | 10.08 | 12.10 |
-| class-AB output | `OP` | output source | 17.53 | 18.79 |
+| class-AB output | `OP` | output source | 17.57 | 18.81 |
 | class-AB output | `RP`, `BN` | the two bias stacks | 2.31 | 2.48 |
 | | | Vref divider and the up path, the rest of the supply | 0.75 | 0.75 |
 | | | `ibias` | 1.00 | 1.00 |
-| | | Supply | 76.48 | 76.29 |
+| | | Supply | 75.58 | 75.61 |
 
-At this input the follower carries more than its mirrored pull-down sets, because `XPN`'s gate sits a little above its threshold at rest at the high inputs. That costs 2 to 4 uA here, and the `supply_current` row's highest figure, 78.5 uA at ff_hot, lies at a lower input. At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks. The rest, 2.27 uA at ff_cold and 3.38 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The `inbias` bench gives 2.27 and 3.38 uA at these corners (see Input current).
+At this input the follower carries more than its mirrored pull-down sets, because `XPN`'s gate sits a little above its threshold at rest at the high inputs. That costs a few uA here, and the `supply_current` row's highest figure, 78.0 uA at ff_hot, lies at a lower input. At 1.15 V the input-node sources have only 50 mV across them and fall short of the sinks. The rest, 2.31 uA at ff_cold and 3.39 uA at ff_hot, flows in from `inp`, and from `out` on the `inn` side. The `inbias` bench gives 2.31 and 3.39 uA at these corners (see Input current).
 
 ### Feedforward capacitor
 
@@ -269,8 +296,7 @@ The bars are 110 kOhm, twice the plan's first cut, which halves the shift curren
 | Item | State |
 |---|---|
 | Layout, extraction and every row after extraction | not drawn yet |
-| `cm_settling` | 8 of 28 jumps miss, worst 287 ns on the 0.6 V to 0.1 V jump at tt; its third attempt, see Common-mode loop |
-| Offset on 300 samples | mean met, sigma 1.45 to 1.50 mV at 1.0 V against 1.4 mV, see Offset |
+| `cm_settling` | 7 of 28 jumps miss, worst 298 ns on the 0.6 V to 0.1 V jump at tt; its third attempt, see Common-mode loop |
 | `settling`, `input_current`, `noise` stretch rows | missed on the schematic, see Settling, Input current and Noise |
 | Review T1 at ff_hot | 1.53 times the shorted bars against 1.5, see Feedforward capacitor |
-| UGB proof against doubled Miller plates | the ratio moves by 11%, see UGB prediction |
+| UGB proof against doubled Miller plates | the ratio moves by 12%, see UGB prediction |

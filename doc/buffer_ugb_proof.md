@@ -15,29 +15,29 @@ Between the zero and the output pole the magnitude rests near f1 / fz = a gm1 (R
 | Step | Equation | Value |
 |---|---|---|
 | Miller capacitance | Cc = C(XCP) + C(XCN), each a lone drawn plate in the .ac at 1 MHz | 0.6032 + 0.6032 = 1.2064 pF |
-| Adapter factor | a = abs(v(vip) - v(vin)) / abs(v(inp)) at the .ac crossing | 0.4362 |
-| One-pole crossing | f1 = a gm1 / (2 pi Cc) | 0.4362 x 85.16 uS / (2 pi 1.2064 pF) = 4.901 MHz |
+| Adapter factor | a = abs(v(vip) - v(vin)) / abs(v(inp)) at the .ac crossing | 0.4302 |
+| One-pole crossing | f1 = a gm1 / (2 pi Cc) | 0.4302 x 85.17 uS / (2 pi 1.2064 pF) = 4.834 MHz |
 | Output transconductance | gm2 = gm(XOP) + gm(XON) | 196.5 + 161.9 = 358.4 uS |
 | Nulling bar | Rz = R(XZP), a lone drawn bar in the .ac at 1 MHz | 69.43 kOhm |
 | Nulling zero | fz = 1 / (2 pi C(XCP) (Rz - 1 / gm2)) | 1 / (2 pi 0.6032 pF (69.43 - 2.79) kOhm) = 3.959 MHz |
 | Gate capacitance | C1 = Cg(XOP) + Cg(XON), each cgg + cgsol + cgdol at the operating point | 40.06 + 7.33 = 47.38 fF |
-| Output pole | fp2 = gm2 / (2 pi (CL + C1)) | 358.4 uS / (2 pi (5 pF + 47.38 fF)) = 11.300 MHz |
-| Crossing | (f1 / f) sqrt(1 + (f / fz)^2) / sqrt(1 + (f / fp2)^2) = 1, solved as f = f1 sqrt(u) with u the positive root of u^2 / p^2 + (1 - 1 / z^2) u - 1 = 0, z = fz / f1, p = fp2 / f1 | z = 0.8079, p = 2.3059, u = 4.1200, f = 9.947 MHz |
-| Ratio | r = f / f_ac, the point passes when abs(r - 1) <= 0.25 | 9.947 / 8.620 = 1.1540 |
+| Output pole | fp2 = gm2 / (2 pi (CL + C1)) | 358.4 uS / (2 pi (5 pF + 47.38 fF)) = 11.301 MHz |
+| Crossing | (f1 / f) sqrt(1 + (f / fz)^2) / sqrt(1 + (f / fp2)^2) = 1, solved as f = f1 sqrt(u) with u the positive root of u^2 / p^2 + (1 - 1 / z^2) u - 1 = 0, z = fz / f1, p = fp2 / f1 | z = 0.8191, p = 2.3379, u = 4.0357, f = 9.711 MHz |
+| Ratio | r = f / f_ac, the point passes when abs(r - 1) <= 0.25 | 9.711 / 8.422 = 1.1530 |
 
 ## Results
 
-21 of 21 points pass. The ratio farthest from 1 is 1.2040 at ff_hot and 0.6 V. The headroom of a corner is 25% less abs(r - 1) at its point farthest from 1, and it is negative where the corner misses.
+21 of 21 points pass. The ratio farthest from 1 is 1.2022 at ff_hot and 0.6 V. The headroom of a corner is 25% less abs(r - 1) at its point farthest from 1, and it is negative where the corner misses.
 
 | Corner | Worst ratio | Common mode (V) | Headroom |
 |---|---|---|---|
-| tt | 1.1540 | 0.6 | +9.6% |
-| tt_cold | 1.1481 | 0.6 | +10.2% |
-| tt_hot | 1.1766 | 1.0 | +7.3% |
-| ss_cold | 1.1209 | 0.2 | +12.9% |
-| ss_hot | 1.1530 | 1.0 | +9.7% |
-| ff_cold | 1.1902 | 0.6 | +6.0% |
-| ff_hot | 1.2040 | 0.6 | +4.6% |
+| tt | 1.1531 | 1.0 | +9.7% |
+| tt_cold | 1.1455 | 0.6 | +10.5% |
+| tt_hot | 1.1760 | 1.0 | +7.4% |
+| ss_cold | 1.1151 | 0.6 | +13.5% |
+| ss_hot | 1.1539 | 1.0 | +9.6% |
+| ff_cold | 1.1878 | 0.2 | +6.2% |
+| ff_hot | 1.2022 | 0.6 | +4.8% |
 
 ### Misses
 
@@ -47,28 +47,28 @@ No point misses.
 
 | Corner | Common mode (V) | gm1 (uS) | Cc (pF) | a | f1 (MHz) | Rz (kOhm) | gm2 (uS) | fz (MHz) | C1 (fF) | fp2 (MHz) | Predicted (MHz) | .ac UGB (MHz) | Ratio | Pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2 | 85.17 | 1.2064 | 0.4389 | 4.931 | 69.43 | 358.4 | 3.959 | 47.38 | 11.301 | 10.056 | 8.721 | 1.1531 | yes |
-| tt | 0.6 | 85.16 | 1.2064 | 0.4362 | 4.901 | 69.43 | 358.4 | 3.959 | 47.38 | 11.300 | 9.947 | 8.620 | 1.1540 | yes |
-| tt | 1.0 | 85.15 | 1.2064 | 0.4335 | 4.869 | 69.43 | 358.3 | 3.959 | 47.38 | 11.299 | 9.834 | 8.531 | 1.1528 | yes |
-| tt_cold | 0.2 | 98.97 | 1.2061 | 0.4164 | 5.438 | 68.77 | 408.0 | 3.979 | 48.55 | 12.862 | 13.113 | 11.429 | 1.1473 | yes |
-| tt_cold | 0.6 | 98.95 | 1.2061 | 0.4138 | 5.403 | 68.77 | 407.9 | 3.979 | 48.55 | 12.860 | 12.971 | 11.298 | 1.1481 | yes |
-| tt_cold | 1.0 | 98.91 | 1.2061 | 0.4111 | 5.366 | 68.77 | 407.9 | 3.979 | 48.54 | 12.858 | 12.817 | 11.220 | 1.1423 | yes |
-| tt_hot | 0.2 | 71.18 | 1.2068 | 0.4735 | 4.445 | 70.85 | 299.3 | 3.907 | 46.13 | 9.439 | 7.554 | 6.424 | 1.1759 | yes |
-| tt_hot | 0.6 | 71.18 | 1.2068 | 0.4705 | 4.416 | 70.85 | 299.2 | 3.907 | 46.13 | 9.438 | 7.472 | 6.351 | 1.1765 | yes |
-| tt_hot | 1.0 | 71.17 | 1.2068 | 0.4672 | 4.385 | 70.85 | 299.2 | 3.907 | 46.13 | 9.437 | 7.385 | 6.276 | 1.1766 | yes |
-| ss_cold | 0.2 | 95.58 | 1.3261 | 0.4322 | 4.958 | 75.64 | 398.9 | 3.282 | 47.33 | 12.580 | 14.849 | 13.247 | 1.1209 | yes |
-| ss_cold | 0.6 | 95.56 | 1.3261 | 0.4294 | 4.925 | 75.64 | 398.9 | 3.282 | 47.33 | 12.578 | 14.692 | 13.111 | 1.1205 | yes |
-| ss_cold | 1.0 | 95.49 | 1.3261 | 0.4269 | 4.892 | 75.64 | 398.7 | 3.282 | 47.32 | 12.574 | 14.528 | 13.060 | 1.1124 | yes |
-| ss_hot | 0.2 | 68.60 | 1.3269 | 0.4768 | 3.923 | 77.93 | 289.6 | 3.221 | 45.01 | 9.137 | 7.829 | 6.801 | 1.1511 | yes |
-| ss_hot | 0.6 | 68.59 | 1.3269 | 0.4737 | 3.897 | 77.93 | 289.6 | 3.221 | 45.00 | 9.137 | 7.739 | 6.714 | 1.1526 | yes |
-| ss_hot | 1.0 | 68.58 | 1.3269 | 0.4706 | 3.871 | 77.93 | 289.6 | 3.221 | 45.00 | 9.136 | 7.648 | 6.633 | 1.1530 | yes |
-| ff_cold | 0.2 | 102.75 | 1.0861 | 0.4082 | 6.146 | 61.90 | 416.7 | 4.925 | 49.78 | 13.134 | 11.915 | 10.011 | 1.1901 | yes |
-| ff_cold | 0.6 | 102.74 | 1.0861 | 0.4057 | 6.108 | 61.90 | 416.7 | 4.925 | 49.78 | 13.132 | 11.791 | 9.907 | 1.1902 | yes |
-| ff_cold | 1.0 | 102.71 | 1.0861 | 0.4031 | 6.066 | 61.90 | 416.6 | 4.925 | 49.78 | 13.130 | 11.655 | 9.814 | 1.1876 | yes |
-| ff_hot | 0.2 | 73.95 | 1.0868 | 0.4756 | 5.151 | 63.77 | 305.6 | 4.841 | 47.20 | 9.637 | 7.494 | 6.225 | 1.2038 | yes |
-| ff_hot | 0.6 | 73.94 | 1.0868 | 0.4727 | 5.118 | 63.77 | 305.6 | 4.841 | 47.20 | 9.636 | 7.422 | 6.164 | 1.2040 | yes |
-| ff_hot | 1.0 | 73.94 | 1.0868 | 0.4690 | 5.078 | 63.77 | 305.6 | 4.841 | 47.20 | 9.635 | 7.335 | 6.095 | 1.2035 | yes |
+| tt | 0.2 | 85.18 | 1.2064 | 0.4333 | 4.869 | 69.43 | 358.4 | 3.959 | 47.38 | 11.302 | 9.835 | 8.536 | 1.1522 | yes |
+| tt | 0.6 | 85.17 | 1.2064 | 0.4302 | 4.834 | 69.43 | 358.4 | 3.959 | 47.38 | 11.301 | 9.711 | 8.422 | 1.1530 | yes |
+| tt | 1.0 | 85.15 | 1.2064 | 0.4269 | 4.796 | 69.43 | 358.4 | 3.959 | 47.38 | 11.300 | 9.575 | 8.303 | 1.1531 | yes |
+| tt_cold | 0.2 | 98.97 | 1.2061 | 0.4105 | 5.361 | 68.77 | 408.0 | 3.979 | 48.55 | 12.862 | 12.799 | 11.184 | 1.1444 | yes |
+| tt_cold | 0.6 | 98.96 | 1.2061 | 0.4075 | 5.322 | 68.77 | 408.0 | 3.979 | 48.55 | 12.861 | 12.638 | 11.033 | 1.1455 | yes |
+| tt_cold | 1.0 | 98.93 | 1.2061 | 0.4042 | 5.277 | 68.77 | 407.9 | 3.979 | 48.54 | 12.859 | 12.454 | 10.914 | 1.1411 | yes |
+| tt_hot | 0.2 | 71.19 | 1.2068 | 0.4680 | 4.393 | 70.85 | 299.3 | 3.907 | 46.13 | 9.439 | 7.408 | 6.305 | 1.1751 | yes |
+| tt_hot | 0.6 | 71.18 | 1.2068 | 0.4646 | 4.361 | 70.85 | 299.2 | 3.907 | 46.13 | 9.438 | 7.318 | 6.225 | 1.1756 | yes |
+| tt_hot | 1.0 | 71.17 | 1.2068 | 0.4608 | 4.325 | 70.85 | 299.2 | 3.907 | 46.13 | 9.438 | 7.215 | 6.135 | 1.1760 | yes |
+| ss_cold | 0.2 | 95.59 | 1.3261 | 0.4255 | 4.881 | 75.64 | 398.9 | 3.282 | 47.33 | 12.580 | 14.481 | 12.992 | 1.1146 | yes |
+| ss_cold | 0.6 | 95.57 | 1.3261 | 0.4224 | 4.845 | 75.64 | 398.9 | 3.282 | 47.33 | 12.579 | 14.305 | 12.828 | 1.1151 | yes |
+| ss_cold | 1.0 | 95.52 | 1.3261 | 0.4191 | 4.805 | 75.64 | 398.8 | 3.282 | 47.33 | 12.576 | 14.110 | 12.746 | 1.1070 | yes |
+| ss_hot | 0.2 | 68.60 | 1.3269 | 0.4708 | 3.874 | 77.93 | 289.6 | 3.221 | 45.01 | 9.137 | 7.658 | 6.651 | 1.1515 | yes |
+| ss_hot | 0.6 | 68.59 | 1.3269 | 0.4674 | 3.845 | 77.93 | 289.6 | 3.221 | 45.00 | 9.137 | 7.557 | 6.553 | 1.1533 | yes |
+| ss_hot | 1.0 | 68.59 | 1.3269 | 0.4637 | 3.815 | 77.93 | 289.6 | 3.221 | 45.00 | 9.136 | 7.449 | 6.456 | 1.1539 | yes |
+| ff_cold | 0.2 | 102.75 | 1.0861 | 0.4030 | 6.068 | 61.90 | 416.7 | 4.925 | 49.78 | 13.134 | 11.663 | 9.819 | 1.1878 | yes |
+| ff_cold | 0.6 | 102.74 | 1.0861 | 0.4002 | 6.024 | 61.90 | 416.7 | 4.925 | 49.78 | 13.133 | 11.521 | 9.705 | 1.1872 | yes |
+| ff_cold | 1.0 | 102.72 | 1.0861 | 0.3970 | 5.975 | 61.90 | 416.6 | 4.925 | 49.78 | 13.131 | 11.360 | 9.572 | 1.1868 | yes |
+| ff_hot | 0.2 | 73.96 | 1.0868 | 0.4702 | 5.092 | 63.77 | 305.7 | 4.841 | 47.20 | 9.639 | 7.367 | 6.132 | 1.2015 | yes |
+| ff_hot | 0.6 | 73.94 | 1.0868 | 0.4670 | 5.057 | 63.77 | 305.6 | 4.841 | 47.20 | 9.636 | 7.290 | 6.064 | 1.2022 | yes |
+| ff_hot | 1.0 | 73.94 | 1.0868 | 0.4627 | 5.010 | 63.77 | 305.6 | 4.841 | 47.20 | 9.636 | 7.189 | 5.981 | 1.2020 | yes |
 
 ## Miller capacitance seen
 
-The deck also takes the Miller capacitance that the circuit shows at 100 kHz, gm1 abs(v(vip) - v(vin)) / (2 pi f abs(v(out))), and the swing of `gp` over that of `gn` at the crossing. Over all points the first lies between 1.070 and 1.105 times Cc, the two plates' sum, and the swing of `gp` lies between 1.672 and 2.716 times that of `gn`. Neither enters the prediction.
+The deck also takes the Miller capacitance that the circuit shows at 100 kHz, gm1 abs(v(vip) - v(vin)) / (2 pi f abs(v(out))), and the swing of `gp` over that of `gn` at the crossing. Over all points the first lies between 1.070 and 1.106 times Cc, the two plates' sum, and the swing of `gp` lies between 1.673 and 2.716 times that of `gn`. Neither enters the prediction.
