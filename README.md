@@ -48,7 +48,7 @@ The primitives and their benches are described in `doc/primitives.md`, the route
 
 ## Buffer
 
-`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners, and plants the buffer's two faults, `cc_quarter` and `tail_w_quarter`, which must fail the phase margin and the falling slew. `make studies` runs four studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the folding stage's balance at zero mismatch, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists. `make proof` holds the UGB predicted by a two-pole, one-zero model of the operating point and the drawn values against the `.ac` of the netlist at every corner and writes the generated `doc/buffer_ugb_proof.md`. It exits with an error while a point misses the 25% tolerance, and `tests/test_ugb_proof.py` fails when the committed report differs from a fresh run. `make offset-shares` runs the `offset` bench on 300 samples at every corner and both inputs, on the whole netlist and with mismatch in each device group alone, and writes each group's share of the offset variance to the generated `doc/buffer_offset_shares.md`, which is left out of CI. Its 50,414 ngspice runs took 72 minutes on five workers (`make offset-shares WORKERS=5`, 333 minutes of processor time), so about three hours on the default two.
+`cells/buffer.spice` is written by `make cells` from the device table `wrasse/sizing/chosen.py`, and `make netlists` fails when it differs from a fresh build. `signoff run signoff/buffer.toml` runs the benches of `benches/buffer/` on it at seven corners, and plants the buffer's two faults, `cc_quarter` and `tail_w_quarter`, which must fail the phase margin and the falling slew. `make studies` runs four studies that `doc/buffer.md` quotes: the branch currents at the ff corners, the folding stage's balance at zero mismatch, the plot of the slew waveforms in `doc/buffer_slew.svg`, and the feedforward capacitor's small-step settling. The last one exits with an error while its rule misses at ff_hot, as `signoff/pending` lists. `make proof` holds the UGB predicted by a two-pole, one-zero model of the operating point and the drawn values against the `.ac` of the netlist at every corner and writes the generated `doc/buffer_ugb_proof.md`. It exits with an error while a point misses the 25% tolerance, and `tests/test_ugb_proof.py` fails when the committed report differs from a fresh run. `make offset-shares` runs the `offset` bench on 300 samples at every corner and both inputs, on the whole netlist and with mismatch in each device group alone, and writes each group's share of the offset variance to the generated `doc/buffer_offset_shares.md`, which is left out of CI. Its 50,414 ngspice runs took 72 minutes on five workers (`make offset-shares WORKERS=5`, 333 minutes of processor time), so about three hours on the default two, and 38 minutes on eight workers in a clean clone, where it wrote the committed pages unchanged.
 
 ## Layout
 
