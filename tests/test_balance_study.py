@@ -29,7 +29,7 @@ def typical(runs):
 
 def test_deck_prints_every_figure():
     text = balance.deck(1.0)
-    for name, _ in balance.FIGURES:
+    for name, _, _ in balance.FIGURES:
         assert f"print {name}" in text
     assert "Vin inp 0 1" in text
 

@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -18,6 +17,7 @@ from wrasse.sizing.buffer import DESIGN_MARGINS, ROWS, RULES, Point, SizingError
 from wrasse.sizing.corners import CornerError, specs
 from wrasse.sizing.corners import read as read_corners
 from wrasse.sizing.devices import Models
+from wrasse.study import balance as balance_study
 
 from cases import sizing_benches
 
@@ -637,14 +637,12 @@ def test_folding_balance_against_ngspice(tmp_path, drawn):
     print("the folding sinks' and the load's differences at ff_hot and 0.6 V against an ngspice .op of "
           "cells/buffer.spice")
     (corner,) = [corner for corner in read_corners() if corner.name == "ff_hot"]
-    deck = tmp_path / "fold.sp"
-    deck.write_text(sizing_benches.folding_op([0.6]))
-    found = {name: values[-1] for name, values in spice.run(
-        deck, [CELL], tmp_path / "run", process=corner.process, temp=corner.temp, res=corner.res,
-        cap=corner.cap).items()}
+    measured = balance_study.measure(tmp_path, corner, 0.6, CELL)
+    found = {"fold_out": measured["fold_out_v"], "fold_diode": measured["fold_diode_v"], "gn": measured["gn_v"],
+             "gm1": measured["gm1_us"] * 1e-6, "vos": measured["offset_mv"] * 1e-3}
     figures = drawn[0]["ff_hot"]
-    balance = found["output_side"] - found["diode_side"]
-    load = found["load_out_side"] - found["load_diode_side"]
+    balance = measured["sink_na"] * 1e-9
+    load = measured["load_na"] * 1e-9
     print(f"folding sinks' difference: model {figures['fold_balance'] * 1e9:+.1f} nA, ngspice {balance * 1e9:+.1f} nA")
     print(f"load's difference: model {figures['load_balance'] * 1e9:+.1f} nA, ngspice {load * 1e9:+.1f} nA")
     print(f"fold_out {figures['fold_node']:.4f} V against {found['fold_out']:.4f} V, fold_diode "
@@ -1246,10 +1244,7 @@ SHARE_PARTS = [
 
 def share_sigmas(path, corner):
     """Each share group's sigma and the whole run's, in V, by input, at one corner; a stale file fails."""
-    data = tomllib.loads(Path(path).read_text())
-    if data.get("netlist_sha256") != report.netlist_hash():
-        raise SizingError(f"{path.name} holds shares of another netlist than the drawn buffer's: "
-                          "run make offset-shares")
+    data = report.read_figures(path, "offset shares", "make offset-shares")
     found = {}
     for point in data.get("point", []):
         if point.get("corner") == corner:

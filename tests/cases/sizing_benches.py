@@ -122,35 +122,3 @@ def degenerated_noise(models, level, shifted, frequency):
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def folding_op(levels):
-    """The buffer in unity gain at each input: both folding sinks, their nodes, gn, both loads and the offset.
-
-    The kit's corner libraries come from the run, so the deck serves every corner.
-    """
-    lines = [
-        "buffer folding stage balance",
-        "Vdd vdd 0 {vdd}",
-        "Ib vdd ibias 1u",
-        f"Vin inp 0 {levels[0]:g}",
-        "X1 inp out out ibias vdd 0 buffer",
-        "Cl out 0 5p",
-        ".control",
-    ]
-    for level in levels:
-        lines += [
-            f"alter Vin dc = {level:g}",
-            "op",
-            "let output_side = @n.x1.xfold.xfo.nsg13_lv_nmos[ids]",
-            "let diode_side = @n.x1.xfold.xfd.nsg13_lv_nmos[ids]",
-            "let fold_out = v(x1.fold_out)",
-            "let fold_diode = v(x1.fold_diode)",
-            "let gn = v(x1.gn)",
-            "let vos = v(out) - v(inp)",
-            "let gm1 = @n.x1.xpair.xa.nsg13_lv_pmos[gm]",
-            "let load_out_side = @n.x1.xfold.xlo.nsg13_lv_pmos[ids]",
-            "let load_diode_side = @n.x1.xfold.xld.nsg13_lv_pmos[ids]",
-            "print output_side diode_side fold_out fold_diode gn vos gm1 load_out_side load_diode_side",
-        ]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
