@@ -51,7 +51,7 @@ SETTLE_EARLY = 2.49e-6
 SETTLE_RAMP = 1e-9
 SETTLE_BAND = 2 ** -11
 # Levels of the supply and noise decks, the swing deck's band
-PSRR_LEVELS = [0.2, 0.6, 1.0]
+PSRR_LEVELS = [0.2, 0.6, 1.0, 1.1, 1.15]
 NOISE_LEVELS = [0.05, 0.6, 1.15]
 SWING_BAND = 0.001
 BOLTZMANN = 1.380649e-23
@@ -728,7 +728,9 @@ def test_cmrr_is_the_least(runs, case):
 
 # Supply rejection
 def test_psrr_at_each_level(runs):
-    for name, coupling in {"rising": Line(0.01, 0.02), "sign_change": Line(-0.003, 0.01)}.items():
+    # The coupling changes sign between 1.0 and 1.1 V, or between 0.6 and 1.0 V
+    couplings = {"zero_near_top": Line(-0.0214, 0.02), "zero_below_top": Line(-0.019, 0.02)}
+    for name, coupling in couplings.items():
         found = simulate("psrr", runs, f"psrr_{name}", standins.psrr(coupling))
         rejections = [-20 * math.log10(abs(coupling.at(level))) for level in PSRR_LEVELS]
         print(f"hand: {name} " + ", ".join(f"{value:.3f}" for value in rejections)

@@ -49,7 +49,8 @@ while index < 5
   meas ac crossing_phase find loop_phase at=crossing_hz
   let margins[index] = 180 + crossing_phase
   let margin = margins[index]
-  echo "common mode $&level V, loop crossing at $&crossing_hz Hz, phase margin $&margin deg"
+  let low_db = loop_db[0]
+  echo "common mode $&level V, loop gain at 1 Hz $&low_db dB, loop crossing at $&crossing_hz Hz, phase margin $&margin deg"
   destroy all
   let index = index + 1
 end

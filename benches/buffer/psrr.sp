@@ -11,7 +11,7 @@ X1 inp out out ibias vdd 0 buffer
 Cl out 0 5p
 
 .control
-foreach level 0.2 0.6 1.0
+foreach level 0.2 0.6 1.0 1.1 1.15
   alterparam vcm = $level
   reset
   ac lin 1 1 1

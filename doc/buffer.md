@@ -84,7 +84,7 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | `offset` | unity gain at `{vcm}`, 0.2 and 1.0 V, an operating point for each of signoff's 30 mismatch samples | `vos_mv`, output less input |
 | `settle` | the steps of `slew`; each edge's time runs from the start of its input edge to where the output last leaves 2^-11 of 1 V, 488 uV, around its value at the end of the hold; the run is void if the output still moves by a quarter of that band over the last 500 ns of a hold | `t_settle_ns`, the slower edge |
 | `cmrr` | the setup of `openloop`, at 100 Hz, AC on `inp` alone and then on both inputs, over the grid | `cmrr_min_db` |
-| `psrr` | unity gain, AC on `vdd` at 1 Hz, inputs at 0.2, 0.6 and 1.0 V | `psrr_dc_db` once for each input |
+| `psrr` | unity gain, AC on `vdd` at 1 Hz, inputs at 0.2, 0.6, 1.0, 1.1 and 1.15 V | `psrr_dc_db` once for each input |
 | `swing` | unity gain, the input swept from 0 to 1.2 V in 1 mV steps; the swing ends on each side where out less in first leaves 1 mV around its value at 0.6 V, interpolated between sweep points | `vol_mv`, `voh_headroom_mv` |
 | `inbias` | unity gain, DC sweep over the grid | `iin_max_na`, the largest magnitude of the current into `inp` |
 | `noise` | unity gain at 0.05, 0.6 and 1.15 V, output noise from 1 kHz to 100 MHz | `out_rms_uv` once for each input |
@@ -107,7 +107,7 @@ This table is from the `signoff run signoff/buffer.toml` of this release, on the
 | `offset` at 1.0 V (mV) | -6 to 6 | -4.93 to 4.62 | -4.86 to 4.77 | -5.15 to 4.31 | -4.73 to 4.95 | -4.89 to 4.62 | -4.99 to 4.63 | -5.46 to 4.06 |
 | `ugb_variation` (%, stretch) | at most 5 | 2.03 | 1.76 | 2.26 | 1.39 | 2.57 | 1.78 | 1.99 |
 | `cmrr` (dB, stretch) | at least 70 | 96.3 | 92.0 | 89.8 | 88.6 | 92.3 | 95.3 | 75.0 |
-| `psrr` (dB, stretch) | at least 50 | 56.4, 56.3, 56.9 | 59.8, 59.7, 60.3 | 52.6, 52.5, 53.6 | 58.9, 58.8, 59.2 | 52.0, 51.8, 52.5 | 60.8, 60.8, 61.7 | 53.2, 53.3, 55.6 |
+| `psrr` (dB, stretch) | at least 50 | 56.4, 56.3, 56.9, 72.1, 46.0 | 59.8, 59.7, 60.3, 69.9, 48.4 | 52.6, 52.5, 53.6, 61.3, 40.5 | 58.9, 58.8, 59.2, 64.7, 51.2 | 52.0, 51.8, 52.5, 78.4, 43.3 | 60.8, 60.8, 61.7, 89.8, 45.9 | 53.2, 53.3, 55.6, 50.3, 36.5 |
 | `swing_low` (mV, stretch) | at most 80 | 9.4 | 4.0 | 35.7 | 3.9 | 28.1 | 4.9 | 47.8 |
 | `swing_high` (mV, stretch) | at most 80 | 10.4 | 5.9 | 28.0 | 5.4 | 21.7 | 8.6 | 43.8 |
 | `input_current` (nA, stretch) | at most 250 | 2359 | 2028 | 2849 | 1788 | 2497 | 2311 | 3392 |
@@ -120,7 +120,7 @@ This table is from the `signoff run signoff/buffer.toml` of this release, on the
 | `pair_tail` (%) | at least 80 | 88.9, 101.8 | 89.7, 102.6 | 88.8, 102.2 | 86.0, 102.6 | 80.5, 102.0 | 91.8, 101.9 | 92.9, 102.5 |
 | `pair_split` (%) | at most 20 | 0.6, 3.0 | 0.5, 0.7 | 2.4, 9.7 | 0.4, 0.8 | 3.0, 8.9 | 0.7, 0.5 | 1.6, 11.7 |
 
-Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.46 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 7 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr`, `psrr` and both swing rows are met at every corner, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.39 to 2.57%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
+Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.46 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 7 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr` and both swing rows are met at every corner, `psrr` is met from 0.2 to 1.0 V and misses at 1.15 V, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.39 to 2.57%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
 
 ### Design margins
 
@@ -167,7 +167,7 @@ The shift sinks of 1.5 times the area that close the offset on 300 samples (see 
 
 ### Rejection and swing
 
-CMRR is lowest at ff_hot, 75.0 dB, within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. PSRR is lowest at the hot corners, 51.8 dB at ss_hot and 0.6 V. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
+CMRR is lowest at ff_hot, 75.0 dB, within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. From 0.2 to 1.1 V the PSRR is at least 50.3 dB, lowest at ff_hot and 1.1 V. At 1.15 V it misses the 50 dB row at every corner but ss_cold, with 36.5 dB at ff_hot. There the output source `XOP` has only 50 mV across it and works in triode, so its channel couples `vdd` onto `out`, and the second stage's gain falls below one. The `loop` bench echoes the loop gain at 1 Hz, which falls from 69.8 to 81.7 dB at 0.6 V to 35.2 to 47.7 dB at 1.15 V, too little to remove that ripple. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
 
 ### Input current
 
@@ -298,5 +298,6 @@ The bars are 110 kOhm, twice the plan's first cut, which halves the shift curren
 | Layout, extraction and every row after extraction | not drawn yet |
 | `cm_settling` | 7 of 28 jumps miss, worst 298 ns on the 0.6 V to 0.1 V jump at tt; its third attempt, see Common-mode loop |
 | `settling`, `input_current`, `noise` stretch rows | missed on the schematic, see Settling, Input current and Noise |
+| `psrr` stretch row at 1.15 V | missed on the schematic at six corners, see Rejection and swing |
 | Review T1 at ff_hot | 1.53 times the shorted bars against 1.5, see Feedforward capacitor |
 | UGB proof against doubled Miller plates | the ratio moves by 12%, see UGB prediction |
