@@ -281,6 +281,26 @@ The plan's design review carries a fourth round, F1 to F7, on the slew closure, 
      - The section says every binding row except the offset.
      - The ``offset`` row of the ``signoff run signoff/buffer.toml`` of this release, on this netlist, whose folding sinks, shift sinks and fold degeneration differ from the closure netlist, passes at every corner on 30 samples (``doc/buffer.md``, Results).
 
+Supply rejection near vdd
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 7 30 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The ``psrr`` bench stopped at 1.0 V.
+     - minor
+     - At 1.15 V the stretch row gives 36.5 dB at ff_hot.
+     - The bench also runs 1.1 and 1.15 V. Three circuit attempts each broke a binding row.
+     - Row ``miss:psrr_near_vdd``.
+
 Planted faults of the layout check
 ----------------------------------
 

@@ -75,7 +75,7 @@ Every bench is a plain ngspice deck in `benches/buffer/`, with the setups of the
 | Bench | Setup | Figures |
 |---|---|---|
 | `openloop` | output held at 0.6 V by a DC servo of `inn`, both inputs at each of the 12 common modes from 0.05 to 1.15 V, 5 pF, AC on `inp` | `gain_min_db`, `ugb_min_mhz`, `ugb_var_pct` |
-| `loop` | unity gain, two copies with Middlebrook's voltage and current injection between `out` and `inn`, at 0.05, 0.2, 0.6, 1.0 and 1.15 V | `pm_min_deg` |
+| `loop` | unity gain, two copies with Middlebrook's voltage and current injection between `out` and `inn`, at 0.05, 0.2, 0.6, 1.0 and 1.15 V | `pm_min_deg`, and it echoes the loop gain at 1 Hz and its crossing at each input |
 | `supply` | unity gain, DC sweep over the grid, `ibias` from the same supply | `idd_max_ua` |
 | `adapter` | both inputs of one buffer jump together, 0.1 to 0.6, 0.6 to 1.1, 1.1 to 0.6 and 0.6 to 0.1 V; a copy built of the buffer's subcircuits with probes between `vip`, `vin` and the error amplifier, at 0.05, 0.2, 1.0 and 1.15 V | `cm_settle_ns` once for each jump, `cm_pm_deg` once for each input |
 | `startup` | unity gain, supply and `ibias` ramped from zero in 10 us, inputs at 0.05, 0.6 and 1.15 V, no initial conditions | `startup_err_mv` once for each input |
@@ -167,7 +167,11 @@ The shift sinks of 1.5 times the area that close the offset on 300 samples (see 
 
 ### Rejection and swing
 
-CMRR is lowest at ff_hot, 75.0 dB, within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part. From 0.2 to 1.1 V the PSRR is at least 50.3 dB, lowest at ff_hot and 1.1 V. At 1.15 V it misses the 50 dB row at every corner but ss_cold, with 36.5 dB at ff_hot. There the output source `XOP` has only 50 mV across it and works in triode, so its channel couples `vdd` onto `out`, and the second stage's gain falls below one. The `loop` bench echoes the loop gain at 1 Hz, which falls from 69.8 to 81.7 dB at 0.6 V to 35.2 to 47.7 dB at 1.15 V, too little to remove that ripple. The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
+CMRR is lowest at ff_hot, 75.0 dB, within the 70 dB row. These are systematic figures at nominal devices. The bench has no mismatch run, and mismatch of the shift bars and sinks sets the common-mode gain of a real part.
+
+The `psrr` row holds at every corner from 0.2 to 1.1 V, with 50.3 dB at ff_hot and 1.1 V closest to the limit, and misses near `vdd`. At 1.15 V it gives 36.5 to 48.4 dB at six corners and 51.2 dB at ss_cold. There the output source `XOP` has only 50 mV across it and works in triode, so its channel couples `vdd` onto `out` while the second stage's gain collapses. The `loop` bench echoes the loop gain at 1 Hz, 69.8 to 81.7 dB at 0.6 V and 35.2 to 47.7 dB at 1.15 V, too little there to remove the ripple. The first stage's PMOS load works in triode as well. A load in saturation closes the row but takes the offset past its limit, or, drawn at four times the area, costs the phase margin at ff_hot, so the row stands as `miss:psrr_near_vdd`.
+
+The output comes within 4 to 48 mV of either rail before its tracking error moves by 1 mV, and ff_hot is worst.
 
 ### Input current
 
