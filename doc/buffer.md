@@ -120,7 +120,7 @@ This table is from the `signoff run signoff/buffer.toml` of this release, on the
 | `pair_tail` (%) | at least 80 | 88.9, 101.8 | 89.7, 102.6 | 88.8, 102.2 | 86.0, 102.6 | 80.5, 102.0 | 91.8, 101.9 | 92.9, 102.5 |
 | `pair_split` (%) | at most 20 | 0.6, 3.0 | 0.5, 0.7 | 2.4, 9.7 | 0.4, 0.8 | 3.0, 8.9 | 0.7, 0.5 | 1.6, 11.7 |
 
-Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.46 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 7 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr` and both swing rows are met at every corner, `psrr` is met from 0.2 to 1.0 V and misses at 1.15 V, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.39 to 2.57%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
+Every binding row is met at every corner on the schematic, and so are the project's `cm_phase_margin`, `startup`, `pair_tail` and `pair_split`. The offset's 30 samples are closest to the limit at ff_hot and 1.0 V, with -5.46 mV, and the Offset section gives the 300-sample figures behind it. `cm_settling` misses on 7 of the 28 jumps, see Common-mode loop. Of the stretch rows, `ugb_variation`, `cmrr` and both swing rows are met at every corner, `psrr` is met from 0.2 to 1.1 V and misses at 1.15 V, and `input_current`, `settling` and `noise` miss, see below. The thesis reports a UGB variation of 0.245% in 0.18 um, which you may compare with this buffer's 1.39 to 2.57%. It is not a limit. Start-up finds no second operating point. Everything unmet stands in `signoff/pending`.
 
 The `dc_gain`, `ugb` and `ugb_variation` figures come from `openloop`, with the output held at 0.6 V. In unity gain the output sits at the input, and at 0.05 and 1.15 V the `loop` bench of the same run gives a loop gain at 1 Hz below 66 dB and a crossing below 5 MHz at every corner, 34.3 to 52.6 dB and 1.61 to 4.78 MHz. The swing rows bound the static error there.
 
